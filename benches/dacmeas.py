@@ -1,0 +1,308 @@
+"""GEMSA bench arithmetic: the whole-circuit benches' stimulus, and the figures that .meas can't give.
+
+    python3 benches/dacmeas.py stim DIR      write the benches' code vectors (d_source files) into DIR
+    python3 benches/dacmeas.py BENCH         after a run of BENCH (function, msb, settle, wake, offset,
+                                             supply, droop): read $SIGNOFF_DIR/wave.dat and print its
+                                             figures as "name = number"
+
+Transfer function (architecture, "Transfer function and the technique"), end-point fitted through codes 0
+and 1023:
+    LSB' = (V(1023) - V(0)) / 1023
+    INL(k) = (V(k) - V(0)) / LSB' - k
+    DNL(32m) = (V(32m) - V(32m - 1)) / LSB' - 1        at the 31 MSB boundaries m = 1..31
+Settling and wake-up: the time from an edge after which the output stays within 0.5 LSB of its final
+value (the mean over the end of the slot), the ideal LSB being (VREFH - VREFL) / 1024.
+Offset: at code 512 (L = 0) the ideal output is Bus B itself, so vos = OUT - BUSB in hold.
+Supply: AVDD's mean current (IBIAS's source included) over 10 us of hold, and over the 0.5 us that end
+50 us after power-down is asserted.
+Droop: in hold, OUT moves by -I_TOP / Ctot (charge leaking onto the floating top plate), so
+I_TOP = -Ctot dOUT/dt; the drift over the sequencer's hold limit (HOLD_CYCLES in rtl/gemsa_seq.sv) is
+the rate times HOLD_CYCLES clock periods.
+
+Every figure rests on a measured window in which READY is high and the output is steady; a missing,
+short or garbled waveform, or a window without READY, is an error (exit 1), never a figure.
+"""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+CLK_PERIOD = 100e-9       # the bench clock, 10 MHz
+PD_RELEASE = 1.037e-6     # power-down released off the clock's edges (the sequencer synchronises it)
+FIRST_END = 9.037e-6      # end of the first slot: wake (5.0 us + 0.2 us synchroniser) plus settling
+SLOT = 5.0e-6             # a code change: 2.3 us + 0.2 us to the update edge, 2.5 us to settle
+WINDOW = 0.3e-6           # the output is averaged over the last 0.3 us of a slot ...
+GUARD = 0.05e-6           # ... ending 50 ns before the next change
+
+FUNCTION_CODES = [0, 1, 31, 32, 33, 341, 511, 512, 682, 992, 1022, 1023]
+MSB_CODES = [0, 1023] + [code for m in range(1, 32) for code in (32 * m - 1, 32 * m)]
+SETTLE_CODES = [0, 1023, 0]
+SETTLE_SLOT = 8.0e-6
+WAKE_CODE = 1023
+WAKE_FINAL = 40e-6        # the wake row compares with the output 40 us after release
+MID_CODE = 512            # L = 0: the output is Bus B, tap 16
+HOLD_START = 10e-6        # supply: 10 us of hold from here (the update edge is near 6.3 us) ...
+PD_ASSERT = 20.037e-6     # ... then power-down
+PD_SETTLE = 50e-6         # power-down current, 50 us into power-down
+DROOP_FIRST = 20e-6       # droop: the output's mean over 1 us at 20 us and 200 us later
+DROOP_SPAN = 200e-6
+CTOT = 8e-12              # the array's total capacitance, nominal
+RTL = Path(__file__).resolve().parents[1] / "rtl" / "gemsa_seq.sv"
+BENCHES = ("function", "msb", "settle", "wake", "offset", "supply", "droop")
+
+
+class MeasureError(Exception):
+    """The waveform can't give the figure: the bench failed, or its output is not what was asked for."""
+
+
+# Stimulus. An event is (time, PD, REFRESH, code); RST_N stays high (power-down resets the sequencer).
+
+def slots(codes, first_end=FIRST_END, slot=SLOT):
+    """Events and measurement windows for codes written one after another, the first during power-down."""
+    events = [(0.0, 1, 0, codes[0]), (PD_RELEASE, 0, 0, codes[0])]
+    windows, end = [], first_end
+    for index, code in enumerate(codes):
+        if index:
+            events.append((end, 0, 0, code))
+            end += slot
+        windows.append((end - GUARD - WINDOW, end - GUARD))
+    return events, windows, end
+
+
+def stimulus(bench):
+    """(events, windows, stop time) of a bench."""
+    if bench == "function":
+        return slots(FUNCTION_CODES)
+    if bench == "msb":
+        return slots(MSB_CODES)
+    if bench == "settle":
+        return slots(SETTLE_CODES, first_end=FIRST_END, slot=SETTLE_SLOT)
+    if bench == "wake":
+        end = PD_RELEASE + WAKE_FINAL
+        return [(0.0, 1, 0, WAKE_CODE), (PD_RELEASE, 0, 0, WAKE_CODE)], [(end - WINDOW, end)], end + GUARD
+    if bench == "offset":
+        return slots([MID_CODE])
+    if bench == "supply":
+        events = [(0.0, 1, 0, MID_CODE), (PD_RELEASE, 0, 0, MID_CODE), (PD_ASSERT, 1, 0, MID_CODE)]
+        end = PD_ASSERT + PD_SETTLE
+        return events, [(HOLD_START, HOLD_START + 10e-6), (end - 0.5e-6, end)], end + GUARD
+    if bench == "droop":
+        events = [(0.0, 1, 0, MID_CODE), (PD_RELEASE, 0, 0, MID_CODE)]
+        first = (DROOP_FIRST, DROOP_FIRST + 1e-6)
+        return events, [first, (first[0] + DROOP_SPAN, first[1] + DROOP_SPAN)], first[1] + DROOP_SPAN + GUARD
+    raise MeasureError(f"no stimulus for bench {bench!r}")
+
+
+def hold_cycles(path=RTL):
+    """The sequencer's hold limit, HOLD_CYCLES, as its source declares it."""
+    try:
+        found = re.findall(r"parameter\s+int\s+HOLD_CYCLES\s*=\s*(\d+)", path.read_text())
+    except OSError as error:
+        raise MeasureError(f"can't read the sequencer's source: {error}") from None
+    if len(set(found)) != 1:
+        raise MeasureError(f"{path}: HOLD_CYCLES is declared {len(found)} times, not once with one value")
+    return int(found[0])
+
+
+def vector_file(events):
+    """A d_source file: time, then RST_N PD REFRESH CODE0 .. CODE9 as strong logic levels."""
+    lines = ["* time RST_N PD REFRESH CODE0..CODE9 (written by benches/dacmeas.py stim; do not edit)"]
+    for time, pd, refresh, code in events:
+        if not 0 <= code <= 1023:
+            raise MeasureError(f"code {code} is not a 10-bit code")
+        bits = [1, pd, refresh] + [(code >> bit) & 1 for bit in range(10)]
+        lines.append(f"{time:.6e} " + " ".join(f"{bit}s" for bit in bits))
+    return "\n".join(lines) + "\n"
+
+
+# Reading a run.
+
+def read_wave(path, columns):
+    """{column: list} from an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing: the deck wrote no waveform")
+    lines = path.read_text().split("\n")
+    header = lines[0].split()
+    if not header or header[0] != "time":
+        raise MeasureError(f"{path}: the first line is not a header that starts with time")
+    missing = [name for name in columns if name not in header]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)}")
+    table = {name: [] for name in header}
+    for number, line in enumerate(lines[1:], 2):
+        if not line.strip():
+            continue
+        words = line.split()
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a row of numbers: {line.strip()[:60]}") from None
+        if len(values) != len(header) or not all(map(math.isfinite, values)):
+            raise MeasureError(f"{path}:{number}: {len(values)} numbers or a non-finite one, for {len(header)} columns")
+        for name, value in zip(header, values):
+            table[name].append(value)
+    times = table["time"]
+    if len(times) < 2 or any(b <= a for a, b in zip(times, times[1:])):
+        raise MeasureError(f"{path}: too few rows, or time does not rise")
+    return table
+
+
+def window_mean(times, values, start, stop):
+    """Mean of values over [start, stop], trapezoidal on the samples inside."""
+    inside = [(t, v) for t, v in zip(times, values) if start <= t <= stop]
+    if len(inside) < 2 or inside[-1][0] - inside[0][0] < 0.5 * (stop - start):
+        raise MeasureError(f"the window {start * 1e6:.3f} to {stop * 1e6:.3f} us is not in the run")
+    area = sum((t2 - t1) * (v1 + v2) / 2 for (t1, v1), (t2, v2) in zip(inside, inside[1:]))
+    return area / (inside[-1][0] - inside[0][0])
+
+
+def levels(table, windows, high):
+    """The output's mean in each window, after checking that READY is high throughout it."""
+    times, out, ready = table["time"], table["v(out)"], table["v(ready)"]
+    found = []
+    for start, stop in windows:
+        low = [t for t, r in zip(times, ready) if start <= t <= stop and r < high / 2]
+        if low:
+            raise MeasureError(f"READY is low at {low[0] * 1e6:.3f} us, in a measurement window: the code was not converted")
+        found.append(window_mean(times, out, start, stop))
+    return found
+
+
+def settled_after(times, values, start, stop, final, band):
+    """Time from start after which values stay within band of final, up to stop."""
+    last = None
+    for t, v in zip(times, values):
+        if start <= t <= stop and abs(v - final) > band:
+            last = t
+    if last is None:
+        return 0.0
+    later = [t for t in times if t > last]
+    return (later[0] if later else last) - start
+
+
+def rising_edges(times, values, threshold):
+    """Times where values cross threshold upward, by linear interpolation."""
+    edges = []
+    for (t1, v1), (t2, v2) in zip(zip(times, values), zip(times[1:], values[1:])):
+        if v1 < threshold <= v2:
+            edges.append(t1 + (threshold - v1) * (t2 - t1) / (v2 - v1))
+    return edges
+
+
+# The figures.
+
+def endpoint_fit(codes, volts):
+    """LSB' and {code: INL} through codes 0 and 1023."""
+    value = dict(zip(codes, volts))
+    if 0 not in value or 1023 not in value:
+        raise MeasureError("the end-point fit needs codes 0 and 1023")
+    lsb = (value[1023] - value[0]) / 1023
+    if lsb <= 0:
+        raise MeasureError(f"V(1023) - V(0) = {(value[1023] - value[0]) * 1e3:.4g} mV: the transfer is not rising")
+    return lsb, {code: (volts_k - value[0]) / lsb - code for code, volts_k in value.items()}
+
+
+def function_figures(codes, volts, vrefl, vrefh):
+    lsb, inl = endpoint_fit(codes, volts)
+    worst = max(inl, key=lambda code: abs(inl[code]))
+    ideal = (vrefh - vrefl) / 1024
+    return {
+        "inl_max_lsb": abs(inl[worst]),
+        "inl_worst_code": worst,
+        "offset_mv": (volts[codes.index(0)] - vrefl) * 1e3,
+        "gain_err_pct": (lsb / ideal - 1) * 100,
+    }
+
+
+def msb_figures(codes, volts):
+    lsb, _ = endpoint_fit(codes, volts)
+    value = dict(zip(codes, volts))
+    missing = [m for m in range(1, 32) if 32 * m - 1 not in value or 32 * m not in value]
+    if missing:
+        raise MeasureError(f"MSB boundaries {missing[:4]} lack a code")
+    steps = {m: (value[32 * m] - value[32 * m - 1]) / lsb for m in range(1, 32)}
+    worst = max(steps, key=lambda m: abs(steps[m] - 1))
+    lowest = min(steps, key=steps.get)
+    return {
+        "dnl_max_lsb": abs(steps[worst] - 1),
+        "dnl_worst_boundary": 32 * worst,
+        "step_min_lsb": steps[lowest],
+        "step_min_boundary": 32 * lowest,
+    }
+
+
+def settle_figures(table, windows, slot_starts, lsb, high):
+    """Settling from each update edge (the first SOT closing after each slot's start) to the slot's end."""
+    times, out = table["time"], table["v(out)"]
+    found = []
+    for (start, stop), slot_start in zip(windows, slot_starts):
+        final = window_mean(times, out, start, stop)
+        edges = [t for t in rising_edges(times, table["v(xdut.sot)"], high / 2) if slot_start <= t < start]
+        if not edges:
+            raise MeasureError(f"no update edge between {slot_start * 1e6:.3f} and {start * 1e6:.3f} us")
+        found.append(settled_after(times, out, edges[0], stop, final, lsb / 2))
+    return found
+
+
+def main(argv):
+    if len(argv) == 3 and argv[1] == "stim":
+        folder = Path(argv[2])
+        folder.mkdir(parents=True, exist_ok=True)
+        for bench in BENCHES:
+            (folder / f"{bench}.vec").write_text(vector_file(stimulus(bench)[0]))
+        return 0
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        raise MeasureError(f"usage: dacmeas.py stim DIR | dacmeas.py {'|'.join(BENCHES)}")
+    bench = argv[1]
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vrefl, vrefh, dvdd = (float(os.environ[f"SIGNOFF_{name}"]) for name in ("VREFL", "VREFH", "DVDD"))
+    except (KeyError, ValueError) as error:
+        raise MeasureError(f"the post needs SIGNOFF_DIR, SIGNOFF_VREFL, SIGNOFF_VREFH and SIGNOFF_DVDD: {error}") from None
+    events, windows, _ = stimulus(bench)
+    extra = {"settle": ["v(xdut.sot)"], "offset": ["v(xdut.xdac.busb)"], "supply": ["i(vavdd)"]}.get(bench, [])
+    table = read_wave(folder / "wave.dat", ["v(out)", "v(ready)"] + extra)
+    times, out = table["time"], table["v(out)"]
+    lsb = (vrefh - vrefl) / 1024
+    if bench in ("function", "msb"):
+        codes = [code for _, _, _, code in events[1:]]
+        volts = levels(table, windows, dvdd)
+        figures = function_figures(codes, volts, vrefl, vrefh) if bench == "function" else msb_figures(codes, volts)
+    elif bench == "settle":
+        levels(table, windows, dvdd)
+        starts = [PD_RELEASE] + [time for time, _, _, _ in events[2:]]
+        ups_downs = settle_figures(table, windows, starts, lsb, dvdd)
+        figures = {"t_settle_us": max(ups_downs[1:]) * 1e6, "t_settle_up_us": ups_downs[1] * 1e6,
+                   "t_settle_down_us": ups_downs[2] * 1e6}
+    elif bench == "wake":
+        (start, stop), = windows
+        final = levels(table, windows, dvdd)[0]
+        figures = {"t_wake_us": settled_after(times, out, PD_RELEASE, stop, final, lsb / 2) * 1e6, "final_mv": final * 1e3}
+    elif bench == "offset":
+        (start, stop), = windows
+        vout = levels(table, windows, dvdd)[0]
+        figures = {"vos_mv": (vout - window_mean(times, table["v(xdut.xdac.busb)"], start, stop)) * 1e3, "out_mv": vout * 1e3}
+    elif bench == "supply":
+        levels(table, windows[:1], dvdd)
+        hold, down = (-window_mean(times, table["i(vavdd)"], start, stop) for start, stop in windows)
+        figures = {"iavdd_ua": hold * 1e6, "ipd_na": down * 1e9}
+    else:
+        first, last = levels(table, windows, dvdd)
+        rate = (last - first) / DROOP_SPAN
+        per_ms = abs(rate) * 1e-3 / lsb
+        figures = {"droop_lsb_per_ms": per_ms, "i_top_pa": -CTOT * rate * 1e12,
+                   "droop_at_limit_lsb": per_ms * hold_cycles() * CLK_PERIOD * 1e3}
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv))
+    except MeasureError as error:
+        print(f"Error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,16 @@
+GEMSA probe: 10 us of the whole circuit at one corner, power-down released with code 1023 waiting.
+* Review finding R10: the seconds of wall time per simulated microsecond measured here budget every bench (README).
+* No row judges it; `make probe` times it.
+.include ../circuit/gemsa_top.sp
+.include fixture.sp
+.model gemsa_stim d_source input_file="$ROOT/build/stim/wake.vec"
+
+.control
+save v(out)
+tran 5n 10u
+meas tran probe_out_mv find v(out) at=10u
+let probe_out_mv = probe_out_mv*1000
+print probe_out_mv
+rusage time
+.endc
+.end

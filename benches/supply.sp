@@ -1,0 +1,18 @@
+GEMSA supply bench: AVDD current in hold at code 512, then in power-down.
+* Figures (post): iavdd_ua over 10 us of hold and ipd_na 50 us into power-down, IBIAS's source included. Rows supply_active, supply_powerdown.
+* The stimulus (codes, power-down) and the windows that benches/dacmeas.py measures come from one place,
+* benches/dacmeas.py; `make` writes the vector file. The deck only simulates and writes the waveform.
+.include ../circuit/gemsa_top.sp
+.include fixture.sp
+.model gemsa_stim d_source input_file="$ROOT/build/stim/supply.vec"
+
+.control
+save v(out) v(ready) i(vavdd)
+tran 5n 70.1u
+linearize v(out) v(ready) i(vavdd)
+set wr_singlescale
+set wr_vecnames
+wrdata wave.dat v(out) v(ready) i(vavdd)
+echo "supply bench: waveform written"
+.endc
+.end

@@ -1,0 +1,17 @@
+GEMSA update bench: one code change, 0 to 1023, with the phase controls saved, for the datasheet's picture of DIS, AZ and UPD.
+* No row reads it; `make plot` runs it at tt and tools/plot_update.py draws docs/update_tt.png from its waveform.
+* The stimulus is the settle bench's (benches/dacmeas.py).
+.include ../circuit/gemsa_top.sp
+.include fixture.sp
+.model gemsa_stim d_source input_file="$ROOT/build/stim/settle.vec"
+
+.control
+save v(out) v(ready) v(xdut.xdac.top) v(xdut.az) v(xdut.sot) v(xdut.sbt) v(xdut.sa4) v(xdut.xdac.busa)
+tran 5n 14u
+linearize v(out) v(ready) v(xdut.xdac.top) v(xdut.az) v(xdut.sot) v(xdut.sbt) v(xdut.sa4) v(xdut.xdac.busa)
+set wr_singlescale
+set wr_vecnames
+wrdata wave.dat v(out) v(ready) v(xdut.xdac.top) v(xdut.az) v(xdut.sot) v(xdut.sbt) v(xdut.sa4) v(xdut.xdac.busa)
+echo "update bench: waveform written"
+.endc
+.end

@@ -1,0 +1,202 @@
+// gemsa_seq: the GEMSA sequencer. From the 10 MHz clock it makes the discharge, auto-zero and
+// update phases of the LSB capacitor array, the wake-up after power-down or reset, and READY.
+//
+// Phases (cycles at 10 MHz) and the switches closed in each (1 = closed):
+//   WAKE     30  AZ, all SO and SOT, SEL     after reset or PD release; takes the place of DIS
+//   DIS       5  AZ, all SO and SOT, SEL     after a code change or a REFRESH
+//   GAP       1  AZ, SEL                     plates leave OUT before they meet a bus
+//   AZ       15  AZ, SA/SB by code bits, SBT, SEL
+//   OPEN_AZ   1  SA/SB, SBT, SEL             AZ opens first: bottom-plate sampling
+//   OPEN_BUS  1  SEL                         then the buses open
+//   HOLD      -  all SO and SOT, SEL         closing SO is the update edge
+// So the update edge comes 48 cycles after the reset synchroniser releases (WAKE) and 23 cycles
+// after a sequence starts (DIS); CODE adds its two synchroniser cycles: 2.3 us + 0.2 us after a
+// code change, 4.8 us + 0.2 us (5.0 us) after PD release.
+//
+// Reset (R3): PD = 1 or RST_N = 0 clears a two-flop synchroniser at once (asynchronous assert,
+// synchronous release), and its output resets the state. In reset AZ and every SO/SOT are closed
+// and SA, SB, SBT, SEL and READY are 0, so TOP, the plates and OUT rest together (the buffer pulls
+// OUT to VSS) and nothing floats, even when PD is shorter than a clock or the clock is stopped.
+//
+// CODE (R4) is asynchronous: two flops sample it and a value is accepted when the two agree, so
+// a word caught mid-change is never taken. The code register follows the accepted value through
+// power-down, WAKE, DIS and GAP and freezes from the first AZ cycle to the update edge; in HOLD a
+// new value starts DIS at once. A change while frozen is seen when HOLD begins, so it starts a new
+// sequence as soon as the current one ends. The CODE and REFRESH flops are reset by RST_N only,
+// not by PD, so that the code written during power-down is the one converted after it.
+//
+// REFRESH: the held output is charge frozen on TOP, which droops slowly (leakage of TOP), and
+// writing the same code again does nothing. A rising edge of REFRESH (after its two-flop
+// synchroniser) starts a new sequence at the unchanged code (DIS ... update edge). It is latched:
+// an edge during a sequence is taken when that sequence ends, like a code change. Holding REFRESH
+// high does nothing more: only an edge counts. An edge during power-down is dropped (the wake-up
+// converts anyway); REFRESH already high when RST_N is released counts as one edge.
+//
+// READY falls when a sequence starts (WAKE or DIS) and rises 20 cycles (2 us) after the update
+// edge if no change or REFRESH is pending (a change pending at the update edge starts DIS on the
+// next cycle, so READY stays low). The hold timer: READY falls again when the hold has
+// lasted HOLD_CYCLES cycles without a new update. The output stays held; a REFRESH or a new code
+// reruns the sequence. Maximum hold time with READY high: HOLD_CYCLES / f_CLK, by default
+// 8192 cycles = 819.2 us at 10 MHz, inside the 1 ms over which TOP's leakage budget (1 pA on 8 pF)
+// keeps the droop below 0.5 LSB.
+//
+// The outputs are a decode of the state register (plus the reset gate on SEL). Each drives a
+// block's input inverter through 1 kohm; the phase order above, with whole-cycle gaps, is what
+// guarantees break-before-make between AZ, the bus switches and the OUT switches.
+
+module gemsa_seq #(
+    parameter int HOLD_CYCLES = 8192  // READY times out after this many hold cycles (819.2 us)
+) (
+    input  logic        CLK,
+    input  logic        RST_N,
+    input  logic        PD,
+    input  logic        REFRESH,
+    input  logic [ 9:0] CODE,
+    output logic [31:0] SEL,
+    output logic [ 4:0] SA,
+    output logic        SBT,
+    output logic [ 4:0] SB,
+    output logic        SOT,
+    output logic [ 4:0] SO,
+    output logic        AZ,
+    output logic        READY
+);
+
+  // Phase lengths in cycles (architecture.md, "Sequencer").
+  localparam int N_WAKE = 30;
+  localparam int N_DIS = 5;
+  localparam int N_AZ = 15;
+  localparam int N_READY = 20;  // update edge to READY
+
+  // One counter serves the phases (counts up to 29) and the hold timer (up to HOLD_CYCLES).
+  localparam int CMAX = (HOLD_CYCLES > N_WAKE) ? HOLD_CYCLES : N_WAKE;
+  localparam int CW = $clog2(CMAX + 1);
+
+  typedef enum logic [2:0] {
+    S_WAKE     = 3'd0,
+    S_DIS      = 3'd1,
+    S_GAP      = 3'd2,
+    S_AZ       = 3'd3,
+    S_OPEN_AZ  = 3'd4,
+    S_OPEN_BUS = 3'd5,
+    S_HOLD     = 3'd6
+  } state_t;
+
+  state_t state, state_d;
+  logic [CW-1:0] cnt, cnt_d;
+  logic ref_pend;  // a REFRESH edge not yet served
+
+  // ---- reset: asynchronous assert, synchronous release (two flops) ----
+  logic arst;  // PD or RST_N low: the sequencer's reset request, acts without a clock
+  logic rst_q1, rst_n;
+  assign arst = PD | ~RST_N;
+
+  always_ff @(posedge CLK or posedge arst) begin
+    if (arst) begin
+      rst_q1 <= 1'b0;
+      rst_n  <= 1'b0;
+    end else begin
+      rst_q1 <= 1'b1;
+      rst_n  <= rst_q1;
+    end
+  end
+
+  // ---- CODE and REFRESH synchronisers, reset by RST_N only (they run through power-down) ----
+  logic [9:0] code_s1, code_s2, code_q;
+  logic ref_s1, ref_s2, ref_s3;
+  logic code_agree, code_frozen, code_new;
+
+  assign code_agree = (code_s1 == code_s2);  // two successive samples agree: a clean word
+  assign code_frozen = (state == S_AZ) || (state == S_OPEN_AZ) || (state == S_OPEN_BUS);
+  // A new value is taken only while not frozen; in HOLD it also starts a sequence.
+  assign code_new = code_agree && !code_frozen && (code_s2 != code_q);
+
+  always_ff @(posedge CLK or negedge RST_N) begin
+    if (!RST_N) begin
+      code_s1 <= '0;
+      code_s2 <= '0;
+      code_q  <= '0;
+      ref_s1  <= 1'b0;
+      ref_s2  <= 1'b0;
+      ref_s3  <= 1'b0;
+    end else begin
+      code_s1 <= CODE;
+      code_s2 <= code_s1;
+      if (code_new) code_q <= code_s2;
+      ref_s1 <= REFRESH;
+      ref_s2 <= ref_s1;
+      ref_s3 <= ref_s2;  // last synchronised value, for the rising edge
+    end
+  end
+
+  // ---- phase state machine, cycle counter, pending REFRESH ----
+  logic ref_rise, start, last;
+
+  assign ref_rise = ref_s2 & ~ref_s3;
+  // In HOLD a new code or a pending REFRESH starts a sequence at the next edge.
+  assign start = (state == S_HOLD) && (code_new || ref_pend || ref_rise);
+
+  always_comb begin
+    case (state)
+      S_WAKE:  last = (cnt == CW'(N_WAKE - 1));
+      S_DIS:   last = (cnt == CW'(N_DIS - 1));
+      S_AZ:    last = (cnt == CW'(N_AZ - 1));
+      default: last = 1'b1;  // GAP, OPEN_AZ, OPEN_BUS: one cycle; HOLD leaves on start
+    endcase
+  end
+
+  always_comb begin
+    state_d = state;
+    cnt_d   = cnt + CW'(1);
+    case (state)
+      S_WAKE:     if (last) state_d = S_GAP;
+      S_DIS:      if (last) state_d = S_GAP;
+      S_GAP:      state_d = S_AZ;
+      S_AZ:       if (last) state_d = S_OPEN_AZ;
+      S_OPEN_AZ:  state_d = S_OPEN_BUS;
+      S_OPEN_BUS: state_d = S_HOLD;
+      S_HOLD: begin
+        if (start) state_d = S_DIS;
+        else if (cnt == CW'(HOLD_CYCLES)) cnt_d = cnt;  // hold timer saturates
+      end
+      default:    state_d = S_WAKE;
+    endcase
+    if (state_d != state) cnt_d = '0;
+  end
+
+  always_ff @(posedge CLK or negedge rst_n) begin
+    if (!rst_n) begin
+      state    <= S_WAKE;  // WAKE runs from the first cycle after release
+      cnt      <= '0;
+      ref_pend <= 1'b0;
+    end else begin
+      state <= state_d;
+      cnt   <= cnt_d;
+      if (start) ref_pend <= 1'b0;  // the sequence starting now serves it
+      else if (ref_rise) ref_pend <= 1'b1;
+    end
+  end
+
+  // ---- outputs: a decode of the phase (1 = switch closed) ----
+  logic plates_on_out, az_closed, buses_on;
+  assign plates_on_out = (state == S_WAKE) || (state == S_DIS) || (state == S_HOLD);
+  assign az_closed = (state == S_WAKE) || (state == S_DIS) || (state == S_GAP) || (state == S_AZ);
+  assign buses_on = (state == S_AZ) || (state == S_OPEN_AZ);
+
+  always_comb begin
+    SEL = '0;
+    if (rst_n) SEL[code_q[9:5]] = 1'b1;  // taps open in reset; one tap pair otherwise
+  end
+
+  assign SA = buses_on ? code_q[4:0] : 5'b0;  // bit 1: plate to Bus A (upper tap)
+  assign SB = buses_on ? ~code_q[4:0] : 5'b0;  // bit 0: plate to Bus B (lower tap)
+  assign SBT = buses_on;  // the termination unit always on Bus B, never on Bus A
+  assign SO = plates_on_out ? 5'b11111 : 5'b0;
+  assign SOT = plates_on_out;
+  assign AZ = az_closed;  // state resets to WAKE, so AZ and SO are closed in reset
+  // READY: up from 20 cycles after the update edge until the hold timer ends; it falls when the
+  // state leaves HOLD (DIS), and does not rise at all on a cycle that already starts a sequence.
+  assign READY = (state == S_HOLD) && (cnt >= CW'(N_READY)) && (cnt < CW'(HOLD_CYCLES)) &&
+      !(start && (cnt == CW'(N_READY)));
+
+endmodule

@@ -1,0 +1,282 @@
+"""Short tests of the bench arithmetic in benches/dacmeas.py: known answers, both orders, bad input."""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import dacmeas  # noqa: E402
+
+VREFL, VREFH = 0.10, 0.35
+LSB = (VREFH - VREFL) / 1024
+
+
+def ideal(code):
+    return VREFL + code * LSB
+
+
+def test_endpoint_fit_known_bump():
+    codes = dacmeas.FUNCTION_CODES
+    volts = [ideal(c) + (0.3 * LSB if c == 512 else 0) for c in codes]
+    figures = dacmeas.function_figures(codes, volts, VREFL, VREFH)
+    assert figures["inl_max_lsb"] == pytest.approx(0.3, abs=1e-3)
+    assert figures["inl_worst_code"] == 512
+    assert figures["offset_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["gain_err_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_endpoint_fit_negative_bump_and_gain():
+    codes = dacmeas.FUNCTION_CODES
+    # 1 % more gain and a -0.6 LSB dip at code 341; the fit takes the gain out.
+    volts = [VREFL + 0.001 + c * LSB * 1.01 - (0.6 * LSB * 1.01 if c == 341 else 0) for c in codes]
+    figures = dacmeas.function_figures(codes, volts, VREFL, VREFH)
+    assert figures["inl_max_lsb"] == pytest.approx(0.6, abs=1e-3)
+    assert figures["inl_worst_code"] == 341
+    assert figures["offset_mv"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["gain_err_pct"] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_endpoint_fit_needs_endpoints_and_a_rising_transfer():
+    with pytest.raises(dacmeas.MeasureError):
+        dacmeas.endpoint_fit([1, 1023], [0.1, 0.35])
+    with pytest.raises(dacmeas.MeasureError):
+        dacmeas.endpoint_fit([0, 1023], [0.35, 0.1])
+
+
+@pytest.mark.parametrize("first, second", [(31, 16), (16, 31)])
+def test_msb_worst_boundary_in_both_orders(first, second):
+    codes = dacmeas.MSB_CODES
+    # Boundary `first` steps 0.2 LSB (DNL -0.8), boundary `second` 1.6 LSB (DNL +0.6).
+    shift = {}
+    for code in codes:
+        m = code // 32
+        shift[code] = (-0.8 * LSB if m >= first and code >= 32 * first else 0) + (0.6 * LSB if m >= second and code >= 32 * second else 0)
+    # Keep the end points ideal so that LSB' stays the ideal LSB: undo the shifts at 1023.
+    volts = [ideal(c) + shift[c] - (shift[1023] if c == 1023 else 0) for c in codes]
+    figures = dacmeas.msb_figures(codes, volts)
+    assert figures["dnl_max_lsb"] == pytest.approx(0.8, abs=2e-3)
+    assert figures["dnl_worst_boundary"] == 32 * first
+    assert figures["step_min_lsb"] == pytest.approx(0.2, abs=2e-3)
+    assert figures["step_min_boundary"] == 32 * first
+
+
+def test_msb_non_monotonic_step_is_negative():
+    codes = dacmeas.MSB_CODES
+    volts = [ideal(c) - (1.5 * LSB if 512 <= c < 1023 else 0) for c in codes]
+    figures = dacmeas.msb_figures(codes, volts)
+    assert figures["step_min_lsb"] == pytest.approx(-0.5, abs=2e-3)
+    assert figures["step_min_boundary"] == 512
+
+
+def test_msb_missing_boundary_fails():
+    codes = [c for c in dacmeas.MSB_CODES if c != 320]
+    with pytest.raises(dacmeas.MeasureError):
+        dacmeas.msb_figures(codes, [ideal(c) for c in codes])
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settled_after_exponential(sign):
+    tau, step, band = 100e-9, 0.25, LSB / 2
+    times = [i * 1e-9 for i in range(3000)]
+    values = [0.2 + sign * step * math.exp(-t / tau) for t in times]
+    expected = tau * math.log(step / band)
+    assert dacmeas.settled_after(times, values, 0.0, times[-1], 0.2, band) == pytest.approx(expected, rel=0.01)
+    # A glitch late in the run counts: settling is for good.
+    values[2500] += sign * LSB
+    assert dacmeas.settled_after(times, values, 0.0, times[-1], 0.2, band) == pytest.approx(2501e-9, rel=1e-6)
+
+
+def test_rising_edges_and_not_falling():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    values = [0.0, 1.0, 0.0, 0.0, 1.0]
+    assert dacmeas.rising_edges(times, values, 0.25) == pytest.approx([0.25, 3.25])
+
+
+def test_window_mean_and_window_outside_run():
+    times = [i * 0.125 for i in range(9)]
+    values = [2 * t for t in times]
+    assert dacmeas.window_mean(times, values, 0.25, 0.75) == pytest.approx(1.0)
+    with pytest.raises(dacmeas.MeasureError):
+        dacmeas.window_mean(times, values, 2.0, 3.0)
+
+
+def write_wave(path, rows, header="time v(out) v(ready)"):
+    path.write_text(" " + header + "\n" + "\n".join(" ".join(f"{v:.9e}" for v in row) for row in rows) + "\n")
+
+
+def test_read_wave_rejects_bad_files(tmp_path):
+    wave = tmp_path / "wave.dat"
+    with pytest.raises(dacmeas.MeasureError, match="missing"):
+        dacmeas.read_wave(wave, ["v(out)"])
+    wave.write_text("")
+    with pytest.raises(dacmeas.MeasureError, match="header"):
+        dacmeas.read_wave(wave, ["v(out)"])
+    write_wave(wave, [(0, 0.1, 1.2), (1e-9, 0.1, 1.2)])
+    with pytest.raises(dacmeas.MeasureError, match="no column"):
+        dacmeas.read_wave(wave, ["v(xdut.sot)"])
+    wave.write_text(" time v(out) v(ready)\n 0 0.1 1.2\n 1e-9 0.1 garbage\n")
+    with pytest.raises(dacmeas.MeasureError, match="not a row of numbers"):
+        dacmeas.read_wave(wave, ["v(out)"])
+    wave.write_text(" time v(out) v(ready)\n 0 0.1 1.2\n 1e-9 0.1\n")
+    with pytest.raises(dacmeas.MeasureError, match="columns"):
+        dacmeas.read_wave(wave, ["v(out)"])
+    write_wave(wave, [(0, 0.1, 1.2), (0, 0.1, 1.2)])
+    with pytest.raises(dacmeas.MeasureError, match="time does not rise"):
+        dacmeas.read_wave(wave, ["v(out)"])
+
+
+def synthetic_run(tmp_path, bench, volts_of, ready_low_at=None, step=20e-9):
+    """A wave.dat in which the output sits at volts_of(code) over each slot of the bench's stimulus."""
+    events, windows, stop = dacmeas.stimulus(bench)
+    rows, t = [], 0.0
+    changes = [(time, code) for time, _, _, code in events[1:]]
+    while t <= stop:
+        code = [c for time, c in changes if time <= t][-1] if t >= changes[0][0] else events[0][3]
+        ready = 0.0 if ready_low_at and abs(t - ready_low_at) < 1e-7 else 1.2
+        rows.append((t, volts_of(code), ready))
+        t += step
+    write_wave(tmp_path / "wave.dat", rows)
+
+
+def run_post(tmp_path, bench, env=None):
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VREFL="0.1", SIGNOFF_VREFH="0.35", SIGNOFF_DVDD="1.2")
+    environment.update(env or {})
+    return subprocess.run([sys.executable, str(ROOT / "benches/dacmeas.py"), bench], env=environment,
+                          capture_output=True, text=True)
+
+
+def figures(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.split("\n") if " = " in line}
+
+
+def test_post_function_end_to_end(tmp_path):
+    synthetic_run(tmp_path, "function", lambda code: ideal(code) + (0.4 * LSB if code == 682 else 0))
+    done = run_post(tmp_path, "function")
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["inl_max_lsb"] == pytest.approx(0.4, abs=1e-3)
+    assert found["inl_worst_code"] == 682
+
+
+def test_post_fails_when_ready_is_low_in_a_window(tmp_path):
+    _, windows, _ = dacmeas.stimulus("function")
+    synthetic_run(tmp_path, "function", ideal, ready_low_at=(windows[5][0] + windows[5][1]) / 2)
+    done = run_post(tmp_path, "function")
+    assert done.returncode == 1
+    assert "READY is low" in done.stderr
+    assert "inl_max_lsb" not in done.stdout
+
+
+def test_post_fails_without_wave_or_environment(tmp_path):
+    done = run_post(tmp_path, "msb")
+    assert done.returncode == 1 and "missing" in done.stderr
+    synthetic_run(tmp_path, "msb", ideal)
+    done = run_post(tmp_path, "msb", {"SIGNOFF_DVDD": ""})
+    assert done.returncode == 1 and "SIGNOFF_DVDD" in done.stderr
+
+
+def test_post_wake_known_settling(tmp_path):
+    tau, final = 0.5e-6, ideal(1023)
+    events, windows, stop = dacmeas.stimulus("wake")
+    release = dacmeas.PD_RELEASE
+    rows, t = [], 0.0
+    while t <= stop:
+        out = final - 0.25 * math.exp(-(t - release - 4e-6) / tau) if t > release + 4e-6 else 0.0
+        rows.append((t, out, 1.2 if t > release + 5.5e-6 else 0.0))
+        t += 10e-9
+    write_wave(tmp_path / "wave.dat", rows)
+    done = run_post(tmp_path, "wake")
+    assert done.returncode == 0, done.stderr
+    expected = 4e-6 + tau * math.log(0.25 / (LSB / 2))
+    assert figures(done.stdout)["t_wake_us"] == pytest.approx(expected * 1e6, rel=0.01)
+
+
+def test_post_settle_measures_from_the_update_edge(tmp_path):
+    events, windows, stop = dacmeas.stimulus("settle")
+    changes = [time for time, _, _, _ in events[2:]]
+    tau, rows, t = 0.2e-6, [], 0.0
+    update = [c + 2.5e-6 for c in changes]
+    while t <= stop:
+        up = t >= update[0] and t < changes[1]
+        out = ideal(1023) - 0.25 * math.exp(-(t - update[0]) / tau) if up else ideal(0)
+        woken = dacmeas.PD_RELEASE + 5.2e-6 <= t < changes[0]
+        sot = 1.2 if woken or update[0] <= t < changes[1] or t >= update[1] else 0.0
+        rows.append((t, out, 1.2, sot))
+        t += 5e-9
+    write_wave(tmp_path / "wave.dat", rows, header="time v(out) v(ready) v(xdut.sot)")
+    done = run_post(tmp_path, "settle")
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["t_settle_up_us"] == pytest.approx(tau * math.log(0.25 / (LSB / 2)) * 1e6, rel=0.02)
+    assert found["t_settle_down_us"] == pytest.approx(0.0, abs=1e-9)
+    assert found["t_settle_us"] == pytest.approx(found["t_settle_up_us"])
+
+
+def test_vector_file_bits_and_bad_code():
+    text = dacmeas.vector_file([(0.0, 1, 0, 0b1000000001)])
+    assert text.split("\n")[1].split() == ["0.000000e+00", "1s", "1s", "0s", "1s"] + ["0s"] * 8 + ["1s"]
+    with pytest.raises(dacmeas.MeasureError):
+        dacmeas.vector_file([(0.0, 0, 0, 1024)])
+
+
+def test_hold_cycles_reads_the_rtl_once(tmp_path):
+    assert dacmeas.hold_cycles() >= 1
+    source = tmp_path / "seq.sv"
+    source.write_text("module m #(parameter int HOLD_CYCLES = 100) ();\nendmodule\n")
+    assert dacmeas.hold_cycles(source) == 100
+    source.write_text("parameter int HOLD_CYCLES = 100\nparameter int HOLD_CYCLES = 200\n")
+    with pytest.raises(dacmeas.MeasureError, match="declared 2 times"):
+        dacmeas.hold_cycles(source)
+    with pytest.raises(dacmeas.MeasureError):
+        dacmeas.hold_cycles(tmp_path / "none.sv")
+
+
+def timed_rows(bench, columns, step=10e-9):
+    """Rows (time, *columns(t)) over a bench's whole stimulus."""
+    _, _, stop = dacmeas.stimulus(bench)
+    rows, t = [], 0.0
+    while t <= stop:
+        rows.append((t, *columns(t)))
+        t += step
+    return rows
+
+
+def test_post_offset_known_difference(tmp_path):
+    # OUT sits 0.3 mV above BUSB in hold; before the update edge it is elsewhere.
+    write_wave(tmp_path / "wave.dat", timed_rows("offset", lambda t: (0.2253 if t > 7e-6 else 0.1, 1.2 if t > 7e-6 else 0.0, 0.225)),
+               header="time v(out) v(ready) v(xdut.xdac.busb)")
+    done = run_post(tmp_path, "offset")
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["vos_mv"] == pytest.approx(0.3, abs=1e-6)
+
+
+def test_post_supply_takes_hold_and_power_down_windows(tmp_path):
+    # AVDD sources 30 uA in hold and 40 nA in power-down (ngspice's source current is negative when it supplies).
+    def columns(t):
+        return (0.2, 1.2 if t < dacmeas.PD_ASSERT else 0.0, -30e-6 if t < dacmeas.PD_ASSERT else -40e-9)
+    write_wave(tmp_path / "wave.dat", timed_rows("supply", columns), header="time v(out) v(ready) i(vavdd)")
+    done = run_post(tmp_path, "supply")
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["iavdd_ua"] == pytest.approx(30.0, rel=1e-6)
+    assert found["ipd_na"] == pytest.approx(40.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("slope", [+1.0, -1.0])
+def test_post_droop_rate_sign_and_limit(tmp_path, slope):
+    # 0.25 LSB/ms in either direction: I_TOP = -Ctot dOUT/dt.
+    rate = slope * 0.25 * LSB / 1e-3
+    write_wave(tmp_path / "wave.dat", timed_rows("droop", lambda t: (0.225 + rate * t, 1.2), step=50e-9))
+    done = run_post(tmp_path, "droop")
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["droop_lsb_per_ms"] == pytest.approx(0.25, rel=1e-4)
+    assert found["i_top_pa"] == pytest.approx(-dacmeas.CTOT * rate * 1e12, rel=1e-4)
+    assert math.copysign(1, found["i_top_pa"]) == -slope
+    limit_ms = dacmeas.hold_cycles() * dacmeas.CLK_PERIOD * 1e3
+    assert found["droop_at_limit_lsb"] == pytest.approx(0.25 * limit_ms, rel=1e-4)
