@@ -17,8 +17,11 @@ VREFL vrefl_src 0 {vrefl}
 RREFL vrefl_src vrefl 50
 
 * IBIAS: a 1 uA source on AVDD that stops when the pin opens (review finding R6). Behavioural, bench-only: it
-* carries 1 uA while the pin sits below AVDD and falls to zero as the opened pin rises to AVDD.
+* carries 1 uA while the pin sits below AVDD and falls to zero as the opened pin rises to AVDD. Its 100 Mohm output
+* resistance (about 5 nA more while the pin is in use, none once it is open) gives the opened pin a DC path: without
+* it the whole circuit's operating point in power-down failed at 1.08 V with some mismatch draws.
 BIBIAS avdd ibias I = {ibias}*tanh(V(avdd,ibias)/0.05)
+RIBIAS avdd ibias 100meg
 
 * The 10 MHz clock: 2 ns edges through 100 ohm.
 VCLK clk_src 0 PULSE(0 {dvdd} 0 2n 2n 48n 100n)
