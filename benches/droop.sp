@@ -8,7 +8,7 @@ GEMSA droop bench: code 512 held for 200 us; leakage onto the floating top plate
 
 .control
 save v(out) v(ready)
-tran 5n 221.1u
+tran 5n 221.1u uic
 linearize v(out) v(ready)
 set wr_singlescale
 set wr_vecnames

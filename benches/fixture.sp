@@ -2,6 +2,10 @@
 * the pin drivers and the 2 pF load around one gemsa_top (instance xdut). The deck that includes it names the
 * stimulus: a d_source model "gemsa_stim" reading a vector file that `make` writes from benches/dacmeas.py.
 * Every element here is the bench's, not the macro's.
+* The decks start their transient with uic, from every node at 0 V with power-down asserted, as at power-up: the
+* event-driven operating point of the whole circuit failed every stepping method at 1.08 V with some mismatch draws,
+* and ngspice's fallback then repeats, and leaves the digital stimulus unknown. The first microsecond in power-down
+* lets the supplies and bias come up before PD is released.
 
 * Defaults for a run by hand; the sign-off tool appends each corner's values, which win.
 .param vdd=1.2 dvdd=1.2 vrefl=0.10 vrefh=0.35 ibias=1u

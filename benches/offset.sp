@@ -8,7 +8,7 @@ GEMSA offset bench: wake-up and one update at code 512, where the ideal output i
 
 .control
 save v(out) v(ready) v(xdut.xdac.busb)
-tran 5n 9.1u
+tran 5n 9.1u uic
 linearize v(out) v(ready) v(xdut.xdac.busb)
 set wr_singlescale
 set wr_vecnames

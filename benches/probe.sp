@@ -7,7 +7,7 @@ GEMSA probe: 10 us of the whole circuit at one corner, power-down released with 
 
 .control
 save v(out)
-tran 5n 10u
+tran 5n 10u uic
 meas tran probe_out_mv find v(out) at=10u
 let probe_out_mv = probe_out_mv*1000
 print probe_out_mv

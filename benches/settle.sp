@@ -8,7 +8,7 @@ GEMSA settle bench: the whole circuit steps its output 0 to 1023 to 0 into 2 pF.
 
 .control
 save v(out) v(ready) v(xdut.sot)
-tran 5n 25.1u
+tran 5n 25.1u uic
 linearize v(out) v(ready) v(xdut.sot)
 set wr_singlescale
 set wr_vecnames

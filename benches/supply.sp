@@ -8,7 +8,7 @@ GEMSA supply bench: AVDD current in hold at code 512, then in power-down.
 
 .control
 save v(out) v(ready) i(vavdd)
-tran 5n 70.1u
+tran 5n 70.1u uic
 linearize v(out) v(ready) i(vavdd)
 set wr_singlescale
 set wr_vecnames

@@ -8,7 +8,7 @@ GEMSA wake bench: power-down is released with code 1023 waiting.
 
 .control
 save v(out) v(ready)
-tran 5n 41.1u
+tran 5n 41.1u uic
 linearize v(out) v(ready)
 set wr_singlescale
 set wr_vecnames

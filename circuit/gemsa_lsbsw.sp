@@ -24,14 +24,20 @@
 * In hold the only device on TOP is XAZ1 with its gate at VSS: no TOP-side dummy, no PMOS, so no
 * gate held high over TOP (gate tunnelling would droop TOP). With MID clamped to VCM, XAZ1 sees
 * VDS = TOP - VCM (the buffer's offset, since TOP = VCM + Vos in hold), not the up to 0.25 V across
-* XAZ2. Series Ron at slow_cold: 0.84 kohm at 0.10 V, where TOP always sits (budget 1 kohm).
-* XAZ1 is the smallest that keeps that budget, since its charge injection onto TOP scales with its
-* width: TOP steps by -0.18 mV (-1.5 fC on 8 pF) at tt when AZ opens (-0.15 mV slow_cold,
-* -0.22 mV fast_hot), so the output sits about +0.18 mV high at every code (budget 0.2 mV at tt).
-* Leakage into TOP in hold at fast_hot (ff, 85 C, 1.32 V): 0.16 pA with TOP at VCM, for OUT at
-* 0.10 or 0.35 V; it grows by 1.4 pA per mV of TOP - VCM (XAZ1's off conductance at VDS ~ 0), so
-* the 1 pA budget holds for a buffer offset below about 0.6 mV. A thick-oxide XAZ1 would leak far
-* less (0.06 pA/mV for 10 um) but injects about 8 fC (1 mV) at the same Ron; see the design notes.
+* XAZ2. XAZ1 is thick oxide (sg13_hv_nmos): TOP's leakage in hold is its off conductance at VDS ~ 0
+* times the buffer's offset. A thin-oxide XAZ1 (1.5/0.13 um) passed 1.46 pA per mV of TOP - VCM at
+* fast_hot (ff, 85 C, 1.32 V): 0.8 pA at the buffer's systematic -0.57 mV, 2.9 pA at 2 mV. The
+* thick-oxide 1.5/0.45 um passes 0.014 pA per mV: 0.03 pA at 2 mV, 0.001 pA at 0 mV, for OUT at 0.10
+* or 0.35 V. Its size is set by charge injection against the AZ loop, not by leakage: at a given Ron
+* a thick-oxide device injects about six times the charge of a thin one, so it is narrow, and the
+* series Ron at 0.10 V (where TOP always sits) is 5.1 kohm at slow_cold, 5.2 kohm at tt and 1.08 V,
+* 3.8 kohm at tt (0.84, 0.78, 0.62 kohm with the thin 1.5 um): above the plan's 1 kohm budget,
+* whose purpose, the AZ loop's stability, still holds. The loop keeps 62 deg of phase margin at
+* fast_hot, its worst corner (67 deg with the thin 1.5 um; a thick 1.0 um gave 59 deg), and TOP
+* settles to 10 uV in 1.0 us of the 1.5 us AZ phase (0.75 us with the thin switch). TOP steps by
+* -0.11 mV (-1 fC on 8 pF) at tt and 1.08 V when AZ opens (-0.09 mV slow_cold, -0.20 mV fast_hot;
+* the thin 1.5 um gave -0.15/-0.13/-0.22 mV), so the output sits about +0.12 mV high at every code
+* (budget 0.2 mV at tt).
 * Break-before-make from the one AZ control, without a clock: XAZ1's gate (G1) falls first, XAZ2's
 * (G2) falls only once G1 is below an n threshold, and the clamp's gate (G3) rises only after G2 is
 * low; closing, G3 falls before G1 rises, and G2 rises after G1.
@@ -147,12 +153,12 @@ XIAZP AZB AZ DVDD DVDD sg13_lv_pmos w=1u l=0.13u $ input inverter p: as XIBTP
 XTAZN AZ1 AZB VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ second inverter n: one NOR input to drive
 XTAZP AZ1 AZB DVDD DVDD sg13_lv_pmos w=1u l=0.13u $ second inverter p: 2x n
 * G1 = NOR(AZB, G3): XAZ1 opens first, as soon as AZB rises, and closes only with the clamp open.
-XG1NA G1 AZB VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ NOR n: pulls G1 low (about 1.5 um of gate) in < 0.2 ns
+XG1NA G1 AZB VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ NOR n: pulls G1 low (XAZ1 and XG1B gates, a few fF) in < 0.2 ns
 XG1NB G1 G3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ NOR n: holds G1 low while the clamp is on
 XG1PA G1X AZB DVDD DVDD sg13_lv_pmos w=2u l=0.13u $ NOR p: two in series, so 2x the inverter's p
 XG1PB G1 G3 G1X DVDD sg13_lv_pmos w=2u l=0.13u $ NOR p: as XG1PA
-* G1B = not G1 with a low threshold (strong n, weak p): rises only once G1 is near the n threshold,
-* i.e. once XAZ1 (whose source sits 0.10 V up) is off; the threshold tracks XAZ1's over corners.
+* G1B = not G1 with a low threshold (strong n, weak p): rises only once G1 is near a thin-oxide n
+* threshold, below the thick-oxide XAZ1's (whose source also sits 0.10 V up), so XAZ1 is off first.
 XG1BN G1B G1 VSS VSS sg13_lv_nmos w=1u l=0.13u $ strong n: holds G1B low until G1 nears Vth
 XG1BP G1B G1 DVDD DVDD sg13_lv_pmos w=0.3u l=1u $ weak p (long L): pulls G1B up only when the n lets go
 * G2 = NOR(G1B, G3): XAZ2 opens only after XAZ1 is off, so MID stays on OUT (low impedance) while
@@ -167,7 +173,7 @@ XG3NB G3 G2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ NOR n: clamp off while XAZ2 is
 XG3PA G3X AZ1 DVDD DVDD sg13_lv_pmos w=1u l=0.13u $ NOR p: two in series, small load
 XG3PB G3 G2 G3X DVDD sg13_lv_pmos w=1u l=0.13u $ NOR p: as XG3PA
 * The switch devices.
-XAZ1 TOP G1 MID VSS sg13_lv_nmos w=1.5u l=0.13u $ TOP side: smallest W for the 1 kohm budget; injection ~ W
-XAZ2 MID G2 OUT VSS sg13_lv_nmos w=8u l=0.13u $ OUT side, wide for Ron; its injection goes to MID and OUT only
+XAZ1 TOP G1 MID VSS sg13_hv_nmos w=1.5u l=0.45u $ TOP side, thick oxide: 0.014 pA/mV off; narrow: injection ~ W vs Ron (PM)
+XAZ2 MID G2 OUT VSS sg13_lv_nmos w=8u l=0.13u $ OUT side, about 0.1 kohm of the series Ron; its injection goes to MID and OUT only
 XAZ3 MID G3 VCM VSS sg13_lv_nmos w=0.5u l=0.13u $ clamp: holds MID at VCM in hold against XAZ2's leakage
 .ends gemsa_lsbsw

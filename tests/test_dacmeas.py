@@ -280,3 +280,15 @@ def test_post_droop_rate_sign_and_limit(tmp_path, slope):
     assert math.copysign(1, found["i_top_pa"]) == -slope
     limit_ms = dacmeas.hold_cycles() * dacmeas.CLK_PERIOD * 1e3
     assert found["droop_at_limit_lsb"] == pytest.approx(0.25 * limit_ms, rel=1e-4)
+
+
+@pytest.mark.parametrize("bench", dacmeas.BENCHES)
+def test_each_deck_runs_to_the_end_of_its_stimulus(bench):
+    # The deck's transient must cover the windows that dacmeas.py measures, and not run far past them.
+    import re
+    deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+    stops = re.findall(r"(?m)^tran\s+\S+\s+([\d.]+)u\b", deck)
+    assert len(stops) == 1, f"{bench}.sp has {len(stops)} tran lines"
+    assert f'$ROOT/build/stim/{bench}.vec' in deck
+    _, _, stop = dacmeas.stimulus(bench)
+    assert stop <= float(stops[0]) * 1e-6 <= stop + 0.2e-6
