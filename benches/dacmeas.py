@@ -32,7 +32,7 @@ from pathlib import Path
 CLK_PERIOD = 100e-9       # the bench clock, 10 MHz
 PD_RELEASE = 1.037e-6     # power-down released off the clock's edges (the sequencer synchronises it)
 FIRST_END = 9.037e-6      # end of the first slot: wake (5.0 us + 0.2 us synchroniser) plus settling
-SLOT = 4.0e-6             # a code change: 2.3 us + 0.2 us to the update edge, then 1.1 us of settling before the window
+SLOT = 5.0e-6             # a code change: 2.3 to 2.5 us to the update edge, READY 2 us later, then the window
 WINDOW = 0.3e-6           # the output is averaged over the last 0.3 us of a slot ...
 GUARD = 0.05e-6           # ... ending 50 ns before the next change
 

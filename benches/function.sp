@@ -8,7 +8,7 @@ GEMSA function bench: the whole circuit, driven by its sequencer, writes twelve 
 
 .control
 save v(out) v(ready)
-tran 5n 53.1u uic
+tran 5n 64.1u uic
 linearize v(out) v(ready)
 set wr_singlescale
 set wr_vecnames

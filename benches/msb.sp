@@ -8,7 +8,7 @@ GEMSA msb bench: the whole circuit writes codes 0 and 1023 and both codes of eac
 
 .control
 save v(out) v(ready)
-tran 5n 261.1u uic
+tran 5n 324.1u uic
 linearize v(out) v(ready)
 set wr_singlescale
 set wr_vecnames

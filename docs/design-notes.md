@@ -69,7 +69,7 @@ once by hand and not kept in the project; the project's own benches are in bench
   vntol 1e-7): dnl_max_lsb 0.00190, step_min_lsb 0.99810 (1286 s). Every tolerance halved: 0.00208 and 0.99902
   (1519 s). The largest change of any of the 31 steps is 0.0026 LSB and of any of the 64 levels 0.89 uV, within the
   0.02 LSB asked. With no mismatch every step is within 0.003 LSB of 1 LSB, so this shows the numerical accuracy
-  only. (The msb and function slots were then shortened from 5 to 4 us; that run was not repeated.)
+  only.
 - **R7, mixed supplies (supply and wake benches, fast_hot).** (AVDD, DVDD) = (1.32, 1.08): iavdd_ua 45.1,
   ipd_na 5.92, t_wake_us 5.38. (1.08, 1.32): iavdd_ua 44.8, ipd_na 4.48, t_wake_us 5.37. All within their limits.
 - **R3, a 20 ns PD pulse between two clock edges (whole circuit, tt, code 682).** The AZ control closes 2.5 ns after
@@ -77,3 +77,6 @@ once by hand and not kept in the project; the project's own benches are in bench
   synchroniser's release) and OUT is within 0.5 LSB of its final value after 5.22 us. OUT before and after: both
   266.5524 mV. Seen in the same run: after the release OUT dips to -58 mV for about 0.4 us, and during the first
   wake-up it overshoots to 521 mV at tt (392 to 405 mV at fast_hot) before it settles to VCM; the datasheet states it.
+- **Shorter code slots rejected.** With 4 us slots (to cut the msb bench from 324 to 261 us) READY, which rises 2 us
+  after the update edge, was still low in the measurement window (function bench, tt): a window before READY would
+  also leave the output less time to settle than the R11 run had. The slots stay at 5 us.
