@@ -45,9 +45,9 @@ MSB-boundary steps are monotonic by construction.
 | maximum hold time with READY high | HOLD_CYCLES = 8192 cycles: 819.2 us |
 
 During the discharge and auto-zero phases the output sits near VREFL (0.10 V): a step of up to 0.25 V follows every
-update edge. On release from power-down the output first overshoots while the buffer starts (to 521 mV at tt and
-392 to 405 mV at fast_hot, in the recorded runs of docs/design-notes.md, schematic) and comes to VREFL within about
-1.5 us, well before the update edge (docs/update_tt.png, made by `make plot` from the update bench at tt on the schematic).
+update edge. On release from power-down the output first overshoots while the buffer starts (to 356 mV, 1.7 us after the
+release, in the update bench at tt on the schematic) and is within 1 mV of VREFL 3.3 us after the release, before
+the update edge (docs/update_tt.png, made by `make plot` from the same run).
 
 The held output is charge frozen on the array's top plate, which leaks. READY falls when the hold has lasted
 HOLD_CYCLES clock cycles (819.2 us at 10 MHz) without a new update; the output stays held. A rising edge on REFRESH,

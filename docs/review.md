@@ -8,7 +8,7 @@ their status are in the README's table of results.
 | id | finding | what the project does | test or run that covers it |
 |---|---|---|---|
 | R1 | Gate tunnelling and leakage onto the floating top plate TOP droop the held output. | Input pair sg13_hv_pmos (thick oxide); AZ switch an NMOS-only T-switch whose middle node is clamped to VCM in hold, so no device on TOP has its gate high in hold; no dummy on TOP. | droop bench at fast_hot: rows droop (droop_lsb_per_ms) and droop_at_hold_limit; i_top_pa printed; wake row at every corner. |
-| R2 | Noise: kT/C on both plates, VCM noise and the buffer's noise sum past 70 uV. | VCM is the VREFL pin; Ctot 8 pF; Cc 8 pF (cap_cmim). | noise bench at 85 C: prints vn_frozen_uv (AZ loop, all frequencies) and vn_hold_uv (hold loop) and their sum vn_uv, row noise. |
+| R2 | Noise: kT/C on both plates, VCM noise and the buffer's noise sum past 70 uV. | VCM is the VREFL pin; Ctot 8 pF; Cc 9.8 pF (cap_cmim); 10 pF on OUT inside the buffer and degenerated sinks, mirror and load cut the hold loop's noise (docs/design-notes.md, note 16). | noise bench at 85 C: prints vn_frozen_uv (AZ loop, all frequencies) and vn_hold_uv (hold loop) and their sum vn_uv, row noise. |
 | R3 | A PD pulse shorter than a clock, or PD with the clock stopped, leaves the sequencer in hold with TOP floating. | PD is an asynchronous-assert, synchronous-release reset; in reset AZ and every SO close and SA/SB open. | tests/test_seq.py (Icarus): 20 ns PD pulse, PD with the clock stopped, release; the sign-off's logic bench runs the same. One transistor run of a 20 ns PD pulse at tt, recorded in docs/design-notes.md. |
 | R4 | CODE written during power-down or across a clock edge converts a stale or mixed word. | CODE through two flops, accepted when two samples agree; the register follows it through PD, WAKE and DIS and freezes from AZ to the update edge. | tests/test_seq.py: code during PD, during WAKE, mid-sequence, and a change skewed across a clock edge. |
 | R5 | The NMOS output stage near OUT = 0.10 V loses gain and bows INL. | First-stage gain of several hundred (cascoded mirror load); the model will take A(OUT). | loop bench prints a0_db_010 and a0_db_035 at every corner; rows function_tt and function_corners. |
@@ -18,5 +18,5 @@ their status are in the README's table of results.
 | R9 | The wake count left out DIS and the synchroniser. | WAKE (30 cycles) takes the place of DIS: update edge 48 cycles after the two-flop release, 5.0 us. | tests/test_seq.py (update edge 48 + 2 cycles after release); wake row at every corner. |
 | R10 | CI time: the locked rows ask for thousands of simulated microseconds. | Agreement only at slow_cold (in the lock); bridges drive each block's input inverter through 1 kohm; a 10 us probe first. | `make probe` (benches/probe.sp); the README records seconds per simulated us and each bench's cost. |
 | R11 | msb and agree at default tolerances are wrong by more than the DNL measured. | reltol 1e-4, vntol 0.1 uV, abstol 0.1 pA, Gear (signoff/gemsa.toml). | One halved-tolerance msb run at tt, recorded in docs/design-notes.md: no step moved by more than 0.0026 LSB. |
-| R12 | The sg13_hv_pmos pair needs headroom at slow_cold. | Wide pair (100/1 um each), well on its common source, tail sized for about 0.1 V. | loop and wake rows at slow_cold. |
+| R12 | The sg13_hv_pmos pair needs headroom at slow_cold. | Wide pair (400/1 um each), well on its common source, tail sized for about 0.1 V. | loop and wake rows at slow_cold. |
 | S1 | The held output droops without limit while READY stays high, and writing the same code again does nothing. | REFRESH pin: its rising edge (two-flop synchronised) reruns the sequence at the unchanged code; the sequencer drops READY after HOLD_CYCLES = 8192 cycles (819.2 us at 10 MHz) of hold; the datasheet states that maximum hold time. | tests/test_seq.py (REFRESH reruns at the same code; READY falls after HOLD_CYCLES); droop bench row droop_at_hold_limit (the drift over the hold limit within 0.5 LSB at fast_hot). |
