@@ -8,9 +8,9 @@ used flip-around on an auto-zeroed PMOS-input Miller buffer (charge scaling), af
 section 10.2). A SystemVerilog sequencer runs the discharge, auto-zero and update phases and the wake-up from
 power-down; in ngspice it runs inside d_cosim through Verilator.
 
-Status: the whole circuit, every analog block as transistors, works at the typical corner on the schematic. Nothing is
-drawn yet. CI runs every bench at every corner its rows name; what is missed or not built is listed in
-signoff/pending. The datasheet (first cut) is docs/datasheet.md.
+Status: the whole circuit, every analog block as transistors, works on the schematic and meets every built row at
+every corner its row names. Nothing is drawn yet; the error model and the sequencer's flow are not built. CI runs every
+bench at every corner its rows name; what is not built is listed in signoff/pending, which CI prints. The datasheet (first cut) is docs/datasheet.md.
 
 ## Block diagram
 
@@ -49,7 +49,32 @@ tools/gmid.py from the kit's models).
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the sign-off run of the whole project on the schematic (`make test` in CI, on a clean
+clone, 24 December 2026; its verdict: SIGNOFF OPEN, every failure on the pending list). Worst corner first, the other
+corners after it; nothing is drawn yet, so no figure comes from an extracted layout, and the error model is not built.
+
+| row | limit | figure (schematic) | corners, other figures | bench | status |
+|---|---|---|---|---|---|
+| function_tt: end-point INL over the written codes | <= 1 LSB | 0.035 LSB | tt | function | met |
+| function_corners | <= 1 LSB | 0.081 LSB (fast_hot) | slow_cold 0.049, tt 0.035 | function | met |
+| msb_dnl: largest MSB-boundary DNL | <= 0.5 LSB | 0.0147 LSB (tt) | slow_cold 0.0112, fast_hot 0.0108 | msb | met |
+| msb_monotonic: smallest MSB-boundary step | >= 0 LSB | 0.985 LSB (tt) | slow_cold 0.989, fast_hot 0.996 | msb | met |
+| settle: full-scale step to 0.5 LSB, 2 pF | <= 2 us | 1.078 us (slow_cold) | tt 0.898, fast_hot 0.763 | settle | met |
+| offset after auto-zero, mean +/- 3 sigma, 40 seeds, 1.08 V | +/-0.5 mV | 0.115 mV (tt) | slow_cold 0.077 | offset | met |
+| wake: PD release to 0.5 LSB | <= 10 us | 6.04 us (slow_cold) | tt 5.86, fast_hot 5.73 | wake | met |
+| phase_margin, worse of the AZ and hold loops | >= 55 deg | 66.1 deg (fast_hot) | tt 74.6, slow_cold 70.9; GBW 2.16 to 3.34 MHz; A(0.10 V) 78.9 to 86.9 dB | loop | met |
+| supply_active, AVDD, tt | <= 50 uA | 47.3 uA | tt (48.7 at fast_hot, no row) | supply | met |
+| supply_powerdown, AVDD, fast_hot | <= 100 nA | 8.9 nA | fast_hot (0.29 at tt, no row) | supply | met |
+| noise at 85 C, rms, with kT/C (.noise estimate) | <= 70 uV | 66.3 uV (fast_hot) | tt 62.7, slow_cold 60.0; frozen 34.0 to 38.7, hold loop 49.4 to 53.8 | noise | met |
+| droop at code 512 (project's own) | <= 0.5 LSB/ms | 0.015 LSB/ms (i_top 0.030 pA) | fast_hot | droop | met |
+| droop over the hold limit, 819.2 us (project's own) | <= 0.5 LSB | 0.012 LSB | fast_hot | droop | met |
+| logic_bench, logic_reset (sequencer in Icarus) | 0 | 0 and 0 | RTL | logic | met |
+| model_yield, model_agreement | >= 0.95; <= 0.15 LSB | not measured | slow_cold | model, agree | pending: the error model is not built |
+| flow_violations, flow_setup, flow_hold | 0; >= 0 ns | not measured | | flow | pending: the sequencer's flow is not built |
+| msb_dnl_extracted (the unit array's own configuration) | <= 0.5 LSB | not measured | | msb | pending: the array is not drawn |
+
+The offset row's figure is the bench's OUT - BUSB at code 512 (the buffer's residual after auto-zero, before trim);
+the function bench's own offset at code 0 is 0.44 to 0.64 mV and its gain error -0.28 to -0.34 % (same run).
 
 ## Commands
 
@@ -80,7 +105,25 @@ kit is missing.
 
 ## Simulation cost and CI time
 
-CI_COST
+The last CI run (on a clean clone, with an empty HOME, 8 cores) took 1182 s (19.7 minutes) from set-up to the
+verdict; the sign-off itself 1170 s. Each bench's cost in that run, wall seconds per run (eight simulations ran at
+once), from the run folders' times:
+
+| bench | simulated | runs | seconds a run | seconds per simulated us |
+|---|---|---|---|---|
+| msb | 324.1 us | 3 corners | 994 to 1021 | 3.1 |
+| function | 64.1 us | 3 | 186 to 193 | 2.9 to 3.0 |
+| offset | 9.1 us | 2 corners x 40 seeds | 27 to 28 mean (33 max) | 2.9 to 3.1 |
+| droop | 221.1 us | fast_hot | 467 | 2.1 |
+| supply | 70.1 us | tt, fast_hot | 170 to 194 | 2.4 to 2.8 |
+| wake | 41.1 us | 3 | 100 to 104 | 2.4 to 2.5 |
+| settle | 25.1 us | 3 | 64 to 75 | 2.5 to 3.0 |
+| loop, noise (.ac, .noise) | - | 3 each | 10 to 18 | - |
+
+The msb bench (64 codes at 5 us each) is the run's long pole at about 17 minutes a corner, against the plan's budget
+of 10 minutes for one msb sweep (review finding R10): the 5 us code slot is kept because READY rises 2 us after the
+update edge and the level is read after it (docs/design-notes.md). The R10 probe (`make probe`, 10 us of gemsa_top at
+tt) read 4.4 to 5.6 s per simulated us alone, with the earlier buffer.
 
 ## Layout of the project
 

@@ -5,9 +5,9 @@ measurements. It sets a programmable offset of 0.10 V to 0.35 V (VREFL to VREFH)
 of its gain stage. Five MSBs come from a 32-unit rppd string; five LSBs from a binary cap_cmim array used flip-around
 on an auto-zeroed PMOS-input Miller buffer; an on-macro sequencer runs the discharge, auto-zero and update phases.
 
-Status: the whole circuit works at the typical corner on the schematic. Nothing is drawn yet; corners and mismatch
-are run by CI but not yet closed. Every figure below names the run that made it; the README's table of results is the
-current list.
+Status: the whole circuit works on the schematic and meets every built row of the specification at every corner its
+row names (CI sign-off run, 24 December 2026). Nothing is drawn yet; the error model (yield over 40 seeds) is not
+built. Every figure below names the run that made it; the README's table of results is the current list.
 
 ## Transfer function
 
