@@ -105,9 +105,9 @@ kit is missing.
 
 ## Simulation cost and CI time
 
-CI on a clean clone, with an empty HOME, on 8 cores, took 1182 s and 1191 s in two runs of the same circuit (about
-20 minutes) from set-up to the verdict, the sign-off itself 1170 s and 1177 s; both printed the same figures. Each bench's cost in the first run, wall seconds per run (eight simulations ran at
-once), from the run folders' times:
+CI on a clean clone, with an empty HOME, on 8 cores, took 1182 s and 1191 s in two runs of the same circuit (about 20
+minutes) from set-up to the verdict, the sign-off itself 1170 s and 1177 s; both printed the same figures. Each
+bench's cost in the first run, wall seconds per run (eight simulations ran at once), from the run folders' times:
 
 | bench | simulated | runs | seconds a run | seconds per simulated us |
 |---|---|---|---|---|
