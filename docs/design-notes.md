@@ -30,6 +30,7 @@ once by hand and not kept in the project; the project's own benches are in bench
    Fix: 1.5/0.13 um, -0.18 mV at tt (-0.15 slow_cold, -0.22 fast_hot). Slowing its gate's fall cut injection by at
    most 10 % and, slower still, let the OUT side open first: dropped. The OUT-side device is gated by the TOP side's
    gate being low, so the T-switch opens TOP first with no clock.
+   (The thin-oxide 1.5/0.13 um device was later replaced by a thick-oxide one: note 17.)
 7. **READY fell one cycle before DIS** in the first RTL: fixed so that it falls at DIS.
 
 ## Buffer and bias
@@ -80,6 +81,15 @@ once by hand and not kept in the project; the project's own benches are in bench
     power-down switch ran 9 % low, fixed by feeding it from AVDD; a load unit copied through a resistor unequal to
     the sinks' unit ran the load at 12.8 uA instead of 14, fixed by equal units. The buffer's VBN pin is no longer
     used inside it (the pin stays, so the wiring of gemsa_dac and the benches is unchanged).
+
+17. **The thin-oxide TOP-side AZ device leaked 1.46 pA per mV of TOP - VCM at fast_hot** (scratch run, ff, 85 C,
+    1.32 V): 0.8 pA at the buffer's systematic -0.57 mV of that time and 2.9 pA at 2 mV, against the plan's 1 pA budget
+    for TOP, so the held output's droop hung on the buffer's offset. Fix: XAZ1 thick oxide (sg13_hv_nmos 1.5/0.45 um),
+    0.014 pA per mV. At a given Ron it injects about six times the charge, so it is kept narrow and the T-switch's
+    series Ron at 0.10 V is 5.1 kohm at slow_cold, above the plan's 1 kohm: the budget's purpose, the AZ loop's
+    stability, still holds (loop bench, pm_az_deg 66 deg at fast_hot in the CI run). TOP steps by -0.11 mV at tt and
+    1.08 V when AZ opens (-0.09 slow_cold, -0.20 fast_hot; scratch runs with the buffer before note 16); the droop
+    bench at fast_hot reads 0.015 LSB/ms (CI run, schematic).
 
 ## Recorded runs outside CI (schematic)
 

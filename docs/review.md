@@ -7,7 +7,7 @@ their status are in the README's table of results.
 
 | id | finding | what the project does | test or run that covers it |
 |---|---|---|---|
-| R1 | Gate tunnelling and leakage onto the floating top plate TOP droop the held output. | Input pair sg13_hv_pmos (thick oxide); AZ switch an NMOS-only T-switch whose middle node is clamped to VCM in hold, so no device on TOP has its gate high in hold; no dummy on TOP. | droop bench at fast_hot: rows droop (droop_lsb_per_ms) and droop_at_hold_limit; i_top_pa printed; wake row at every corner. |
+| R1 | Gate tunnelling and leakage onto the floating top plate TOP droop the held output. | Input pair sg13_hv_pmos (thick oxide); AZ switch an NMOS-only T-switch whose middle node is clamped to VCM in hold, its TOP-side device thick oxide (0.014 pA per mV of TOP - VCM at fast_hot, design note 17), so no device on TOP has its gate high in hold; no dummy on TOP. | droop bench at fast_hot: rows droop (droop_lsb_per_ms) and droop_at_hold_limit; i_top_pa printed; wake row at every corner. |
 | R2 | Noise: kT/C on both plates, VCM noise and the buffer's noise sum past 70 uV. | VCM is the VREFL pin; Ctot 8 pF; Cc 9.8 pF (cap_cmim); 10 pF on OUT inside the buffer and degenerated sinks, mirror and load cut the hold loop's noise (docs/design-notes.md, note 16). | noise bench at 85 C: prints vn_frozen_uv (AZ loop, all frequencies) and vn_hold_uv (hold loop) and their sum vn_uv, row noise. |
 | R3 | A PD pulse shorter than a clock, or PD with the clock stopped, leaves the sequencer in hold with TOP floating. | PD is an asynchronous-assert, synchronous-release reset; in reset AZ and every SO close and SA/SB open. | tests/test_seq.py (Icarus): 20 ns PD pulse, PD with the clock stopped, release; the sign-off's logic bench runs the same. One transistor run of a 20 ns PD pulse at tt, recorded in docs/design-notes.md. |
 | R4 | CODE written during power-down or across a clock edge converts a stale or mixed word. | CODE through two flops, accepted when two samples agree; the register follows it through PD, WAKE and DIS and freezes from AZ to the update edge. | tests/test_seq.py: code during PD, during WAKE, mid-sequence, and a change skewed across a clock edge. |
