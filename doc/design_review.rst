@@ -1,0 +1,154 @@
+GEMSA design review
+===================
+
+The plan was reviewed before any circuit (findings R1 to R12), the second review of the plan added S1,
+and the first landed circuit was reviewed on the schematic at all three corners (D1 to D7). Each row
+gives the failing case, its severity, what the project did about it, and the test or run that covers
+it. A bench named here is a plain deck in benches/ run by the sign-off configuration signoff/gemsa.toml
+unless the row says otherwise; its figures are in the README's table of results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - R1
+     - Hold at fast_hot: gate tunnelling and leakage onto the floating top plate TOP droop the held
+       output (about 70 pA on 4 pF moves OUT by 0.5 LSB in 6 to 40 us).
+     - serious
+     - Input pair sg13_hv_pmos; AZ switch an NMOS-only T-switch whose middle node is clamped to VCM
+       in hold, its TOP-side device thick oxide (design note 17); no dummy on TOP; maximum hold time
+       in the datasheet.
+     - droop bench at fast_hot, rows droop and droop_at_hold_limit, i_top_pa printed; wake row at
+       every corner; planted fault fault_circuit_switch (clamp left open in hold) caught by the
+       droop row.
+   * - R2
+     - Noise at 85 C: kT/C on both plates, VCM noise and the buffer's noise sum to 72 to 95 uV
+       against 70 uV.
+     - serious
+     - VCM is the VREFL pin; Ctot 8 pF; Cc 9.8 pF; 10 pF on OUT inside the buffer and degenerated
+       sinks, mirror and load (design note 16).
+     - noise bench at every corner at 85 C: vn_frozen_uv (AZ loop, worst of codes 0, 512 and 1023),
+       vn_hold_uv and their sum vn_uv, row noise.
+   * - R3
+     - A PD pulse shorter than a clock, or PD with the clock stopped, leaves the sequencer in hold
+       with TOP floating and converts nothing after release.
+     - serious
+     - PD is an asynchronous-assert, synchronous-release reset; in reset AZ and every SO close and
+       SA/SB open.
+     - logic bench (rows logic_bench and logic_reset): 20 ns PD pulse, PD with the clock stopped,
+       release; PD-pulse bench, a 20 ns pulse in hold at tt on the whole circuit (``make pdpulse``),
+       recorded in the design notes.
+   * - R4
+     - CODE written during power-down or across a clock edge converts a stale or mixed word.
+     - serious
+     - CODE through two flops, accepted when two samples agree; the register follows it through PD,
+       WAKE and DIS and freezes from AZ to the update edge.
+     - logic bench: code during PD, during WAKE, mid-sequence, and a change skewed across a clock
+       edge.
+   * - R5
+     - The NMOS output stage near OUT = 0.10 V loses gain and bows INL.
+     - serious
+     - Folded-cascode first stage, gain of several hundred; thick-oxide output device.
+     - loop bench prints a0_db_010, a0_db_0225 and a0_db_035 at every corner; rows function_tt and
+       function_corners.
+   * - R6
+     - Power-down grounded IBIAS, so a real 1 uA source on AVDD kept flowing.
+     - serious
+     - A series switch opens IBIAS in power-down; the benches feed IBIAS from a source on AVDD that
+       stops when the pin opens.
+     - supply bench, row supply_powerdown, with that source counted in AVDD's current.
+   * - R7
+     - With AVDD 1.32 V and DVDD 1.08 V the AVDD-side power-down buffer leaks.
+     - moderate
+     - gemsa_pdls, a cross-coupled level shifter from DVDD to AVDD with no static current.
+     - supply and wake benches at (AVDD, DVDD) = (1.32, 1.08) and (1.08, 1.32) at both extremes,
+       ``make crossings``, recorded in the design notes.
+   * - R8
+     - The hold loop has no DC path, so .op rails OUT and .ac and .noise linearise a saturated
+       stage.
+     - serious
+     - A labelled bench-only 1 Gohm path from OUT to TOP less the held charge's voltage, in the loop
+       and noise benches only (1 Tohm would let TOP's pA leakage move the operating point by volts).
+     - loop and noise benches print op_check_mv; the noise bench fails above 20 mV.
+   * - R9
+     - The wake count left out DIS and the synchroniser.
+     - moderate
+     - WAKE (30 cycles) takes the place of DIS; the update edge comes 4.9 to 5.0 us after PD release.
+     - logic bench (update edge after release); wake row at every corner.
+   * - R10
+     - CI time: the locked rows ask for thousands of simulated microseconds.
+     - serious
+     - Agreement only at slow_cold; bridges drive each block's input inverter through 1 kohm;
+       seconds per simulated us measured on a 10 us probe first.
+     - ``make probe``; the README records the closing CI run's CPU-minutes and wall time (see D2).
+   * - R11
+     - msb and agree at default tolerances are wrong by more than the DNL measured.
+     - serious
+     - Tolerances tight enough that halving them moves no figure by more than 0.02 LSB.
+     - one halved-tolerance msb run at tt, repeated after each change to the simulation settings,
+       recorded in the design notes.
+   * - R12
+     - The sg13_hv_pmos pair needs headroom at slow_cold (0.84 V source-gate at 4 uA in 20/1 um).
+     - serious
+     - Wide pair (400/1 um each), well on its common source, tail sized for about 0.1 V.
+     - loop and wake rows at slow_cold; ``make crossings``.
+   * - S1
+     - The held output droops without limit while READY stays high, and writing the same code again
+       does nothing.
+     - serious
+     - REFRESH pin, whose rising edge reruns the sequence at the unchanged code; READY falls after
+       HOLD_CYCLES = 8192 cycles of hold (819.2 us at 10 MHz), stated in the datasheet.
+     - logic bench (REFRESH reruns, READY times out); row droop_at_hold_limit at fast_hot.
+   * - D1
+     - AZ-loop phase margin with the real string and tap selector: 49.0 to 53.2 deg at codes 0 and
+       1023 (the 8 pF array behind the AZ T-switch's 3.5 to 5 kohm, a pole near 5 MHz); the bench's
+       5 kohm stand-ins hid it.
+     - serious
+     - Miller Cc from 9.8 to 13.5 pF, which lowers the crossover below the pole (design note 18):
+       61.6 deg at worst over the three corners and M = 0, 16 and 31, 56.3 deg at worst over the
+       crossings.
+     - loop bench with the real string and tap selector at M = 0, 16 and 31, pm_deg the worst, row
+       phase_margin at every corner; noise bench's frozen part at its worst code.
+   * - D2
+     - CPU: the whole run used about 200 CPU-minutes, the msb transient 80 time points a clock
+       cycle; CI has 120 minutes and may have 2 cores.
+     - serious
+     - xtrtol 7, chgtol 1e-12, a 20 ns largest step and a triangle bench clock, 5 time points a
+       cycle in hold (design note 19): one msb sweep alone at tt 407 s, against 741 s with 5 ns clock
+       edges and 1286 s before any change; the loop bench solves with KLU (design note 20).
+     - ``make test`` CPU time recorded in the README; msb sweep alone timed; R11 rerun with the
+       present settings (``make halved``).
+   * - D3
+     - Code change to update edge is 2.5 to 2.6 us, not 2.3 to 2.5 us; READY rose 90 ns before the
+       msb and function windows opened.
+     - minor
+     - Timing corrected in the datasheet and the sequencer's header; the windows moved later after
+       READY.
+     - datasheet timing table; dacmeas.py fails on READY low in a window (its tests).
+   * - D4
+     - The droop bench's i_top_pa divided by the nominal 8 pF at fast_hot, where cap_bcs gives
+       7.2 pF.
+     - minor
+     - The bench takes the corner's Ctot from the kit's capacitance per area.
+     - droop bench; tests of dacmeas.py.
+   * - D5
+     - The settle bench's falling half is the recovery from VCM after DIS, not a full-scale fall.
+     - minor
+     - Labelled as such in the bench and the datasheet.
+     - settle bench (t_recover_us is that recovery); tests of dacmeas.py.
+   * - D6
+     - The project's pytest reran the sequencer bench, which the sign-off's logic rows already judge.
+     - minor
+     - The wrapper is removed; the bench stays a sign-off command bench.
+     - logic rows.
+   * - D7
+     - The review table sat at docs/review.md; test inputs were made inline.
+     - minor
+     - doc/ is the one documents folder with this table; test inputs the project writes go in
+       tests/cases/.
+     - this table; tests/cases/.

@@ -91,23 +91,91 @@ once by hand and not kept in the project; the project's own benches are in bench
     1.08 V when AZ opens (-0.09 slow_cold, -0.20 fast_hot; scratch runs with the buffer before note 16); the droop
     bench at fast_hot reads 0.015 LSB/ms (CI run, schematic).
 
-## Recorded runs outside CI (schematic)
+18. **The auto-zero loop kept 49 to 52 deg of phase margin at the code ends** (review D1), while the loop bench,
+    with 5 kohm resistors standing in for the string and tap selector at code 16, read 66 to 78 deg. At M = 0 every
+    plate sits on Bus B, which is the VREFL pin through one tap switch, and at M = 31 the data plates sit on Bus A,
+    the VREFH pin through one: a stiff bus makes the 8 pF array an AC ground behind the AZ T-switch's 4 to 5 kohm, a
+    pole near 4 MHz, against a 2.2 to 2.8 MHz crossover with Cc at 9.8 pF. The loop bench now loads the loop with the
+    real string and tap selector at M = 0, 16 and 31 and prints the worst. Attempts (scratch runs, schematic):
+    Cc 12.2 pF with Rz 40 um and a 2.25 um XAZ1; Rz 50 um with Cc 12.2 pF, 63 deg at fast_hot but 48 deg in the hold
+    loop at slow_cold (Rz gm2 is about 1.8 times higher there, which flattens |T| near 1); a 2.25 um XAZ1 alone, 3.7
+    deg more at fast_hot for about 1.5 times the injection. Fix: Cc 13.5 pF (cap_cmim 95 x 95 um) with Rz back at
+    38 um and XAZ1 back at 1.5 um, which lowers the crossover. Loop bench with the extracted array: pm_deg 61.6 deg
+    (slow_cold, M = 0), 61.7 (fast_hot, M = 0), 63.9 (tt, M = 0); the hold loop 75.0 to 85.7 deg; lowest GBW
+    1.82 MHz (fast_hot). A rising full-scale step slews more slowly, at about 0.5 V/us.
+19. **CI's CPU time, about 200 CPU-minutes** (review D2), with the msb bench at 80 time points a 100 ns clock cycle.
+    The points went to the clock: each corner of the bench clock's PULSE is a breakpoint, after which ngspice
+    restarts at a tenth of the step before it, and with XSPICE devices present ngspice lowers trtol from 7 to 1
+    unless xtrtol is set. At chgtol's default of 1e-14 the CLK pin's 10 fF behind 100 ohm also failed the
+    truncation test at every clock corner. Fix, in steps (msb bench, tt, extracted array): xtrtol 7, chgtol 1e-12, a
+    20 ns largest step, 5 ns clock edges, 741 s (76,308 time points); then the clock as a triangle whose rising
+    crossing of half DVDD falls where the 5 ns edge's did, 407 s (23,481 points), no level moved by more than 4.1 uV.
+    In hold the triangle leaves 5 time points a cycle, set by the 20 ns largest step, against about 23. The
+    halved-tolerance run with all of this is below. Not taken: a 50 ns largest step (a 19 us cut of the msb bench,
+    3.5 times faster) let CLK's bridge, which reads the pin only at time points, miss the clock, and the sequencer
+    never woke; a sine clock gave no fewer Newton iterations on the probe (3,539 against 3,458); vntol 1e-6 (the
+    default) saved 9 % on the msb bench at tt; a 33 ns largest step saved 20 % but the bridge then saw the clock up
+    to 33 ns late and READY rose too late for the first window (the bench's post failed, as it should).
+    The first clean-clone CI run with all of this, eight simulations at once on eight cores, used 104 CPU-minutes
+    (6,238 s of user time for set-up, build and `make test`; 22 minutes of wall time), over the 90 asked: beside
+    each other the runs slow each other down (msb bench at tt 532 s in that run, 414 s alone; an offset draw about
+    15 s against 10.6 s). Fix: `make test` runs at most four simulations at once. The closing run's figures are in
+    the README.
+20. **The loop bench took about 4.4 CPU-minutes a corner** once it carried five copies of the whole DAC with the real
+    string, tap selector and extracted array (loop bench at tt, slow_cold and fast_hot: 796 s of user time). Its
+    matrix is large and sparse. Fix: the deck solves with KLU, 168 s instead of 267 s at tt with every figure equal to
+    eight digits. (The noise bench keeps the default solver: KLU breaks .noise in this ngspice.)
 
-The R11, R7 and R3 runs below were made with the buffer as it was before note 16 (Cc 8 pF, no capacitor on OUT);
-they have not been repeated with the present buffer.
+## Unit array layout
 
-- **R11, tolerances (msb bench, tt, nominal draw, 5 us slots).** As configured (reltol 1e-4, abstol 1e-13,
-  vntol 1e-7): dnl_max_lsb 0.00190, step_min_lsb 0.99810 (1286 s). Every tolerance halved: 0.00208 and 0.99902
-  (1519 s). The largest change of any of the 31 steps is 0.0026 LSB and of any of the 64 levels 0.89 uV, within the
-  0.02 LSB asked. With no mismatch every step is within 0.003 LSB of 1 LSB, so this shows the numerical accuracy
-  only.
-- **R7, mixed supplies (supply and wake benches, fast_hot).** (AVDD, DVDD) = (1.32, 1.08): iavdd_ua 45.1,
-  ipd_na 5.92, t_wake_us 5.38. (1.08, 1.32): iavdd_ua 44.8, ipd_na 4.48, t_wake_us 5.37. All within their limits.
-- **R3, a 20 ns PD pulse between two clock edges (whole circuit, tt, code 682).** The AZ control closes 2.5 ns after
-  PD rises and OUT is below 10 mV after 6.3 ns; the update edge follows 4.963 us after PD falls (48 cycles after the
-  synchroniser's release) and OUT is within 0.5 LSB of its final value after 5.22 us. OUT before and after: both
-  266.5524 mV. Seen in the same run: after the release OUT dips to -58 mV for about 0.4 us, and during the first
-  wake-up it overshoots to 521 mV at tt (392 to 405 mV at fast_hot) before it settles to VCM (the datasheet gives the present buffer's figure from the update bench).
-- **Shorter code slots rejected.** With 4 us slots (to cut the msb bench from 324 to 261 us) READY, which rises 2 us
-  after the update edge, was still low in the measurement window (function bench, tt): a window before READY would
-  also leave the output less time to settle than the R11 run had. The slots stay at 5 us.
+21. **pSD.b at the tie strip.** The first substrate-tie strip left a notch in pSD, which the kit's DRC flagged as
+    pSD.b. Fix: each strip's pSD is one rectangle over its Activ with 0.1 um to spare on every side.
+22. **The wide-metal space check missed gaps between two wide lines.** The project's rule script first measured
+    spaces with KLayout's shielded check, in which the coincident edges of a line and its own wide part hide every
+    gap between two wide lines. Fix: the check runs unshielded; the test cases hold a wide line on either side.
+23. **An LU.b test case measured from the wrong edge.** The generated 19.9 and 20.1 um cases first placed the tie
+    at that distance from the N+ area's near edge, so both passed; the rule counts every part of the N+ area. Fix:
+    the N+ area's far edge lies at that distance, and the 20.1 um case fails.
+24. **A linear gradient leaves one unit's share at the odd taps.** The string is folded so that a linear gradient
+    across it cancels at the even taps; at the odd taps it leaves one unit's share, at most 0.40 LSB for a gradient
+    of 0.01 % per um (computed from the placement, not simulated). The extracted msb bench at tt reads its largest
+    MSB-boundary DNL at boundary 32 (0.028 LSB), where Bus B is the VREFL pin itself.
+
+## Recorded runs outside CI
+
+Made with the present circuit (buffer Cc 13.5 pF) and the present benches (triangle clock, xtrtol 7, chgtol 1e-12),
+with the array extracted from its layout and every other block on the schematic, on 24 December 2026. Each names
+its make target; the runs' folders are under build/records/.
+
+- **R11, tolerances (`make halved`: msb bench, tt, nominal draw).** As configured (reltol 1e-4, abstol 1e-13, vntol
+  1e-7, chgtol 1e-12, trtol 7): dnl_max_lsb 0.02784, step_min_lsb 0.97216 (407 s). With reltol, abstol, vntol and
+  chgtol halved and trtol 3 (ngspice reads xtrtol as a whole number): 0.02895 and 0.97105 (1534 s, 57,089 time
+  points). The largest change of any of the 31 boundary steps is 0.0073 LSB and of any of the 64 levels 2.3 uV,
+  within the 0.02 LSB asked.
+- **Crossings (`make crossings`: loop, supply, wake and settle benches).** Every figure meets its row; the auto-zero
+  loop at M = 0 is the lowest phase margin at every crossing. (The loop runs here still carried 5 fF tap-wire
+  estimates on top of the extracted array, since removed.)
+
+| crossing | pm_deg (M = 0) | GBW MHz | t_wake_us | t_settle_us (up; recovery) | iavdd_ua | ipd_na |
+|---|---|---|---|---|---|---|
+| slow_cold: ss, -40 C, 1.08 V | 61.6 | 2.53 | 6.10 | 1.108; 0.773 | 45.3 | 0.061 |
+| ff_hot_low: ff, 85 C, 1.08 V | 56.3 | 1.67 | 6.04 | 1.058; 0.558 | 47.7 | 7.03 |
+| ss_rc_bcs: ss, -40 C, 1.08 V, res and cap bcs | 56.5 | 2.56 | 5.91 | 0.935; 0.543 | 45.4 | 0.061 |
+| ff_rc_wcs: ff, 85 C, 1.08 V, res and cap wcs | 70.0 | 1.77 | 6.07 | 1.062; 0.808 | 48.5 | 8.90 |
+| ss_a132_d108: ss, -40 C, AVDD 1.32, DVDD 1.08 | 59.9 | 2.80 | 5.68 | 0.694; 0.743 | 46.8 | 0.094 |
+| ss_a108_d132: ss, -40 C, AVDD 1.08, DVDD 1.32 | 66.0 | 3.10 | 6.09 | 1.113; 0.787 | 45.3 | 0.061 |
+| ff_a132_d108: ff, 85 C, AVDD 1.32, DVDD 1.08 | 57.1 | 1.72 | 6.00 | 1.018; 0.562 | 48.7 | 8.90 |
+| ff_a108_d132: ff, 85 C, AVDD 1.08, DVDD 1.32 | 60.8 | 1.76 | 6.03 | 1.037; 0.571 | 47.7 | 7.03 |
+
+  Limits: phase margin at least 55 deg, wake at most 10 us, settling at most 2 us, power-down current at most
+  100 nA (the active current's 50 uA row stands at tt only). The last four rows are review finding R7's mixed
+  supplies at both extremes: power-down current and wake-up do not move with DVDD.
+- **R3, a 20 ns PD pulse between two clock edges (`make pdpulse`: whole circuit, tt, code 682).** OUT before the pulse
+  266.51 mV, after the sequencer's wake and update 266.52 mV (0.026 LSB apart); within 0.5 LSB of the level after
+  5.78 us from the end of the pulse.
+- **Mismatch (`make mismatch`: msb bench, slow_cold, three fixed draws).** Largest MSB-boundary DNL and smallest
+  step of each draw: 0.0436 LSB (boundary 32) and 0.956 LSB (boundary 32); 0.0143 (32) and 0.986 (32); 0.0102
+  (736) and 0.995 (800). Limits 0.5 LSB and 0 LSB.
+- **Shorter code slots rejected** (earlier run, before the present buffer). With 4 us slots (to cut the msb bench
+  from 324 to 261 us) READY, which rises 2 us after the update edge, was still low in the measurement window
+  (function bench, tt). The slots stay at 5 us, and each window now opens at least 0.2 us after READY rises.

@@ -5,9 +5,10 @@ measurements. It sets a programmable offset of 0.10 V to 0.35 V (VREFL to VREFH)
 of its gain stage. Five MSBs come from a 32-unit rppd string; five LSBs from a binary cap_cmim array used flip-around
 on an auto-zeroed PMOS-input Miller buffer; an on-macro sequencer runs the discharge, auto-zero and update phases.
 
-Status: the whole circuit works on the schematic and meets every built row of the specification at every corner its
-row names (CI sign-off run, 24 December 2026). Nothing is drawn yet; the error model (yield over 40 seeds) is not
-built. Every figure below names the run that made it; the README's table of results is the current list.
+Status: the whole circuit, with the unit array extracted from its drawn layout and the other blocks as transistors on
+the schematic, meets every built row of the specification at every corner its row names (CI sign-off run, 24 December
+2026). The other blocks are not drawn yet; the error model (yield over 40 seeds) is not built. Every figure below names
+the run that made it; the README's table of results is the current list.
 
 ## Transfer function
 
@@ -39,18 +40,21 @@ MSB-boundary steps are monotonic by construction.
 
 | event | time |
 |---|---|
-| code change to update edge | 23 cycles + 2 synchroniser cycles: 2.3 to 2.5 us |
-| PD release to update edge | 48 cycles + 2 synchroniser cycles: 5.0 us |
+| code change to update edge | up to 1 cycle to the first sampling edge, then 25 cycles: 2.5 to 2.6 us |
+| PD release to update edge | up to 1 cycle to the first edge, then 49 cycles: 4.9 to 5.0 us |
 | update edge to READY | 20 cycles: 2.0 us |
 | maximum hold time with READY high | HOLD_CYCLES = 8192 cycles: 819.2 us |
 
 During the discharge and auto-zero phases the output sits near VREFL (0.10 V): a step of up to 0.25 V follows every
-update edge. On release from power-down the output first overshoots while the buffer starts (to 356 mV, 1.7 us after the
-release, in the update bench at tt on the schematic) and is within 1 mV of VREFL 3.3 us after the release, before
-the update edge (docs/update_tt.png, made by `make plot` from the same run).
+update edge. A falling code therefore falls at the discharge, and after its update edge the output only recovers
+from the switching; the settling row's full-scale step is the rise from VREFL to code 1023.
+
+On release from power-down the output first overshoots while the buffer starts (to 374 mV, 1.66 us after the
+release, in the update bench at tt with the array extracted and the other blocks on the schematic) and is within 1 mV
+of VREFL 3.31 us after the release, before the update edge (doc/update_tt.png, made by `make plot` from the same run).
 
 The held output is charge frozen on the array's top plate, which leaks. READY falls when the hold has lasted
 HOLD_CYCLES clock cycles (819.2 us at 10 MHz) without a new update; the output stays held. A rising edge on REFRESH,
-or a new code, reruns the conversion (2.5 us, with the output at VREFL meanwhile). The drift over that time at the
+or a new code, reruns the conversion (2.5 to 2.6 us, with the output at VREFL meanwhile). The drift over that time at the
 fast, hot corner is the droop bench's droop_at_limit_lsb (README). With the clock stopped, the hold timer stops too
 and READY stays high: keep CLK running, or refresh before each measurement.
