@@ -22,7 +22,7 @@
 * 85 C, 0.10 LSB. The kit draws each unit at 1 % / sqrt(area in um2) = 0.078 % (budget 0.1 %);
 * the worst binary weight C4/Ctot then errs by 0.078 % x sqrt(16 x 16 / 32) / 32 = 0.007 %,
 * 0.002 LSB over a tap step. Each unit is its own instance (no m=) so that the 32 units draw
-* their own mismatch; PLUS (top plate, Metal3) on TOP.
+* their own mismatch; PLUS (top plate, TopMetal1) on TOP.
 *
 .subckt gemsa_array VREFL VREFH T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18
 + T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 TOP BT B0 B1 B2 B3 B4 VSS

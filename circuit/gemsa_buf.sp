@@ -4,7 +4,7 @@
 * source (no gate tunnelling onto TOP, R1; no body effect, R12), folded into degenerated NMOS sinks with
 * NMOS cascodes and a degenerated PMOS mirror (a folded cascode: the pair keeps 0.23-0.58 V across it,
 * and stage 1 gains several hundred, R5). Stage 2: NMOS common source (thick oxide, weak inversion: gain
-* ~10 even at OUT = 0.10 V) with a degenerated PMOS current-source load. Miller Cc (cap_cmim, 9.8 pF, R2)
+* ~10 even at OUT = 0.10 V) with a degenerated PMOS current-source load. Miller Cc (cap_cmim, 13.5 pF, R2)
 * with nulling Rz (rppd), and 10 pF from OUT to VSS inside the block.
 * Why folded: with the mirror load on the pair's drains, the pair's drain sits at the output
 * stage's VGS and the pair had 0.13 V left at fast_hot (stage-1 gain 24, A(0.10 V) 46 dB).
@@ -20,7 +20,8 @@
 * 1 uA). VBN is no longer used here (the sinks have their own degenerated unit below); the pin stays
 * so that gemsa_dac and the benches keep their wiring.
 * Slew: upward, XL's 14 uA feeds Cc's current and 10 pF + 2 pF + the array, so a rising step slews at
-* ~0.6 V/us; falling is faster (settle bench, tt: 0.90 us up, 0.49 us down; 0.48 us before XCO).
+* about 14 uA / (Cc + C(OUT)), 0.5 V/us. DIS brings OUT down to VCM before every update, so a falling
+* code only recovers from the update's switching (settle bench, tt: 1.05 us up, 0.68 us to recover).
 * Power-down (PD high, PDB low, both at AVDD levels): thick-oxide series PMOS switches cut the tail,
 * the cascode mirror, the bias units and the output stage from AVDD (thin-oxide ones leak tens of nA at
 * fast_hot), VBP high (from gemsa_bias) cuts the rest, the output stage's gate is held at VSS and OUT
@@ -126,13 +127,18 @@ XRLN SLN VSS VSS rppd w=0.5u l=97.5u b=2
 XSWL SL PD AVDD AVDD sg13_hv_pmos w=40u l=0.45u ng=4
 * --- compensation ---
 * rppd 1 x 38 um: Rz ~9.9 kohm, ~2.8 / gm2, near (1 + C(OUT)/Cc) / gm2: the left-half-plane zero sits
-* near the output pole, which XCO moved down; PM 66-75 deg (loop bench), lowest GBW 2.16 MHz (AZ loop,
-* fast_hot). Rz's noise reaches OUT as ~kT Rz gm2 / C(OUT) (23 uV, tt): 35 um gave 0.7 uV less but
-* left the AZ loop's GBW 2.09 MHz at fast_hot; 16 um with 4 pF on OUT gave PM 42 deg there
+* near the output pole, which XCO moved down. Rz gm2 is roughly 1.8x higher at slow_cold than at
+* fast_hot (rppd wcs and cold, gm2 ~ 1/UT), so a larger Rz that helps fast_hot flattens |T| near 1
+* at slow_cold: 50 um with Cc 12.2 pF gave 63 deg at fast_hot but 48 deg in the hold loop at
+* slow_cold (scratch runs at each corner's process and temperature, 1.2 V).
+* Rz's noise reaches OUT as ~kT Rz gm2 / C(OUT) (23 uV, tt)
 XRZ N1 NZ VSS rppd w=1u l=38u b=0
-* cap_cmim 81 x 81 um: Cc = 9.8 pF (R2), up from 8 pF with the tail, so the GBW stays ~2.1-2.6 MHz;
-* bottom plate on the low-impedance OUT
-XCC NZ OUT cap_cmim w=81u l=81u
+* cap_cmim 95 x 95 um: Cc = 13.5 pF (R2). At the code ends the AZ loop sees the 8 pF array as an AC
+* ground behind the AZ switch's ~5 kohm, a pole near 4 MHz; with 9.8 pF and a 2.2-2.8 MHz crossover
+* it kept only 49-52 deg at M = 0. 13.5 pF lowers the crossover: PM 61.6-87 deg over both loops,
+* M = 0, 16, 31 and all three corners, lowest GBW 1.82 MHz (AZ loop, fast_hot), and less of the
+* pair's noise. Bottom plate on the low-impedance OUT
+XCC NZ OUT cap_cmim w=95u l=95u
 * cap_cmim 82 x 82 um: 10 pF from OUT to VSS. The output stage's own noise is integrated up to
 * gm2 / C(OUT); with the pin's 2 pF and the array (~2.9 pF in all) XL, XN and Rz gave 78 uV (tt, 85 C),
 * with 4 pF here 50 uV. Larger needs more gm2 (current) or a larger Rz to keep the phase margin

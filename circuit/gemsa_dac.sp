@@ -57,38 +57,8 @@ Cw_busb BUSB VSS 40f
 Cw_top TOP VSS 15f
 * OUT: from the buffer to the output switches and the pin, about 300 um.
 Cw_out OUT VSS 30f
-* Taps: about 50 um each from the string to the tap selector.
-Cw_t1 T1 VSS 5f
-Cw_t2 T2 VSS 5f
-Cw_t3 T3 VSS 5f
-Cw_t4 T4 VSS 5f
-Cw_t5 T5 VSS 5f
-Cw_t6 T6 VSS 5f
-Cw_t7 T7 VSS 5f
-Cw_t8 T8 VSS 5f
-Cw_t9 T9 VSS 5f
-Cw_t10 T10 VSS 5f
-Cw_t11 T11 VSS 5f
-Cw_t12 T12 VSS 5f
-Cw_t13 T13 VSS 5f
-Cw_t14 T14 VSS 5f
-Cw_t15 T15 VSS 5f
-Cw_t16 T16 VSS 5f
-Cw_t17 T17 VSS 5f
-Cw_t18 T18 VSS 5f
-Cw_t19 T19 VSS 5f
-Cw_t20 T20 VSS 5f
-Cw_t21 T21 VSS 5f
-Cw_t22 T22 VSS 5f
-Cw_t23 T23 VSS 5f
-Cw_t24 T24 VSS 5f
-Cw_t25 T25 VSS 5f
-Cw_t26 T26 VSS 5f
-Cw_t27 T27 VSS 5f
-Cw_t28 T28 VSS 5f
-Cw_t29 T29 VSS 5f
-Cw_t30 T30 VSS 5f
-Cw_t31 T31 VSS 5f
+* Taps: none here. The array's extracted layout carries the taps' wiring from the string to its edge, beside the
+* tap selector.
 * Bottom plates: each about 100 um from the array to its switches.
 Cw_bt BT VSS 10f
 Cw_b0 B0 VSS 10f

@@ -32,9 +32,12 @@
 * a thick-oxide device injects about six times the charge of a thin one, so it is narrow, and the
 * series Ron at 0.10 V (where TOP always sits) is 5.1 kohm at slow_cold, 5.2 kohm at tt and 1.08 V,
 * 3.8 kohm at tt (0.84, 0.78, 0.62 kohm with the thin 1.5 um): above the plan's 1 kohm budget,
-* whose purpose, the AZ loop's stability, still holds. The loop keeps 62 deg of phase margin at
-* fast_hot, its worst corner (67 deg with the thin 1.5 um; a thick 1.0 um gave 59 deg), and TOP
-* settles to 10 uV in 1.0 us of the 1.5 us AZ phase (0.75 us with the thin switch). TOP steps by
+* whose purpose, the AZ loop's stability, is met in the buffer instead. At the code ends a stiff
+* bus (one tap switch to a reference pin) makes the 8 pF array an AC ground behind this Ron, a pole
+* near 4 MHz; with the buffer's Cc at 13.5 pF the AZ loop keeps 61.9 deg at M = 0, fast_hot, and
+* 61.6 deg at slow_cold (loop bench). A 2.25 um XAZ1 gave only 3.7 deg more at fast_hot, for about
+* 1.5x the injection: it also loads OUT with more of the array. TOP settled to 10 uV in 1.0 us of the
+* 1.5 us AZ phase with the earlier 9.8 pF Cc (0.75 us with the thin switch). TOP steps by
 * -0.11 mV (-1 fC on 8 pF) at tt and 1.08 V when AZ opens (-0.09 mV slow_cold, -0.20 mV fast_hot;
 * the thin 1.5 um gave -0.15/-0.13/-0.22 mV), so the output sits about +0.12 mV high at every code
 * (budget 0.2 mV at tt).

@@ -10,8 +10,10 @@
 //   OPEN_BUS  1  SEL                         then the buses open
 //   HOLD      -  all SO and SOT, SEL         closing SO is the update edge
 // So the update edge comes 48 cycles after the reset synchroniser releases (WAKE) and 23 cycles
-// after a sequence starts (DIS); CODE adds its two synchroniser cycles: 2.3 us + 0.2 us after a
-// code change, 4.8 us + 0.2 us (5.0 us) after PD release.
+// after a sequence starts (DIS). A code change waits up to one cycle for the first sampling edge,
+// then two more edges until the two samples agree and DIS starts: 25 cycles from the first
+// sampling edge, 2.5 to 2.6 us after the change. PD release: 49 cycles from the first edge after
+// it, 4.9 to 5.0 us.
 //
 // Reset (R3): PD = 1 or RST_N = 0 clears a two-flop synchroniser at once (asynchronous assert,
 // synchronous release), and its output resets the state. In reset AZ and every SO/SOT are closed

@@ -18,7 +18,7 @@ SEQ_VFLAGS ?=
 SEQ_NGSPICE  ?= ngspice
 SEQ_VERILATOR ?= verilator
 
-.PHONY: seq-cosim seq-cosim-clean seq-test
+.PHONY: seq-cosim seq-cosim-clean
 
 seq-cosim: $(SEQ_SO)
 
@@ -44,10 +44,6 @@ $(SEQ_SO): $(SEQ_SRCS) rtl/seq.mk
 
 seq-cosim-clean:
 	rm -rf $(SEQ_SO) $(SEQ_OBJDIR) $(SEQ_BUILD)/gemsa_seq_cosim.log
-
-# The sequencer's logic bench (Icarus), through pytest.
-seq-test:
-	python3 -m pytest -q tests/test_seq.py
 
 # Included from another Makefile: give the default goal back to it.
 ifneq ($(firstword $(MAKEFILE_LIST)),rtl/seq.mk)
