@@ -1,21 +1,30 @@
 # GEMSA: build what the benches need, and run the checks.
-#   make          the sequencer for d_cosim (build/gemsa_seq_cosim.so) and the benches' vector files
-#   make test     pytest on the project's own code, then the sign-off run of the whole circuit
+#   make          the sequencer for d_cosim (build/gemsa_seq_cosim.so), the benches' vector files and the unit
+#                 array's GDS (build/layout/gemsa_array.gds)
+#   make test     pytest on the project's own code, then the sign-off runs of the drawn array and the whole circuit
 #   make gmid     regenerate the gm/ID tables in circuit/gmid/ from the kit (committed; not part of `make`)
-#   make plot     draw docs/update_tt.png from the update bench at tt (committed)
+#   make plot     draw doc/update_tt.png from the update bench at tt (committed)
 #   make probe    time a 10 us run of gemsa_top at typical (the simulated-time cost the benches are budgeted on)
+#   make crossings  each block's shortest bench at the crossings of the specification's ranges (records, not CI)
+#   make mismatch   the msb bench on three fixed mismatch draws at slow_cold (a record, not CI)
+#   make pdpulse    a 20 ns PD pulse in hold, the whole circuit at tt (a record, not CI)
+#   make halved     the msb bench at tt with every tolerance halved, in a copy of the project (a record, not CI)
 # Run from the project's root. Every target fails loudly on a missing tool or kit.
 
 PYTHON ?= python3
-JOBS   ?= $(shell nproc)
+# At most four simulations at once: beside each other they slow each other down, and the CPU time is the budget
+# (msb bench at tt: 414 s alone, 532 s among eight).
+JOBS   ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && echo 4 || echo $$n)
 STIM   := build/stim/function.vec build/stim/msb.vec build/stim/settle.vec build/stim/wake.vec \
-          build/stim/offset.vec build/stim/supply.vec build/stim/droop.vec
+          build/stim/offset.vec build/stim/supply.vec build/stim/droop.vec \
+          build/stim/pdpulse.vec
 
-.PHONY: all test pytest signoff gmid probe plot clean check-kit
+.PHONY: all test pytest signoff gmid probe plot crossings mismatch pdpulse halved clean check-kit
 
-all: check-kit seq-cosim $(STIM)
+all: check-kit seq-cosim $(STIM) layout
 
 include rtl/seq.mk
+include layout/layout.mk
 
 check-kit:
 	@test -n "$(PDK_ROOT)" || { echo "make: ERROR: PDK_ROOT is not set (the IHP SG13G2 kit's parent folder)" >&2; exit 1; }
@@ -31,6 +40,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
+	signoff run signoff/gemsa_array.toml -j $(JOBS)
 	signoff run signoff/gemsa.toml -j $(JOBS)
 
 gmid: check-kit
@@ -42,7 +52,30 @@ probe: all
 
 plot: all
 	signoff sim signoff/gemsa.toml update --corner tt --out build/plot
-	$(PYTHON) tools/plot_update.py build/plot/spec/update/tt/wave.dat docs/update_tt.png
+	$(PYTHON) tools/plot_update.py build/plot/spec/update/tt/wave.dat doc/update_tt.png
+
+CROSSINGS := slow_cold,ff_hot_low,ss_rc_bcs,ff_rc_wcs,ss_a132_d108,ss_a108_d132,ff_a132_d108,ff_a108_d132
+
+crossings: all
+	signoff sim benches/records.toml loop supply wake settle --corner $(CROSSINGS) -j $(JOBS) --out build/records/crossings
+
+mismatch: all
+	signoff sim benches/records.toml msb --corner slow_cold --samples 3 -j $(JOBS) --out build/records/mismatch
+
+pdpulse: all
+	signoff sim benches/records.toml pdpulse --corner tt --out build/records/pdpulse
+
+# reltol, abstol, vntol and chgtol halved; trtol from 7 to 3, since ngspice reads xtrtol as a whole number.
+HALVED := build/records/halved
+
+halved: all
+	rm -rf $(HALVED) && mkdir -p $(HALVED)/project
+	git archive HEAD | tar -x -C $(HALVED)/project
+	cd $(HALVED)/project && \
+	  sed -i 's/reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-12/reltol=5e-5 abstol=5e-14 vntol=5e-8 chgtol=5e-13/' signoff/gemsa.toml && \
+	  sed -i 's/^set xtrtol=7$$/set xtrtol=3/' benches/msb.sp && \
+	  grep -q 'reltol=5e-5' signoff/gemsa.toml && grep -q '^set xtrtol=3$$' benches/msb.sp && \
+	  $(MAKE) all && signoff sim signoff/gemsa.toml msb --corner tt --out ../run
 
 clean:
 	rm -rf build spec

@@ -2,7 +2,7 @@
 
     python3 benches/dacmeas.py stim DIR      write the benches' code vectors (d_source files) into DIR
     python3 benches/dacmeas.py BENCH         after a run of BENCH (function, msb, settle, wake, offset,
-                                             supply, droop): read $SIGNOFF_DIR/wave.dat and print its
+                                             supply, droop, pdpulse): read $SIGNOFF_DIR/wave.dat and print its
                                              figures as "name = number"
 
 Transfer function (architecture, "Transfer function and the technique"), end-point fitted through codes 0
@@ -16,11 +16,15 @@ Offset: at code 512 (L = 0) the ideal output is Bus B itself, so vos = OUT - BUS
 Supply: AVDD's mean current (IBIAS's source included) over 10 us of hold, and over the 0.5 us that end
 50 us after power-down is asserted.
 Droop: in hold, OUT moves by -I_TOP / Ctot (charge leaking onto the floating top plate), so
-I_TOP = -Ctot dOUT/dt; the drift over the sequencer's hold limit (HOLD_CYCLES in rtl/gemsa_seq.sv) is
-the rate times HOLD_CYCLES clock periods.
+I_TOP = -Ctot dOUT/dt, with the corner's Ctot that the deck writes as v(ctot_pf); the drift over the
+sequencer's hold limit (HOLD_CYCLES in rtl/gemsa_seq.sv) is the rate times HOLD_CYCLES clock periods.
+PD pulse: a 20 ns power-down pulse between two rising clock edges, in hold at code 682; the output before the
+pulse and after the sequencer's wake and update, and the time from the pulse's end until it stays within 0.5 LSB
+of the level after.
 
-Every figure rests on a measured window in which READY is high and the output is steady; a missing,
-short or garbled waveform, or a window without READY, is an error (exit 1), never a figure.
+Every figure rests on a measured window in which READY is high, and has been for 0.2 us, and the output
+is steady; a missing, short or garbled waveform, or a window without READY, is an error (exit 1), never
+a figure.
 """
 
 import math
@@ -32,9 +36,10 @@ from pathlib import Path
 CLK_PERIOD = 100e-9       # the bench clock, 10 MHz
 PD_RELEASE = 1.037e-6     # power-down released off the clock's edges (the sequencer synchronises it)
 FIRST_END = 9.037e-6      # end of the first slot: wake (5.0 us + 0.2 us synchroniser) plus settling
-SLOT = 5.0e-6             # a code change: 2.3 to 2.5 us to the update edge, READY 2 us later, then the window
-WINDOW = 0.3e-6           # the output is averaged over the last 0.3 us of a slot ...
+SLOT = 5.0e-6             # a code change: 2.5 to 2.6 us to the update edge, READY 2 us later, then the window
+WINDOW = 0.15e-6          # the output is averaged over the last 0.15 us of a slot ...
 GUARD = 0.05e-6           # ... ending 50 ns before the next change
+READY_LEAD = 0.2e-6       # READY must have been high this long when a window opens
 
 FUNCTION_CODES = [0, 1, 31, 32, 33, 341, 511, 512, 682, 992, 1022, 1023]
 MSB_CODES = [0, 1023] + [code for m in range(1, 32) for code in (32 * m - 1, 32 * m)]
@@ -48,9 +53,13 @@ PD_ASSERT = 20.037e-6     # ... then power-down
 PD_SETTLE = 50e-6         # power-down current, 50 us into power-down
 DROOP_FIRST = 20e-6       # droop: the output's mean over 1 us at 20 us and 200 us later
 DROOP_SPAN = 200e-6
-CTOT = 8e-12              # the array's total capacitance, nominal
+PULSE_CODE = 682          # pdpulse: alternating bits, 1010101010
+PULSE_START = 10.06e-6    # ... a 20 ns PD pulse between the rising clock edges at 10.0025 and 10.1025 us
+PULSE_LENGTH = 20e-9
+PULSE_AFTER = 7.7e-6      # ... wake and update (5 us) and READY (2 us) after it, then the window
+CTOT_RANGE = (6e-12, 10e-12)  # Ctot that the droop deck may report: 8 pF, 0.9x to 1.1x, with margin
 RTL = Path(__file__).resolve().parents[1] / "rtl" / "gemsa_seq.sv"
-BENCHES = ("function", "msb", "settle", "wake", "offset", "supply", "droop")
+BENCHES = ("function", "msb", "settle", "wake", "offset", "supply", "droop", "pdpulse")
 
 
 class MeasureError(Exception):
@@ -92,6 +101,11 @@ def stimulus(bench):
         events = [(0.0, 1, 0, MID_CODE), (PD_RELEASE, 0, 0, MID_CODE)]
         first = (DROOP_FIRST, DROOP_FIRST + 1e-6)
         return events, [first, (first[0] + DROOP_SPAN, first[1] + DROOP_SPAN)], first[1] + DROOP_SPAN + GUARD
+    if bench == "pdpulse":
+        end = PULSE_START + PULSE_LENGTH + PULSE_AFTER
+        events = [(0.0, 1, 0, PULSE_CODE), (PD_RELEASE, 0, 0, PULSE_CODE), (PULSE_START, 1, 0, PULSE_CODE),
+                  (PULSE_START + PULSE_LENGTH, 0, 0, PULSE_CODE)]
+        return events, [(FIRST_END - GUARD - WINDOW, FIRST_END - GUARD), (end - GUARD - WINDOW, end - GUARD)], end
     raise MeasureError(f"no stimulus for bench {bench!r}")
 
 
@@ -160,13 +174,14 @@ def window_mean(times, values, start, stop):
 
 
 def levels(table, windows, high):
-    """The output's mean in each window, after checking that READY is high throughout it."""
+    """The output's mean in each window, after checking that READY is high throughout it and READY_LEAD before it."""
     times, out, ready = table["time"], table["v(out)"], table["v(ready)"]
     found = []
     for start, stop in windows:
-        low = [t for t, r in zip(times, ready) if start <= t <= stop and r < high / 2]
+        low = [t for t, r in zip(times, ready) if start - READY_LEAD <= t <= stop and r < high / 2]
         if low:
-            raise MeasureError(f"READY is low at {low[0] * 1e6:.3f} us, in a measurement window: the code was not converted")
+            raise MeasureError(f"READY is low at {low[0] * 1e6:.3f} us, in or just before a measurement window: "
+                               "the code was not converted, or the output had no time to settle")
         found.append(window_mean(times, out, start, stop))
     return found
 
@@ -263,7 +278,8 @@ def main(argv):
     except (KeyError, ValueError) as error:
         raise MeasureError(f"the post needs SIGNOFF_DIR, SIGNOFF_VREFL, SIGNOFF_VREFH and SIGNOFF_DVDD: {error}") from None
     events, windows, _ = stimulus(bench)
-    extra = {"settle": ["v(xdut.sot)"], "offset": ["v(xdut.xdac.busb)"], "supply": ["i(vavdd)"]}.get(bench, [])
+    extra = {"settle": ["v(xdut.sot)"], "offset": ["v(xdut.xdac.busb)"], "supply": ["i(vavdd)"],
+             "droop": ["v(ctot_pf)"]}.get(bench, [])
     table = read_wave(folder / "wave.dat", ["v(out)", "v(ready)"] + extra)
     times, out = table["time"], table["v(out)"]
     lsb = (vrefh - vrefl) / 1024
@@ -275,8 +291,10 @@ def main(argv):
         levels(table, windows, dvdd)
         starts = [PD_RELEASE] + [time for time, _, _, _ in events[2:]]
         ups_downs = settle_figures(table, windows, starts, lsb, dvdd)
+        # Every update starts from VCM (code 0's level), where DIS leaves OUT: the rise to code 1023 is the
+        # full-scale step, and the return to code 0 only the recovery from the update's switching.
         figures = {"t_settle_us": max(ups_downs[1:]) * 1e6, "t_settle_up_us": ups_downs[1] * 1e6,
-                   "t_settle_down_us": ups_downs[2] * 1e6}
+                   "t_recover_us": ups_downs[2] * 1e6}
     elif bench == "wake":
         (start, stop), = windows
         final = levels(table, windows, dvdd)[0]
@@ -289,11 +307,19 @@ def main(argv):
         levels(table, windows[:1], dvdd)
         hold, down = (-window_mean(times, table["i(vavdd)"], start, stop) for start, stop in windows)
         figures = {"iavdd_ua": hold * 1e6, "ipd_na": down * 1e9}
+    elif bench == "pdpulse":
+        before, after = levels(table, windows, dvdd)
+        release = PULSE_START + PULSE_LENGTH
+        figures = {"out_before_mv": before * 1e3, "out_after_mv": after * 1e3, "change_lsb": (after - before) / lsb,
+                   "t_back_us": settled_after(times, out, release, windows[1][1], after, lsb / 2) * 1e6}
     else:
         first, last = levels(table, windows, dvdd)
         rate = (last - first) / DROOP_SPAN
         per_ms = abs(rate) * 1e-3 / lsb
-        figures = {"droop_lsb_per_ms": per_ms, "i_top_pa": -CTOT * rate * 1e12,
+        ctot = window_mean(times, table["v(ctot_pf)"], *windows[0]) * 1e-12
+        if not CTOT_RANGE[0] <= ctot <= CTOT_RANGE[1]:
+            raise MeasureError(f"the deck's Ctot is {ctot * 1e12:.3g} pF, outside {CTOT_RANGE[0] * 1e12:g} to {CTOT_RANGE[1] * 1e12:g} pF")
+        figures = {"droop_lsb_per_ms": per_ms, "i_top_pa": -ctot * rate * 1e12, "ctot_pf": ctot * 1e12,
                    "droop_at_limit_lsb": per_ms * hold_cycles() * CLK_PERIOD * 1e3}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

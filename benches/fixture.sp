@@ -6,6 +6,9 @@
 * event-driven operating point of the whole circuit failed every stepping method at 1.08 V with some mismatch draws,
 * and ngspice's fallback then repeats, and leaves the digital stimulus unknown. The first microsecond in power-down
 * lets the supplies and bias come up before PD is released.
+* Each deck sets xtrtol=7 before its transient, ngspice's own default trtol: with XSPICE devices present ngspice
+* otherwise lowers it to 1 (ngspice reads xtrtol as a whole number). The largest step is 20 ns; the tran line's 5 ns
+* only sets the spacing of the written waveform.
 
 * Defaults for a run by hand; the sign-off tool appends each corner's values, which win.
 .param vdd=1.2 dvdd=1.2 vrefl=0.10 vrefh=0.35 ibias=1u
@@ -27,8 +30,14 @@ RREFL vrefl_src vrefl 50
 BIBIAS avdd ibias I = {ibias}*tanh(V(avdd,ibias)/0.05)
 RIBIAS avdd ibias 100meg
 
-* The 10 MHz clock: 2 ns edges through 100 ohm.
-VCLK clk_src 0 PULSE(0 {dvdd} 0 2n 2n 48n 100n)
+* The 10 MHz clock: a triangle, 50 ns up and 50 ns down, through 100 ohm; it crosses half DVDD, where the
+* sequencer's bridge switches, 2.5 ns into each period as a 5 ns edge did. A square clock's corners are breakpoints
+* after each of which ngspice restarts with a small step: about 23 time points a cycle in hold, against 5 with the
+* triangle, where the 20 ns largest step sets the pace (msb bench at tt: 741 s with 5 ns edges, 407 s with the
+* triangle; no level moved by more than 4.1 uV). Only CLK's bridge sees the pin, and the sequencer uses the rising
+* edge alone. The bridge reports a crossing at the first time point past it, so an edge may come up to one step
+* (20 ns) late; a 50 ns largest step let the bridge miss the clock altogether.
+VCLK clk_src 0 PULSE(0 {dvdd} 77.5n 50n 50n 0 100n)
 RCLK clk_src clk 100
 
 * The digital pins: the stimulus file's levels, 2 ns edges, through 100 ohm.

@@ -8,7 +8,9 @@ GEMSA function bench: the whole circuit, driven by its sequencer, writes twelve 
 
 .control
 save v(out) v(ready)
-tran 5n 64.1u uic
+set xtrtol=7
+tran 5n 64.1u 0 20n uic
+rusage traniter tranpoints accept rejected trantime
 linearize v(out) v(ready)
 set wr_singlescale
 set wr_vecnames

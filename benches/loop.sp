@@ -1,16 +1,17 @@
 GEMSA loop bench: the buffer's loop gain in its auto-zero and hold loops with their real loads, and its open-loop DC gain at three output levels.
 *
 * Figures (printed as "name = number"):
-*   pm_az_deg    phase margin of the auto-zero loop (OUT -> AZ T-switch -> TOP = INN; the bottom
-*                plates on the buses, code 16 in the LSBs)
+*   pm_az_m0_deg, pm_az_m16_deg, pm_az_m31_deg   phase margin of the auto-zero loop (OUT -> AZ T-switch
+*                -> TOP = INN) at M = 0, 16 and 31, the plates as at codes 0, 512 and 1023
 *   pm_hold_deg  phase margin of the hold loop, worse of OUT = 0.10 V and OUT = 0.35 V (OUT -> SO
-*                switches -> bottom plates -> 8 pF -> TOP = INN; TOP's parasitics to ground)
-*   pm_deg       worse of pm_az_deg and pm_hold_deg (row phase_margin)
-*   gbw_mhz      lowest unity-loop-gain frequency of those three loops, MHz
+*                switches -> bottom plates -> 8 pF -> TOP = INN)
+*   pm_deg       worst of those five loops (row phase_margin)
+*   gbw_mhz      lowest unity-loop-gain frequency of the five loops, MHz
 *   a0_db_010, a0_db_0225, a0_db_035   open-loop DC gain (at 0.1 Hz) at OUT = 0.10, 0.225, 0.35 V (R5)
-*   op_check_mv  worst |V(OUT) - expected| over the hold loop's two operating points and the
-*                auto-zero loop's (expected: VCM); it includes the buffer's own offset (a few
-*                0.1 mV), which auto-zero removes in use (R8)
+*   op_check_mv  worst |V(OUT) - expected| over the operating points of the five loops (expected: VCM
+*                in auto-zero, VCM + Vq in hold); it includes the buffer's own offset (a few 0.1 mV),
+*                which auto-zero removes in use (R8)
+* A loop with no unity-gain crossing prints an Error line and no pm_deg or gbw_mhz.
 *
 * Method. Each loop is broken at the buffer's INN pin by Middlebrook's double injection: a 0 V
 * source in series (voltage injection) and a current source into the pin side (current
@@ -22,15 +23,14 @@ GEMSA loop bench: the buffer's loop gain in its auto-zero and hold loops with th
 * not the plan's 1 Tohm: TOP's fA-to-pA leakage (the open AZ switch) through 1 Tohm moved OUT by
 * ~5 mV at tt and would move it by volts at fast_hot; through 1 Gohm by < 1 mV, and the corner it
 * makes with the 8 pF array (20 Hz) lies five decades below the crossover.
-* The open-loop gain uses a third copy of the buffer with the usual bench-only huge-L DC feedback
-* (through a DC source that sets OUT) and huge-C AC drive at INN.
+* The open-loop gain uses one more buffer with the usual bench-only huge-L DC feedback (through a
+* DC source that sets OUT) and huge-C AC drive at INN.
 *
-* Loads: the project's gemsa_array (string and 8 pF of caps) and gemsa_lsbsw (bus, output and AZ
-* switches with their control inverters; controls through 1 kohm from DVDD or VSS). The tap
-* selector is a bench-only 5 kohm (its Ron budget) from taps 17 and 16 to Bus A and Bus B. TOP
-* carries 0.3 pF of estimated wire load (the pair's gate and the switch junctions are in the
-* devices). OUT carries 2 pF. Each copy has its own gemsa_bias, fed by a bench-only 1 uA source on
-* AVDD that stops when the pin opens, and its own VREFL and VREFH feeds through 50 ohm.
+* Each loop is one copy of gemsa_dac's leaf blocks (subcircuit dacloop below), wired as in
+* gemsa_dac with the buffer's INN brought out, with gemsa_dac's wire-load estimates. The worst
+* auto-zero loops sit at the code ends: at M = 0 every plate is on Bus B, which is the VREFL pin
+* through one tap switch, and at M = 31 the data plates are on Bus A, the VREFH pin through one;
+* a stiff bus makes the 8 pF array an AC ground behind the AZ switch.
 
 .param vdd=1.2 dvdd=1.2 vrefl=0.10 vrefh=0.35
 .param ibias=1u vq=0 vsh=0
@@ -38,120 +38,158 @@ GEMSA loop bench: the buffer's loop gain in its auto-zero and hold loops with th
 .include ../circuit/gemsa_buf.sp
 .include ../circuit/gemsa_bias.sp
 .include ../circuit/gemsa_array.sp
+.include ../circuit/gemsa_tapsel.sp
 .include ../circuit/gemsa_lsbsw.sp
+.include ../circuit/gemsa_pdls.sp
 
-* --- supplies and controls (active: PD low, PDB high at AVDD levels) ---
+* One control from the sequencer's driver: DVDD or VSS through 1 kohm (bench-only)
+.subckt drive IN VSS params: on=0
+VD D VSS {on*dvdd}
+RD D IN 1k
+.ends drive
+
+* One loop: gemsa_dac's blocks, M = m, data plates on Bus A (upper = 1) or Bus B (upper = 0) in
+* auto-zero, or every plate on OUT with AZ open (hold = 1). References, IBIAS source, control
+* drivers and the 2 pF load are the bench's.
+.subckt dacloop INN TOP OUT AVDD DVDD VSS params: m=16 upper=0 hold=0
+
+* references through 50 ohm
+VRL RL VSS {vrefl}
+RRL RL VREFL 50
+VRH RH VSS {vrefh}
+RRH RH VREFH 50
+
+* IBIAS source as in benches/fixture.sp
+BIB AVDD IBIAS I = {ibias}*tanh(V(AVDD,IBIAS)/0.05)
+RIB AVDD IBIAS 100meg
+
+XPDLS VSS PDA PDBA AVDD DVDD VSS gemsa_pdls
+XBIAS IBIAS VBP VBN PDA PDBA AVDD VSS gemsa_bias
+XBUF VREFL INN OUT VBP VBN PDA PDBA AVDD VSS gemsa_buf
+
+XARRAY VREFL VREFH T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22
++ T23 T24 T25 T26 T27 T28 T29 T30 T31 TOP BT B0 B1 B2 B3 B4 VSS gemsa_array
+
+XTAPSEL VREFL T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23
++ T24 T25 T26 T27 T28 T29 T30 T31 VREFH SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10
++ SEL11 SEL12 SEL13 SEL14 SEL15 SEL16 SEL17 SEL18 SEL19 SEL20 SEL21 SEL22 SEL23 SEL24 SEL25 SEL26
++ SEL27 SEL28 SEL29 SEL30 SEL31 BUSA BUSB DVDD VSS gemsa_tapsel
+
+XLSBSW BUSA BUSB OUT TOP VREFL BT B0 B1 B2 B3 B4 SA0 SA1 SA2 SA3 SA4 SBT SB0 SB1 SB2 SB3 SB4 SOT
++ SO0 SO1 SO2 SO3 SO4 AZ DVDD VSS gemsa_lsbsw
+
+XSEL0 SEL0 VSS drive on={m==0}
+XSEL1 SEL1 VSS drive on={m==1}
+XSEL2 SEL2 VSS drive on={m==2}
+XSEL3 SEL3 VSS drive on={m==3}
+XSEL4 SEL4 VSS drive on={m==4}
+XSEL5 SEL5 VSS drive on={m==5}
+XSEL6 SEL6 VSS drive on={m==6}
+XSEL7 SEL7 VSS drive on={m==7}
+XSEL8 SEL8 VSS drive on={m==8}
+XSEL9 SEL9 VSS drive on={m==9}
+XSEL10 SEL10 VSS drive on={m==10}
+XSEL11 SEL11 VSS drive on={m==11}
+XSEL12 SEL12 VSS drive on={m==12}
+XSEL13 SEL13 VSS drive on={m==13}
+XSEL14 SEL14 VSS drive on={m==14}
+XSEL15 SEL15 VSS drive on={m==15}
+XSEL16 SEL16 VSS drive on={m==16}
+XSEL17 SEL17 VSS drive on={m==17}
+XSEL18 SEL18 VSS drive on={m==18}
+XSEL19 SEL19 VSS drive on={m==19}
+XSEL20 SEL20 VSS drive on={m==20}
+XSEL21 SEL21 VSS drive on={m==21}
+XSEL22 SEL22 VSS drive on={m==22}
+XSEL23 SEL23 VSS drive on={m==23}
+XSEL24 SEL24 VSS drive on={m==24}
+XSEL25 SEL25 VSS drive on={m==25}
+XSEL26 SEL26 VSS drive on={m==26}
+XSEL27 SEL27 VSS drive on={m==27}
+XSEL28 SEL28 VSS drive on={m==28}
+XSEL29 SEL29 VSS drive on={m==29}
+XSEL30 SEL30 VSS drive on={m==30}
+XSEL31 SEL31 VSS drive on={m==31}
+
+XSA0 SA0 VSS drive on={upper*(1-hold)}
+XSA1 SA1 VSS drive on={upper*(1-hold)}
+XSA2 SA2 VSS drive on={upper*(1-hold)}
+XSA3 SA3 VSS drive on={upper*(1-hold)}
+XSA4 SA4 VSS drive on={upper*(1-hold)}
+XSBT SBT VSS drive on={1-hold}
+XSB0 SB0 VSS drive on={(1-upper)*(1-hold)}
+XSB1 SB1 VSS drive on={(1-upper)*(1-hold)}
+XSB2 SB2 VSS drive on={(1-upper)*(1-hold)}
+XSB3 SB3 VSS drive on={(1-upper)*(1-hold)}
+XSB4 SB4 VSS drive on={(1-upper)*(1-hold)}
+XSOT SOT VSS drive on={hold}
+XSO0 SO0 VSS drive on={hold}
+XSO1 SO1 VSS drive on={hold}
+XSO2 SO2 VSS drive on={hold}
+XSO3 SO3 VSS drive on={hold}
+XSO4 SO4 VSS drive on={hold}
+XAZ AZ VSS drive on={1-hold}
+
+* wire-load estimates of gemsa_dac, outside the array (the extracted array carries the taps' own wiring)
+CWBUSA BUSA VSS 40f
+CWBUSB BUSB VSS 40f
+CWTOP TOP VSS 15f
+CWOUT OUT VSS 30f
+CWBT BT VSS 10f
+CWB0 B0 VSS 10f
+CWB1 B1 VSS 10f
+CWB2 B2 VSS 10f
+CWB3 B3 VSS 10f
+CWB4 B4 VSS 10f
+CWVBP VBP VSS 10f
+CWVBN VBN VSS 10f
+CWPDA PDA VSS 20f
+CWPDBA PDBA VSS 20f
+
+* pin load
+CL OUT VSS 2p
+.ends dacloop
+
 VAVDD AVDD 0 {vdd}
 VDVDD DVDD 0 {dvdd}
-VPD PD 0 0
-VPDB PDB 0 {vdd}
 
-* ======== auto-zero loop (code 16 in the LSBs: C4 on Bus A, the rest on Bus B) ========
-VRLA RLA 0 {vrefl}
-RRLA RLA VCMA 50
-VRHA RHA 0 {vrefh}
-RRHA RHA VRHA 50
-* bench-only IBIAS source: 1 uA on AVDD that stops when the pin opens
-BIBA AVDD IBA I = {ibias}*tanh(max(V(AVDD,IBA),0)/0.05)
-XBA IBA VBPA VBNA PD PDB AVDD 0 gemsa_bias
-XUA VCMA INNA OUTA VBPA VBNA PD PDB AVDD 0 gemsa_buf
-* loop break at INN (bench-only): series voltage injection, shunt current injection
-VIA INNA TOPA dc 0 ac 1
-IIA 0 INNA dc 0 ac 0
-* the unit array; VREFL (the pin, after its 50 ohm source) is also the buffer's VCM
-XARA VCMA VRHA T1A T2A T3A T4A T5A T6A T7A T8A T9A T10A T11A T12A T13A T14A T15A T16A T17A T18A
-+ T19A T20A T21A T22A T23A T24A T25A T26A T27A T28A T29A T30A T31A TOPA BTA B0A B1A B2A B3A B4A
-+ 0 gemsa_array
-* bench-only tap-selector stand-in: 5 kohm (its Ron budget) from taps 17 and 16 to the buses
-RTAA T17A BUSAA 5k
-RTBA T16A BUSBA 5k
-XSWA BUSAA BUSBA OUTA TOPA VCMA BTA B0A B1A B2A B3A B4A SA0A SA1A SA2A SA3A SA4A SBTA SB0A SB1A
-+ SB2A SB3A SB4A SOTA SO0A SO1A SO2A SO3A SO4A AZA DVDD 0 gemsa_lsbsw
-* controls from the sequencer's drivers: 1 kohm from DVDD or VSS (bench elements)
-RSA0A 0 SA0A 1k
-RSA1A 0 SA1A 1k
-RSA2A 0 SA2A 1k
-RSA3A 0 SA3A 1k
-RSA4A DVDD SA4A 1k
-RSBTA DVDD SBTA 1k
-RSB0A DVDD SB0A 1k
-RSB1A DVDD SB1A 1k
-RSB2A DVDD SB2A 1k
-RSB3A DVDD SB3A 1k
-RSB4A 0 SB4A 1k
-RSOTA 0 SOTA 1k
-RSO0A 0 SO0A 1k
-RSO1A 0 SO1A 1k
-RSO2A 0 SO2A 1k
-RSO3A 0 SO3A 1k
-RSO4A 0 SO4A 1k
-RAZA DVDD AZA 1k
-* estimated wire load on TOP (bench element)
-CWA TOPA 0 0.3p
-* load
-CLA OUTA 0 2p
+* auto-zero loops at M = 0, 16, 31, each broken at INN (bench-only injection sources)
+XAZ0 INN0 TOP0 OUT0 AVDD DVDD 0 dacloop m=0 upper=0 hold=0
+VI0 INN0 TOP0 dc 0 ac 1
+II0 0 INN0 dc 0 ac 0
+XAZ16 INN16 TOP16 OUT16 AVDD DVDD 0 dacloop m=16 upper=0 hold=0
+VI16 INN16 TOP16 dc 0 ac 1
+II16 0 INN16 dc 0 ac 0
+XAZ31 INN31 TOP31 OUT31 AVDD DVDD 0 dacloop m=31 upper=1 hold=0
+VI31 INN31 TOP31 dc 0 ac 1
+II31 0 INN31 dc 0 ac 0
 
-* ======== hold loop (every bottom plate on OUT, AZ open) ========
-VRLH RLH 0 {vrefl}
-RRLH RLH VCMH 50
-VRHH RHH 0 {vrefh}
-RRHH RHH VRHH 50
-* bench-only IBIAS source: 1 uA on AVDD that stops when the pin opens
-BIBH AVDD IBH I = {ibias}*tanh(max(V(AVDD,IBH),0)/0.05)
-XBH IBH VBPH VBNH PD PDB AVDD 0 gemsa_bias
-XUH VCMH INNH OUTH VBPH VBNH PD PDB AVDD 0 gemsa_buf
-* loop break at INN (bench-only): series voltage injection, shunt current injection
+* hold loop at M = 16, broken at INN
+XH INNH TOPH OUTH AVDD DVDD 0 dacloop m=16 upper=0 hold=1
 VIH INNH TOPH dc 0 ac 1
 IIH 0 INNH dc 0 ac 0
-* the unit array; VREFL (the pin, after its 50 ohm source) is also the buffer's VCM
-XARH VCMH VRHH T1H T2H T3H T4H T5H T6H T7H T8H T9H T10H T11H T12H T13H T14H T15H T16H T17H T18H
-+ T19H T20H T21H T22H T23H T24H T25H T26H T27H T28H T29H T30H T31H TOPH BTH B0H B1H B2H B3H B4H
-+ 0 gemsa_array
-* bench-only tap-selector stand-in: 5 kohm (its Ron budget) from taps 17 and 16 to the buses
-RTAH T17H BUSAH 5k
-RTBH T16H BUSBH 5k
-XSWH BUSAH BUSBH OUTH TOPH VCMH BTH B0H B1H B2H B3H B4H SA0H SA1H SA2H SA3H SA4H SBTH SB0H SB1H
-+ SB2H SB3H SB4H SOTH SO0H SO1H SO2H SO3H SO4H AZH DVDD 0 gemsa_lsbsw
-* controls from the sequencer's drivers: 1 kohm from DVDD or VSS (bench elements)
-RSA0H 0 SA0H 1k
-RSA1H 0 SA1H 1k
-RSA2H 0 SA2H 1k
-RSA3H 0 SA3H 1k
-RSA4H 0 SA4H 1k
-RSBTH 0 SBTH 1k
-RSB0H 0 SB0H 1k
-RSB1H 0 SB1H 1k
-RSB2H 0 SB2H 1k
-RSB3H 0 SB3H 1k
-RSB4H 0 SB4H 1k
-RSOTH DVDD SOTH 1k
-RSO0H DVDD SO0H 1k
-RSO1H DVDD SO1H 1k
-RSO2H DVDD SO2H 1k
-RSO3H DVDD SO3H 1k
-RSO4H DVDD SO4H 1k
-RAZH 0 AZH 1k
-* estimated wire load on TOP (bench element)
-CWH TOPH 0 0.3p
 * bench-only DC path for .op/.ac (R8): Vq stands for the array's charge, 1 Gohm to TOP (see above)
 VQH OUTH OQH dc {vq}
 RQH OQH TOPH 1G
-* load
-CLH OUTH 0 2p
 
-* ======== open-loop gain ========
+* open-loop gain (bench-only references, IBIAS source, PD levels and feedback)
 VRLO RLO 0 {vrefl}
 RRLO RLO VCMO 50
-* bench-only IBIAS source: 1 uA on AVDD that stops when the pin opens
-BIBO AVDD IBO I = {ibias}*tanh(max(V(AVDD,IBO),0)/0.05)
-XBO IBO VBPO VBNO PD PDB AVDD 0 gemsa_bias
-XUO VCMO INNO OUTO VBPO VBNO PD PDB AVDD 0 gemsa_buf
-* bench-only: Vsh sets OUT = VREFL + Vsh; huge L closes the loop at DC only, huge C drives INN in AC
+BIBO AVDD IBO I = {ibias}*tanh(V(AVDD,IBO)/0.05)
+RIBO AVDD IBO 100meg
+XPO 0 PDAO PDBAO AVDD DVDD 0 gemsa_pdls
+XBO IBO VBPO VBNO PDAO PDBAO AVDD 0 gemsa_bias
+XUO VCMO INNO OUTO VBPO VBNO PDAO PDBAO AVDD 0 gemsa_buf
+* Vsh sets OUT = VREFL + Vsh; huge L closes the loop at DC only, huge C drives INN in AC
 VSHO OUTO FBO dc {vsh}
 LBO FBO INNO 1e9
 CBO INNO ACO 1
 VACO ACO 0 dc 0 ac 1
-CLO OUTO 0 2p
+CLO OUTO 0 2.03p
+
+* KLU: the five loops' copies of the whole DAC make a large sparse matrix; at tt it cut the run from 267 to 168 s
+* with every figure equal to eight digits.
+.options klu
 
 .control
 set num_threads=1
@@ -160,38 +198,44 @@ let nerr = 0
 * ---- state 1: hold at OUT = 0.10 V, open loop at OUT = 0.10 V ----
 op
 set pop1 = $curplot
-let opchk0 = abs(v(outa) - v(vcma))
-let opchk1 = abs(v(outh) - v(vcmh))
+let opc_0 = abs(v(out0) - v(xaz0.vrefl))
+let opc_16 = abs(v(out16) - v(xaz16.vrefl))
+let opc_31 = abs(v(out31) - v(xaz31.vrefl))
+let opc_h1 = abs(v(outh) - v(xh.vrefl))
 ac dec 20 0.1 1g
 set pac1 = $curplot
-let tv_az = -v(topa)/v(inna)
+let tv_0 = -v(top0)/v(inn0)
+let tv_16 = -v(top16)/v(inn16)
+let tv_31 = -v(top31)/v(inn31)
 let tv_h1 = -v(toph)/v(innh)
 let a0_1 = mag(v(outo)/v(inno))
-alter via ac = 0
-alter iia ac = 1
+alter vi0 ac = 0
+alter ii0 ac = 1
+alter vi16 ac = 0
+alter ii16 ac = 1
+alter vi31 ac = 0
+alter ii31 ac = 1
 alter vih ac = 0
 alter iih ac = 1
 ac dec 20 0.1 1g
 set pac2 = $curplot
-let t_az = 1/(1/(1+{$pac1}.tv_az) + 1/(1+i(via)/(1-i(via)))) - 1
+let t_0 = 1/(1/(1+{$pac1}.tv_0) + 1/(1+i(vi0)/(1-i(vi0)))) - 1
+let t_16 = 1/(1/(1+{$pac1}.tv_16) + 1/(1+i(vi16)/(1-i(vi16)))) - 1
+let t_31 = 1/(1/(1+{$pac1}.tv_31) + 1/(1+i(vi31)/(1-i(vi31)))) - 1
 let t_h1 = 1/(1/(1+{$pac1}.tv_h1) + 1/(1+i(vih)/(1-i(vih)))) - 1
 
 * ---- state 2: hold at OUT = 0.35 V, open loop at OUT = 0.225 V ----
 alter vqh dc = 0.25
 alter vsho dc = 0.125
-alter via ac = 1
-alter iia ac = 0
 alter vih ac = 1
 alter iih ac = 0
 op
 set pop2 = $curplot
-let opchk2 = abs(v(outh) - v(vcmh) - 0.25)
+let opc_h2 = abs(v(outh) - v(xh.vrefl) - 0.25)
 ac dec 20 0.1 1g
 set pac3 = $curplot
 let tv_h2 = -v(toph)/v(innh)
 let a0_2 = mag(v(outo)/v(inno))
-alter via ac = 0
-alter iia ac = 1
 alter vih ac = 0
 alter iih ac = 1
 ac dec 20 0.1 1g
@@ -204,14 +248,16 @@ ac dec 20 0.1 1g
 let a0_3 = mag(v(outo)/v(inno))
 
 * ---- crossings: first fall of |T| through 1, interpolated in log f; PM = 180 + phase there ----
-let t_az = {$pac2}.t_az
+let t_0 = {$pac2}.t_0
+let t_16 = {$pac2}.t_16
+let t_31 = {$pac2}.t_31
 let t_h1 = {$pac2}.t_h1
 let t_h2 = {$pac4}.t_h2
 let fr = real(frequency)
-let ugf = vector(3)*0 - 1
-let pmv = vector(3)*0 - 1000
+let ugf = vector(5)*0 - 1
+let pmv = vector(5)*0 - 1000
 let j = 0
-foreach lp t_az t_h1 t_h2
+foreach lp t_0 t_16 t_31 t_h1 t_h2
   let tm = mag($lp)
   let tp = 180/pi*cph($lp)
   let k = 0
@@ -234,17 +280,25 @@ foreach lp t_az t_h1 t_h2
 end
 
 if ugf[0] > 0
-  let pm_az_deg = pmv[0]
-  print pm_az_deg
+  let pm_az_m0_deg = pmv[0]
+  print pm_az_m0_deg
 end
-if ugf[1] > 0 & ugf[2] > 0
-  let pm_hold_deg = pmv[1]
-  if pmv[2] < pmv[1]
-    let pm_hold_deg = pmv[2]
+if ugf[1] > 0
+  let pm_az_m16_deg = pmv[1]
+  print pm_az_m16_deg
+end
+if ugf[2] > 0
+  let pm_az_m31_deg = pmv[2]
+  print pm_az_m31_deg
+end
+if ugf[3] > 0 & ugf[4] > 0
+  let pm_hold_deg = pmv[3]
+  if pmv[4] < pmv[3]
+    let pm_hold_deg = pmv[4]
   end
   print pm_hold_deg
 end
-if ugf[0] > 0 & ugf[1] > 0 & ugf[2] > 0
+if nerr = 0
   let pm_deg = vecmin(pmv)
   let gbw_mhz = vecmin(ugf)/1e6
   print pm_deg
@@ -269,11 +323,13 @@ else
   echo "Error: open-loop gain below 1 at an output level: the operating point is wrong"
 end
 
-* ---- operating-point check (R8): hold loop at both levels, and the auto-zero loop at VCM ----
-let opc = vector(3)
-let opc[0] = {$pop1}.opchk0
-let opc[1] = {$pop1}.opchk1
-let opc[2] = {$pop2}.opchk2
+* ---- operating-point check (R8) ----
+let opc = vector(5)
+let opc[0] = {$pop1}.opc_0
+let opc[1] = {$pop1}.opc_16
+let opc[2] = {$pop1}.opc_31
+let opc[3] = {$pop1}.opc_h1
+let opc[4] = {$pop2}.opc_h2
 let op_check_mv = 1000*vecmax(opc)
 print op_check_mv
 .endc

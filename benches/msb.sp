@@ -8,7 +8,9 @@ GEMSA msb bench: the whole circuit writes codes 0 and 1023 and both codes of eac
 
 .control
 save v(out) v(ready)
-tran 5n 324.1u uic
+set xtrtol=7
+tran 5n 324.1u 0 20n uic
+rusage traniter tranpoints accept rejected trantime
 linearize v(out) v(ready)
 set wr_singlescale
 set wr_vecnames

@@ -8,7 +8,9 @@ GEMSA offset bench: wake-up and one update at code 512, where the ideal output i
 
 .control
 save v(out) v(ready) v(xdut.xdac.busb)
-tran 5n 9.1u uic
+set xtrtol=7
+tran 5n 9.1u 0 20n uic
+rusage traniter tranpoints accept rejected trantime
 linearize v(out) v(ready) v(xdut.xdac.busb)
 set wr_singlescale
 set wr_vecnames

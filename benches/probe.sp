@@ -7,10 +7,11 @@ GEMSA probe: 10 us of the whole circuit at one corner, power-down released with 
 
 .control
 save v(out)
-tran 5n 10u uic
+set xtrtol=7
+tran 5n 10u 0 20n uic
+rusage traniter tranpoints accept rejected trantime
 meas tran probe_out_mv find v(out) at=10u
 let probe_out_mv = probe_out_mv*1000
 print probe_out_mv
-rusage time
 .endc
 .end

@@ -8,7 +8,9 @@ GEMSA supply bench: AVDD current in hold at code 512, then in power-down.
 
 .control
 save v(out) v(ready) i(vavdd)
-tran 5n 70.1u uic
+set xtrtol=7
+tran 5n 70.1u 0 20n uic
+rusage traniter tranpoints accept rejected trantime
 linearize v(out) v(ready) i(vavdd)
 set wr_singlescale
 set wr_vecnames

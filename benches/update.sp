@@ -7,7 +7,9 @@ GEMSA update bench: one code change, 0 to 1023, with the phase controls saved, f
 
 .control
 save v(out) v(ready) v(xdut.xdac.top) v(xdut.az) v(xdut.sot) v(xdut.sbt) v(xdut.sa4) v(xdut.xdac.busa)
-tran 5n 14u uic
+set xtrtol=7
+tran 5n 14u 0 20n uic
+rusage traniter tranpoints accept rejected trantime
 linearize v(out) v(ready) v(xdut.xdac.top) v(xdut.az) v(xdut.sot) v(xdut.sbt) v(xdut.sa4) v(xdut.xdac.busa)
 set wr_singlescale
 set wr_vecnames

@@ -8,7 +8,9 @@ GEMSA wake bench: power-down is released with code 1023 waiting.
 
 .control
 save v(out) v(ready)
-tran 5n 41.1u uic
+set xtrtol=7
+tran 5n 41.1u 0 20n uic
+rusage traniter tranpoints accept rejected trantime
 linearize v(out) v(ready)
 set wr_singlescale
 set wr_vecnames

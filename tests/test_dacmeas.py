@@ -172,6 +172,29 @@ def test_post_fails_when_ready_is_low_in_a_window(tmp_path):
     assert "inl_max_lsb" not in done.stdout
 
 
+@pytest.mark.parametrize("lead, passes", [(0.25e-6, True), (0.1e-6, False)])
+def test_levels_need_ready_high_before_the_window(lead, passes):
+    # READY rises `lead` before a 0.15 us window; the output sits at 0.2 V from then on.
+    start, stop = 5e-6, 5.15e-6
+    times = [i * 5e-9 for i in range(int(6e-6 / 5e-9))]
+    table = {"time": times, "v(out)": [0.2] * len(times), "v(ready)": [1.2 if t >= start - lead else 0.0 for t in times]}
+    if passes:
+        assert dacmeas.levels(table, [(start, stop)], 1.2) == [pytest.approx(0.2)]
+    else:
+        with pytest.raises(dacmeas.MeasureError, match="READY is low"):
+            dacmeas.levels(table, [(start, stop)], 1.2)
+
+
+def test_msb_windows_open_after_ready_and_end_before_the_next_code():
+    # READY rises 4.5 to 4.6 us after a code change; each window opens at least READY_LEAD later.
+    events, windows, _ = dacmeas.stimulus("msb")
+    changes = [time for time, _, _, _ in events[2:]]
+    assert len(changes) == len(dacmeas.MSB_CODES) - 1
+    for change, (start, stop) in zip(changes, windows[1:]):
+        assert start - (change + 4.6e-6) >= dacmeas.READY_LEAD - 1e-12
+        assert stop == pytest.approx(change + dacmeas.SLOT - dacmeas.GUARD)
+
+
 def test_post_fails_without_wave_or_environment(tmp_path):
     done = run_post(tmp_path, "msb")
     assert done.returncode == 1 and "missing" in done.stderr
@@ -196,14 +219,22 @@ def test_post_wake_known_settling(tmp_path):
     assert figures(done.stdout)["t_wake_us"] == pytest.approx(expected * 1e6, rel=0.01)
 
 
-def test_post_settle_measures_from_the_update_edge(tmp_path):
+@pytest.mark.parametrize("recover_tau, recover_volts", [(0.05e-6, 0.001), (0.5e-6, 0.02)])
+def test_post_settle_measures_from_the_update_edge(tmp_path, recover_tau, recover_volts):
+    # A full-scale rise from VCM (code 0 to 1023), then code 0 again: OUT is back at VCM after DIS, and the update
+    # edge leaves it `recover_volts` off, decaying with `recover_tau`. The worse of the two is the row's figure,
+    # the rise in the first case and the recovery in the second.
     events, windows, stop = dacmeas.stimulus("settle")
     changes = [time for time, _, _, _ in events[2:]]
     tau, rows, t = 0.2e-6, [], 0.0
     update = [c + 2.5e-6 for c in changes]
     while t <= stop:
-        up = t >= update[0] and t < changes[1]
-        out = ideal(1023) - 0.25 * math.exp(-(t - update[0]) / tau) if up else ideal(0)
+        if update[0] <= t < changes[1]:
+            out = ideal(1023) - 0.25 * math.exp(-(t - update[0]) / tau)
+        elif t >= update[1]:
+            out = ideal(0) + recover_volts * math.exp(-(t - update[1]) / recover_tau)
+        else:
+            out = ideal(0)
         woken = dacmeas.PD_RELEASE + 5.2e-6 <= t < changes[0]
         sot = 1.2 if woken or update[0] <= t < changes[1] or t >= update[1] else 0.0
         rows.append((t, out, 1.2, sot))
@@ -212,9 +243,11 @@ def test_post_settle_measures_from_the_update_edge(tmp_path):
     done = run_post(tmp_path, "settle")
     assert done.returncode == 0, done.stderr
     found = figures(done.stdout)
-    assert found["t_settle_up_us"] == pytest.approx(tau * math.log(0.25 / (LSB / 2)) * 1e6, rel=0.02)
-    assert found["t_settle_down_us"] == pytest.approx(0.0, abs=1e-9)
-    assert found["t_settle_us"] == pytest.approx(found["t_settle_up_us"])
+    rise = tau * math.log(0.25 / (LSB / 2)) * 1e6
+    recovery = recover_tau * math.log(recover_volts / (LSB / 2)) * 1e6
+    assert found["t_settle_up_us"] == pytest.approx(rise, rel=0.02)
+    assert found["t_recover_us"] == pytest.approx(recovery, abs=0.01)
+    assert found["t_settle_us"] == pytest.approx(max(rise, recovery), abs=0.01)
 
 
 def test_vector_file_bits_and_bad_code():
@@ -267,19 +300,32 @@ def test_post_supply_takes_hold_and_power_down_windows(tmp_path):
     assert found["ipd_na"] == pytest.approx(40.0, rel=1e-6)
 
 
-@pytest.mark.parametrize("slope", [+1.0, -1.0])
-def test_post_droop_rate_sign_and_limit(tmp_path, slope):
-    # 0.25 LSB/ms in either direction: I_TOP = -Ctot dOUT/dt.
+@pytest.mark.parametrize("slope, ctot_pf", [(+1.0, 7.2), (-1.0, 8.8)])
+def test_post_droop_rate_sign_and_limit(tmp_path, slope, ctot_pf):
+    # 0.25 LSB/ms in either direction: I_TOP = -Ctot dOUT/dt, with the Ctot that the deck reports.
     rate = slope * 0.25 * LSB / 1e-3
-    write_wave(tmp_path / "wave.dat", timed_rows("droop", lambda t: (0.225 + rate * t, 1.2), step=50e-9))
+    write_wave(tmp_path / "wave.dat", timed_rows("droop", lambda t: (0.225 + rate * t, 1.2, ctot_pf), step=50e-9),
+               header="time v(out) v(ready) v(ctot_pf)")
     done = run_post(tmp_path, "droop")
     assert done.returncode == 0, done.stderr
     found = figures(done.stdout)
     assert found["droop_lsb_per_ms"] == pytest.approx(0.25, rel=1e-4)
-    assert found["i_top_pa"] == pytest.approx(-dacmeas.CTOT * rate * 1e12, rel=1e-4)
+    assert found["i_top_pa"] == pytest.approx(-ctot_pf * 1e-12 * rate * 1e12, rel=1e-4)
+    assert found["ctot_pf"] == pytest.approx(ctot_pf, rel=1e-6)
     assert math.copysign(1, found["i_top_pa"]) == -slope
     limit_ms = dacmeas.hold_cycles() * dacmeas.CLK_PERIOD * 1e3
     assert found["droop_at_limit_lsb"] == pytest.approx(0.25 * limit_ms, rel=1e-4)
+
+
+@pytest.mark.parametrize("ctot_pf, header", [(None, "time v(out) v(ready)"), (0.0, "time v(out) v(ready) v(ctot_pf)"),
+                                             (8e-12, "time v(out) v(ready) v(ctot_pf)")])
+def test_post_droop_needs_the_corner_ctot(tmp_path, ctot_pf, header):
+    # No Ctot column, a zero, or one written in farads rather than pF: no figure.
+    columns = (lambda t: (0.225, 1.2)) if ctot_pf is None else (lambda t: (0.225, 1.2, ctot_pf))
+    write_wave(tmp_path / "wave.dat", timed_rows("droop", columns, step=50e-9), header=header)
+    done = run_post(tmp_path, "droop")
+    assert done.returncode == 1
+    assert "i_top_pa" not in done.stdout
 
 
 @pytest.mark.parametrize("bench", dacmeas.BENCHES)
@@ -292,3 +338,43 @@ def test_each_deck_runs_to_the_end_of_its_stimulus(bench):
     assert f'$ROOT/build/stim/{bench}.vec' in deck
     _, _, stop = dacmeas.stimulus(bench)
     assert stop <= float(stops[0]) * 1e-6 <= stop + 0.2e-6
+
+
+def pdpulse_rows(after_lsb, ready_back):
+    """OUT at code 682, pulled to VCM by the pulse until the update edge 5 us after it, then back with a 0.2 us
+    time constant to `after_lsb` off its first level; READY low from the pulse until 7 us after it, or for good."""
+    release = dacmeas.PULSE_START + dacmeas.PULSE_LENGTH
+    update = release + 5.0e-6
+
+    def columns(t):
+        if dacmeas.PD_RELEASE + 2e-6 <= t < dacmeas.PULSE_START:
+            out = ideal(682)
+        elif t >= update:
+            out = ideal(682) + after_lsb * LSB - (ideal(682) - VREFL) * math.exp(-(t - update) / 0.2e-6)
+        else:
+            out = VREFL
+        ready = 1.2 if 8.0e-6 <= t < dacmeas.PULSE_START or (ready_back and t >= release + 7.0e-6) else 0.0
+        return out, ready
+
+    return timed_rows("pdpulse", columns, step=5e-9)
+
+
+@pytest.mark.parametrize("after_lsb", [0.3, -0.3])
+def test_post_pdpulse_levels_and_return(tmp_path, after_lsb):
+    write_wave(tmp_path / "wave.dat", pdpulse_rows(after_lsb, True))
+    done = run_post(tmp_path, "pdpulse")
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["out_before_mv"] == pytest.approx(ideal(682) * 1e3, abs=1e-3)
+    assert found["out_after_mv"] == pytest.approx((ideal(682) + after_lsb * LSB) * 1e3, abs=1e-3)
+    assert found["change_lsb"] == pytest.approx(after_lsb, abs=5e-3)
+    # 5 us to the update edge, then the 0.25 V step decays to within 0.5 LSB.
+    back = 5.0 + 0.2 * math.log((ideal(682) - VREFL) / (LSB / 2))
+    assert found["t_back_us"] == pytest.approx(back, abs=0.02)
+
+
+def test_post_pdpulse_fails_without_the_reconversion(tmp_path):
+    # READY never rises again: the sequencer did not convert after the pulse, so there is no level after it.
+    write_wave(tmp_path / "wave.dat", pdpulse_rows(0.0, False))
+    done = run_post(tmp_path, "pdpulse")
+    assert done.returncode == 1 and "READY is low" in done.stderr

@@ -1,4 +1,4 @@
-"""Draw one update at tt (docs/update_tt.png) from the update bench's waveform.
+"""Draw one update at tt (doc/update_tt.png) from the update bench's waveform.
 
     python3 tools/plot_update.py WAVE.DAT OUT.PNG
 
@@ -42,7 +42,7 @@ def main(wave, png):
     top.plot(t, [v * 1e3 for v in col["v(xdut.xdac.top)"]], label="TOP")
     top.set_ylabel("mV")
     top.legend(loc="center left")
-    top.set_title("GEMSA, one update 0 -> 1023 at tt (schematic, update bench)", fontsize=10)
+    top.set_title("GEMSA, one update 0 -> 1023 at tt (update bench, array extracted)", fontsize=10)
     for offset, name in enumerate(["v(xdut.az)", "v(xdut.sbt)", "v(xdut.sa4)", "v(xdut.sot)"]):
         bottom.plot(t, [offset * 1.5 + v / high for v in col[name]], label=name[7:-1].upper())
     bottom.set_yticks([0.5 + 1.5 * k for k in range(4)], ["AZ", "SBT", "SA4", "SOT"])
