@@ -1,0 +1,271 @@
+"""GEMSA unit array: the 32-unit rppd string and the 32-unit cap_cmim array, drawn around the kit's device cells."""
+import sys
+
+import gdstk
+
+ACTIV, CONT, PSD = (1, 0), (6, 0), (14, 0)
+METAL1, VIA1, METAL2, VIA2, METAL3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
+VIA3, METAL4, VIA4, METAL5 = (49, 0), (50, 0), (66, 0), (67, 0)
+TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
+VIA = 0.19
+
+# String: one row, unit 2j at position 15 - j and unit 2j + 1 at 16 + j. Each pair sits symmetric about the
+# centre, so a linear gradient cancels at every even tap and leaves one unit's share at the odd ones; units at
+# the same height see no vertical gradient at all. Odd taps join the units' upper ends, even taps their lower.
+UNITS = 32
+RESISTOR_PITCH = 8.0
+X0 = 5.0
+Y_STRING = 20.0
+STRIP_BOTTOM = (-0.43, -0.13)
+STRIP_TOP = (23.13, 23.43)
+STRIP_X = (0.02, 5.98)
+TRACK = 1.0
+HALF = 0.25
+
+# Capacitors: an 8 x 8 grid whose outer ring and the inner 6 x 6 corners are dummies. The 18 um pitch leaves
+# the TopMetal1 exit of TOP room between two dummy plates.
+CAP_PITCH = 18.0
+Y_CAPS = 74.0
+MIM, PLATE_IN, PLATE_OUT = 12.86, 0.13, 12.73
+BUSES = ["BT", "B0", "B1", "B2", "B3", "B4"]
+Y_BUS = 65.0
+
+WIDTH = 281.0
+HEIGHT = 219.0
+RING = 1.0
+Y_SHIELD = 62.0
+
+
+def position(unit):
+    return 15 - unit // 2 if unit % 2 == 0 else 16 + unit // 2
+
+
+def x_unit(place):
+    return X0 + (place + 1) * RESISTOR_PITCH
+
+
+def tap(k):
+    return {0: "VREFL", UNITS: "VREFH"}.get(k, f"T{k}")
+
+
+def odd_track(k):
+    return Y_STRING + STRIP_TOP[1] + 1.25 + (k // 2) * TRACK
+
+
+def even_track(index):
+    return Y_STRING + STRIP_BOTTOM[0] - 1.25 - index * TRACK
+
+
+def capacitor(i, j):
+    """Net of core position (i, j) in the 6 x 6 core, None for a dummy."""
+    edge = {i, j} & {0, 5}
+    if edge and {i, j} <= {0, 5}:
+        return None
+    if edge:
+        return "B4"
+    if {i, j} <= {1, 4}:
+        return "B2"
+    if {i, j} & {1, 4}:
+        return "B3"
+    return {(2, 2): "B1", (3, 3): "B1", (2, 3): "B0", (3, 2): "BT"}[(i, j)]
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)), layer=layer[0], datatype=layer[1]))
+
+
+def vias(cell, layer, x0, y0, x1, y1, pitch=0.5, size=VIA):
+    """Fills a box with vias at the given pitch, centred in it."""
+    columns = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
+    rows = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
+    left = (x0 + x1 - (columns - 1) * pitch - size) / 2
+    bottom = (y0 + y1 - (rows - 1) * pitch - size) / 2
+    for c in range(columns):
+        for r in range(rows):
+            rect(cell, layer, left + c * pitch, bottom + r * pitch, left + c * pitch + size, bottom + r * pitch + size)
+
+
+def port(cell, layer, name, x0, y0, x1, y1):
+    rect(cell, layer, x0, y0, x1, y1)
+    rect(cell, (layer[0], 2), x0, y0, x1, y1)
+    cell.add(gdstk.Label(name, ((x0 + x1) / 2, (y0 + y1) / 2), layer=layer[0], texttype=25))
+
+
+def substrate_tie(cell, x0, y0, x1, y1, keep_out=0.0):
+    """A ptap strip on VSS: pSD over Activ, a row of contacts, Metal1 over all."""
+    rect(cell, PSD, x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
+    rect(cell, ACTIV, x0, y0, x1, y1)
+    rect(cell, METAL1, x0 - 0.05, y0 - 0.05, x1 + 0.05, y1 + 0.05)
+    horizontal = x1 - x0 > y1 - y0
+    length = (x1 - x0 if horizontal else y1 - y0) - 2 * keep_out
+    count = int((length - 0.16) / 0.5) + 1
+    for n in range(count):
+        at = (x0 if horizontal else y0) + keep_out + (length - (count - 1) * 0.5 - 0.16) / 2 + n * 0.5
+        if horizontal:
+            rect(cell, CONT, at, (y0 + y1) / 2 - 0.08, at + 0.16, (y0 + y1) / 2 + 0.08)
+        else:
+            rect(cell, CONT, (x0 + x1) / 2 - 0.08, at, (x0 + x1) / 2 + 0.08, at + 0.16)
+
+
+def string(top, rppd):
+    for place in range(-1, UNITS + 1):
+        top.add(gdstk.Reference(rppd, (x_unit(place), Y_STRING)))
+
+    # Dummies at both ends, both heads on VSS
+    for place, bar in ((-1, (-2.0, -1.0)), (UNITS, (7.0, 8.0))):
+        x = x_unit(place)
+        rect(top, METAL1, x + bar[0], RING - 0.35, x + bar[1], Y_STRING + STRIP_TOP[1])
+        for strip in (STRIP_BOTTOM, STRIP_TOP):
+            rect(top, METAL1, x + min(bar[0], STRIP_X[0]), Y_STRING + strip[0], x + max(bar[1], STRIP_X[1]),
+                 Y_STRING + strip[1])
+
+    # Heads onto Metal2
+    for unit in range(UNITS):
+        x = x_unit(position(unit))
+        for strip in (STRIP_BOTTOM, STRIP_TOP):
+            y = Y_STRING + (strip[0] + strip[1]) / 2
+            vias(top, VIA1, x + 0.3, y - VIA / 2, x + 5.89, y + VIA / 2, pitch=0.6)
+
+    # Taps: a stub from each head to its track, the track across, a Metal3 exit to the west edge
+    for k in range(1, UNITS):
+        lower, upper = position(k - 1), position(k)
+        left, right = sorted((x_unit(lower), x_unit(upper)))
+        if k % 2:
+            y = odd_track(k)
+            for x in (left, right):
+                rect(top, METAL2, x + STRIP_X[0], Y_STRING + STRIP_TOP[0], x + STRIP_X[1], y + HALF)
+        else:
+            y = even_track(k // 2 - 1)
+            for x in (left, right):
+                rect(top, METAL2, x + STRIP_X[0], y - HALF, x + STRIP_X[1], Y_STRING + STRIP_BOTTOM[1])
+        rect(top, METAL2, left + 3.0, y - HALF, right + 3.0, y + HALF)
+        rect(top, METAL3, 0.0, y - HALF, left + 3.0, y + HALF)
+        vias(top, VIA2, left + 0.8, y - VIA / 2, left + 2.4, y + VIA / 2, pitch=0.6)
+        port(top, METAL3, tap(k), 0.0, y - HALF, 1.0, y + HALF)
+
+    # VREFH: unit 31's lower head, on a track below the even taps
+    x, y = x_unit(position(UNITS - 1)), even_track(15)
+    rect(top, METAL2, x + STRIP_X[0], y - HALF, x + STRIP_X[1], Y_STRING + STRIP_BOTTOM[1])
+    rect(top, METAL2, 0.0, y - HALF, x + 3.0, y + HALF)
+    port(top, METAL2, "VREFH", 0.0, y - HALF, 1.0, y + HALF)
+
+    # VREFL: unit 0's lower head, straight down across the even tracks on Metal3
+    x, y = x_unit(position(0)), even_track(16)
+    rect(top, METAL2, x + STRIP_X[0], Y_STRING - 0.7, x + STRIP_X[1], Y_STRING + STRIP_BOTTOM[1])
+    vias(top, VIA2, x + 2.1, Y_STRING - 0.6, x + 3.9, Y_STRING - 0.23, pitch=0.6)
+    rect(top, METAL3, x + 2.0, Y_STRING - 0.13, x + 4.0, y - HALF)
+    rect(top, METAL3, 0.0, y - HALF, x + 4.0, y + HALF)
+    port(top, METAL3, "VREFL", 0.0, y - HALF, 1.0, y + HALF)
+
+
+def dummy_short(top, x, y, side):
+    """Ties a dummy capacitor's top plate to its bottom plate with a TopVia1 beside the MIM."""
+    if side in "WE":
+        x0 = -2.6 if side == "W" else MIM + 0.3
+        rect(top, METAL5, x + x0, y + 5.0, x + x0 + 2.3, y + 8.0)
+        via = x + (x0 + 0.6 if side == "W" else x0 + 1.28)
+        rect(top, TOPVIA1, via, y + 6.29, via + 0.42, y + 6.71)
+        rect(top, TOPMETAL1, min(via - 0.52, x + 1.0), y + 5.0, max(via + 0.94, x + MIM - 1.0), y + 8.0)
+    else:
+        y0 = -2.6 if side == "S" else MIM + 0.3
+        rect(top, METAL5, x + 5.0, y + y0, x + 8.0, y + y0 + 2.3)
+        via = y + (y0 + 0.6 if side == "S" else y0 + 1.28)
+        rect(top, TOPVIA1, x + 6.29, via, x + 6.71, via + 0.42)
+        rect(top, TOPMETAL1, x + 5.0, min(via - 0.52, y + 1.0), x + 8.0, max(via + 0.94, y + MIM - 1.0))
+
+
+def capacitors(top, cmim):
+    x_caps = x_unit(15) + 3.0 + RESISTOR_PITCH / 2 - (7 * CAP_PITCH + MIM) / 2
+
+    def origin(cx, cy):
+        return x_caps + cx * CAP_PITCH, Y_CAPS + cy * CAP_PITCH
+
+    def net(cx, cy):
+        if 1 <= cx <= 6 and 1 <= cy <= 6:
+            return capacitor(cx - 1, cy - 1)
+        return None
+
+    for cx in range(8):
+        for cy in range(8):
+            x, y = origin(cx, cy)
+            top.add(gdstk.Reference(cmim, (x, y)))
+            if net(cx, cy) is None:
+                side = "W" if cx <= 1 else "E" if cx >= 6 else "S" if cy == 0 else "N"
+                dummy_short(top, x, y, side)
+
+    # Dummies' bottom plates joined on Metal5 into one VSS net
+    for cx in range(8):
+        for cy in range(8):
+            x, y = origin(cx, cy)
+            if cx < 7 and net(cx, cy) is None and net(cx + 1, cy) is None and cy in (0, 1, 6, 7):
+                rect(top, METAL5, x + MIM, y + 5.0, x + CAP_PITCH, y + 8.0)
+            if cy < 7 and net(cx, cy) is None and net(cx, cy + 1) is None and cx in (0, 7):
+                rect(top, METAL5, x + 5.0, y + MIM, x + 8.0, y + CAP_PITCH)
+
+    # Bottom plates: Metal4 lines under each column, one a net, down to the Metal3 buses
+    bus_end = {}
+    for cx in range(1, 7):
+        nets = [name for name in BUSES if any(net(cx, cy) == name for cy in range(1, 7))]
+        for k, name in enumerate(nets):
+            x = origin(cx, 0)[0] + 1.0 + k * TRACK
+            rows = [cy for cy in range(1, 7) if net(cx, cy) == name]
+            y_bus = Y_BUS + BUSES.index(name) * TRACK
+            rect(top, METAL4, x - HALF, y_bus - 0.3, x + HALF, origin(cx, max(rows))[1] - 0.1)
+            for cy in rows:
+                y = origin(cx, cy)[1] - 0.3
+                rect(top, VIA4, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+            rect(top, VIA3, x - VIA / 2, y_bus - VIA / 2, x + VIA / 2, y_bus + VIA / 2)
+            bus_end[name] = max(bus_end.get(name, 0.0), x + 0.5)
+    for name in BUSES:
+        y = Y_BUS + BUSES.index(name) * TRACK
+        rect(top, METAL3, 0.0, y - HALF, bus_end[name], y + HALF)
+        port(top, METAL3, name, 0.0, y - HALF, 1.0, y + HALF)
+
+    # TOP: TopMetal1 bridges along the core rows and up columns 3 and 4, then out past the north dummies
+    for cx in range(1, 7):
+        for cy in range(1, 7):
+            x, y = origin(cx, cy)
+            if net(cx, cy) and net(cx + 1, cy):
+                rect(top, TOPMETAL1, x + PLATE_OUT - 0.5, y + 4.0, x + CAP_PITCH + PLATE_IN + 0.5, y + 8.0)
+            if cx in (3, 4) and cy < 6:
+                rect(top, TOPMETAL1, x + 8.5, y + PLATE_OUT - 0.5, x + 11.5, y + CAP_PITCH + PLATE_IN + 0.5)
+    x, y = origin(3, 6)
+    exit_x = x + (PLATE_OUT + CAP_PITCH + PLATE_IN) / 2
+    rect(top, TOPMETAL1, exit_x - 1.0, y + 4.0, exit_x + 1.0, HEIGHT)
+    port(top, TOPMETAL1, "TOP", exit_x - 1.0, HEIGHT - 2.0, exit_x + 1.0, HEIGHT)
+
+    # The dummies' Metal5 down to the VSS ring at both north corners
+    y_ring = HEIGHT - RING
+    for cx in (0, 7):
+        x, y = origin(cx, 7)
+        rect(top, METAL5, x + 5.0, y + MIM, x + 8.0, y_ring + 0.7)
+        for lower, via in ((METAL4, VIA4), (METAL3, VIA3), (METAL2, VIA2), (METAL1, VIA1)):
+            rect(top, lower, x + 5.0, y_ring - 0.7, x + 8.0, y_ring + 0.7)
+            vias(top, via, x + 5.1, y_ring - 0.6, x + 7.9, y_ring + 0.6)
+
+
+def ring(top):
+    half = 0.3
+    substrate_tie(top, RING - half, RING - half, WIDTH - RING + half, RING + half)
+    substrate_tie(top, RING - half, HEIGHT - RING - half, WIDTH - RING + half, HEIGHT - RING + half)
+    for x in (RING, WIDTH - RING):
+        substrate_tie(top, x - half, RING - half, x + half, HEIGHT - RING + half, keep_out=1.0)
+    substrate_tie(top, RING - half, Y_SHIELD - half, WIDTH - RING + half, Y_SHIELD + half, keep_out=1.0)
+    port(top, METAL1, "VSS", RING - half, RING - half, RING + half, RING + half + 2.0)
+
+
+def main(units_path, out_path):
+    units = gdstk.read_gds(units_path)
+    cells = {cell.name: cell for cell in units.cells}
+    rppd, cmim = cells["gemsa_rppd"], cells["gemsa_cmim"]
+    top = gdstk.Cell("gemsa_array")
+    string(top, rppd)
+    capacitors(top, cmim)
+    ring(top)
+    library = gdstk.Library("gemsa_array", unit=1e-6, precision=1e-9)
+    library.add(top, rppd, cmim)
+    library.write_gds(out_path)
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:3])

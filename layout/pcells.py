@@ -1,0 +1,35 @@
+"""Writes the array's two device cells from the kit's PCells (KLayout, library SG13_dev) to one GDS."""
+import os
+import sys
+
+import klayout.db as db
+
+UNITS = {
+    "gemsa_rppd": ("rppd", {"w": "6u", "l": "23u", "b": "0"}),
+    "gemsa_cmim": ("cmim", {"w": "12.86u", "l": "12.86u"}),
+}
+
+
+def main(path):
+    kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
+    if os.path.realpath(os.environ.get("KLAYOUT_PATH", "")) != os.path.realpath(kit):
+        sys.exit(f"Error: KLAYOUT_PATH must be {kit}")
+    sys.path.append(os.path.join(kit, "python"))
+    sys.path.append(os.path.join(kit, "python", "pycell4klayout-api", "source", "python"))
+    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+    layout = db.Layout()
+    layout.technology_name = "sg13g2"
+    for name, (pcell, parameters) in UNITS.items():
+        variant = layout.create_cell(pcell, "SG13_dev", parameters)
+        if variant is None or variant.bbox().empty():
+            sys.exit(f"Error: the kit's {pcell} PCell drew nothing for {parameters}")
+        cell = layout.create_cell(name)
+        cell.copy_tree(variant)
+        layout.delete_cell(variant.cell_index())
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    layout.write(path)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1])
