@@ -135,23 +135,25 @@ kit is missing.
 ## Simulation cost and CI time
 
 The closing CI run (.ci/run on a clean clone with an empty HOME, on an 8-core machine, `make test` at its default of
-at most four simulations at once) used 85.0 CPU-minutes of user time (5,099 s, plus 28 s of system time) from set-up
-to the verdict, set-up, build and pytest included, and took 27 minutes 19 s of wall time. An earlier run of the same
-circuit with eight simulations at once used 104 CPU-minutes in 22 minutes 19 s and printed the same figures: runs
-beside each other slow each other down, which is why `make test` caps them at four (design note 19). Each bench's
-cost in the closing run, wall seconds per run from the run folders' times:
+at most four simulations at once) used 59.0 CPU-minutes of user time (3,539 s, plus 17 s of system time) from set-up
+to the verdict, set-up, build and pytest included, and took 19 minutes 8 s of wall time. An earlier clean-clone run of
+the same circuit on another 8-core machine of this kind printed the same figures in 85.0 CPU-minutes (5,099 s) and
+27 minutes 19 s: the cost moves with the machine, so the 90 CPU-minute budget is held against the slower figure. A run
+with eight simulations at once used 104 CPU-minutes in 22 minutes 19 s on that slower machine: runs beside each other
+slow each other down, which is why `make test` caps them at four (design note 19). Each bench's cost in the closing
+run, wall seconds per run from the run folders' times:
 
 | bench | simulated | runs | seconds a run | seconds per simulated us |
 |---|---|---|---|---|
-| msb | 324.1 us | 3 corners, twice (signoff/gemsa.toml and signoff/gemsa_array.toml) | 402 to 442 | 1.2 to 1.4 |
-| function | 64.1 us | 3 | 71 to 83 | 1.1 to 1.3 |
-| offset | 9.1 us | 2 corners x 40 seeds | 10.5 mean (8 to 16) | 1.2 |
-| droop | 221.1 us | fast_hot, and once more with the planted clamp fault | 164 and 165 | 0.74 |
-| supply | 70.1 us | tt, fast_hot | 54 to 56 | 0.8 |
-| wake | 41.1 us | 3 | 31 to 36 | 0.8 |
-| settle | 25.1 us | 3 | 30 to 32 | 1.2 to 1.3 |
-| loop (.op, .ac; five loops, each a copy of the whole DAC) | - | 3 | 127 to 195 | - |
-| noise (.noise) | - | 3 | 95 to 123 | - |
+| msb | 324.1 us | 3 corners, twice (signoff/gemsa.toml and signoff/gemsa_array.toml) | 269 to 333 | 0.83 to 1.03 |
+| function | 64.1 us | 3 | 62 to 67 | 1.0 |
+| offset | 9.1 us | 2 corners x 40 seeds | 6.7 mean (5 to 10) | 0.73 |
+| droop | 221.1 us | fast_hot, and once more with the planted clamp fault | 101 and 114 | 0.46 and 0.52 |
+| supply | 70.1 us | tt, fast_hot | 35 and 43 | 0.5 and 0.6 |
+| wake | 41.1 us | 3 | 21 to 24 | 0.5 to 0.6 |
+| settle | 25.1 us | 3 | 22 to 24 | 0.9 to 1.0 |
+| loop (.op, .ac; five loops, each a copy of the whole DAC) | - | 3 | 93 to 132 | - |
+| noise (.noise) | - | 3 | 54 to 70 | - |
 
 One msb sweep alone at tt takes 407 s (review finding D2 asked for at most 10 minutes), against 1286 s before the
 changes to the steps, tolerances and bench clock of design note 19; the halved-tolerance check of those settings is in
