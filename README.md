@@ -155,10 +155,11 @@ run, wall seconds per run from the run folders' times:
 | loop (.op, .ac; five loops, each a copy of the whole DAC) | - | 3 | 93 to 132 | - |
 | noise (.noise) | - | 3 | 54 to 70 | - |
 
-One msb sweep alone at tt takes 407 s (review finding D2 asked for at most 10 minutes), against 1286 s before the
-changes to the steps, tolerances and bench clock of design note 19; the halved-tolerance check of those settings is in
-the design notes. The R10 probe (`make probe`, 10 us of gemsa_top at tt) takes about 1.7 s of wall time per
-simulated us alone, start-up included.
+One msb sweep alone at tt (`signoff sim signoff/gemsa.toml msb --corner tt`, nothing else running) took 143 s of wall
+time (143 s user) on the machine of the closing run, and 407 s on the slower machine above; review finding D2 asked
+for at most 10 minutes. On the slower machine it took 1286 s before the changes to the steps, tolerances and bench
+clock of design note 19; the halved-tolerance check of those settings is in the design notes. The R10 probe (`make
+probe`, 10 us of gemsa_top at tt) takes about 1.7 s of wall time per simulated us alone, start-up included.
 
 ## Layout of the project
 
