@@ -135,31 +135,33 @@ kit is missing.
 ## Simulation cost and CI time
 
 The closing CI run (.ci/run on a clean clone with an empty HOME, on an 8-core machine, `make test` at its default of
-at most four simulations at once) used 59.0 CPU-minutes of user time (3,539 s, plus 17 s of system time) from set-up
-to the verdict, set-up, build and pytest included, and took 19 minutes 8 s of wall time. An earlier clean-clone run of
-the same circuit on another 8-core machine of this kind printed the same figures in 85.0 CPU-minutes (5,099 s) and
-27 minutes 19 s: the cost moves with the machine, so the 90 CPU-minute budget is held against the slower figure. A run
-with eight simulations at once used 104 CPU-minutes in 22 minutes 19 s on that slower machine: runs beside each other
-slow each other down, which is why `make test` caps them at four (design note 19). Each bench's cost in the closing
-run, wall seconds per run from the run folders' times:
+at most four simulations at once) used 35.4 CPU-minutes of user time (2,124 s, plus 20 s of system time) from set-up
+to the verdict, set-up, build and pytest included, and took 11 minutes 19 s of wall time. Two earlier clean-clone runs
+of the same circuit on other 8-core machines of this kind printed the same figures in 59.0 CPU-minutes (3,539 s; 19
+minutes 8 s) and in 85.0 CPU-minutes (5,099 s; 27 minutes 19 s): the cost moves with the machine, so the 90 CPU-minute
+budget is held against the slowest figure, 85.0. A run with eight simulations at once used 104 CPU-minutes in 22
+minutes 19 s on that slowest machine: runs beside each other slow each other down, which is why `make test` caps them
+at four (design note 19). Each bench's cost in the closing run, wall seconds per run from the run folders' file times
+(run.sp written to run.log closed):
 
 | bench | simulated | runs | seconds a run | seconds per simulated us |
 |---|---|---|---|---|
-| msb | 324.1 us | 3 corners, twice (signoff/gemsa.toml and signoff/gemsa_array.toml) | 269 to 333 | 0.83 to 1.03 |
-| function | 64.1 us | 3 | 62 to 67 | 1.0 |
-| offset | 9.1 us | 2 corners x 40 seeds | 6.7 mean (5 to 10) | 0.73 |
-| droop | 221.1 us | fast_hot, and once more with the planted clamp fault | 101 and 114 | 0.46 and 0.52 |
-| supply | 70.1 us | tt, fast_hot | 35 and 43 | 0.5 and 0.6 |
-| wake | 41.1 us | 3 | 21 to 24 | 0.5 to 0.6 |
-| settle | 25.1 us | 3 | 22 to 24 | 0.9 to 1.0 |
-| loop (.op, .ac; five loops, each a copy of the whole DAC) | - | 3 | 93 to 132 | - |
-| noise (.noise) | - | 3 | 54 to 70 | - |
+| msb | 324.1 us | 3 corners, twice (signoff/gemsa.toml and signoff/gemsa_array.toml) | 150 to 161 | 0.46 to 0.50 |
+| function | 64.1 us | 3 | 33 to 37 | 0.51 to 0.57 |
+| offset | 9.1 us | 2 corners x 40 seeds | 4.5 mean (3.5 to 5.8) | 0.49 |
+| droop | 221.1 us | fast_hot, and once more with the planted clamp fault | 70 and 68 | 0.32 and 0.31 |
+| supply | 70.1 us | tt, fast_hot | 23 and 25 | 0.32 and 0.36 |
+| wake | 41.1 us | 3 | 11 to 14 | 0.26 to 0.34 |
+| settle | 25.1 us | 3 | 9 to 12 | 0.37 to 0.48 |
+| loop (.op, .ac; five loops, each a copy of the whole DAC) | - | 3 | 71 to 106 | - |
+| noise (.noise) | - | 3 | 50 to 69 | - |
 
 One msb sweep alone at tt (`signoff sim signoff/gemsa.toml msb --corner tt`, nothing else running) took 143 s of wall
-time (143 s user) on the machine of the closing run, and 407 s on the slower machine above; review finding D2 asked
-for at most 10 minutes. On the slower machine it took 1286 s before the changes to the steps, tolerances and bench
+time (143 s user) on the machine of the closing run, and 407 s on the slowest machine above; review finding D2 asked
+for at most 10 minutes. On the slowest machine it took 1286 s before the changes to the steps, tolerances and bench
 clock of design note 19; the halved-tolerance check of those settings is in the design notes. The R10 probe (`make
-probe`, 10 us of gemsa_top at tt) takes about 1.7 s of wall time per simulated us alone, start-up included.
+probe`, 10 us of gemsa_top at tt) took about 1.7 s of wall time per simulated us alone on the slowest machine,
+start-up included.
 
 ## Layout of the project
 
