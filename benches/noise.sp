@@ -1,7 +1,7 @@
 GEMSA noise bench: output noise as the sum of the charge frozen at auto-zero, at its worst code, and the hold loop's own noise.
 * An estimate from .noise, labelled as one: ngspice has no periodic noise analysis and its devices are silent in
-* transient. Copies of gemsa_dac's leaf blocks, wired as there with the plates and TOP brought out and with its
-* wire-load estimates, each held in one phase by DC levels on its controls (1 kohm from DVDD or VSS):
+* transient. Copies of gemsa_dac's leaf blocks (subcircuit dacphase in benches/dacphase.sp), wired as there with the
+* plates and TOP brought out and with its wire-load estimates, each held in one phase by DC levels on its controls:
 *   AZ     the auto-zero phase at M = 0, 16 and 31 (subcircuit azphase), the plates as at codes 0, 512 and 1023. The
 *          charge that the array freezes when AZ opens, taken as the voltage V(TOP) - sum(Ci V(Bi))/Ctot and
 *          integrated over all frequencies (1 Hz to 100 GHz), holds the kT/C of the switches and string on both
@@ -25,112 +25,14 @@ GEMSA noise bench: output noise as the sum of the charge frozen at auto-zero, at
 .include ../circuit/gemsa_tapsel.sp
 .include ../circuit/gemsa_lsbsw.sp
 
-* One control from the sequencer's driver: DVDD or VSS through 1 kohm (bench-only)
-.subckt drive IN VSS params: on=0
-VD D VSS {on*dvdd}
-RD D IN 1k
-.ends drive
+.include dacphase.sp
 
 * Auto-zero phase at M = m, data plates on Bus A (upper = 1) or Bus B (upper = 0). FROZEN is the charge that AZ's
 * opening freezes on the array, as a voltage: Q / Ctot = V(TOP) - sum(Ci V(Bi)) / Ctot with the unit weights of
 * gemsa_array (Cterm, C0 = 1; C1 = 2; C2 = 4; C3 = 8; C4 = 16). Bench-only and noiseless; .noise carries each
 * device's noise through it.
 .subckt azphase FROZEN RL RH AVDD DVDD VSS params: m=16 upper=0
-
-* references through 50 ohm, from the bench's sources
-RRL RL VREFL 50
-RRH RH VREFH 50
-
-* IBIAS source as in benches/fixture.sp
-BIB AVDD IBIAS I = {ibias}*tanh(V(AVDD,IBIAS)/0.05)
-RIB AVDD IBIAS 100meg
-
-XPDLS VSS PDA PDBA AVDD DVDD VSS gemsa_pdls
-XBIAS IBIAS VBP VBN PDA PDBA AVDD VSS gemsa_bias
-XBUF VREFL TOP OUT VBP VBN PDA PDBA AVDD VSS gemsa_buf
-
-XARRAY VREFL VREFH T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22
-+ T23 T24 T25 T26 T27 T28 T29 T30 T31 TOP BT B0 B1 B2 B3 B4 VSS gemsa_array
-
-XTAPSEL VREFL T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23
-+ T24 T25 T26 T27 T28 T29 T30 T31 VREFH SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10
-+ SEL11 SEL12 SEL13 SEL14 SEL15 SEL16 SEL17 SEL18 SEL19 SEL20 SEL21 SEL22 SEL23 SEL24 SEL25 SEL26
-+ SEL27 SEL28 SEL29 SEL30 SEL31 BUSA BUSB DVDD VSS gemsa_tapsel
-
-XLSBSW BUSA BUSB OUT TOP VREFL BT B0 B1 B2 B3 B4 SA0 SA1 SA2 SA3 SA4 SBT SB0 SB1 SB2 SB3 SB4 SOT
-+ SO0 SO1 SO2 SO3 SO4 AZ DVDD VSS gemsa_lsbsw
-
-XSEL0 SEL0 VSS drive on={m==0}
-XSEL1 SEL1 VSS drive on={m==1}
-XSEL2 SEL2 VSS drive on={m==2}
-XSEL3 SEL3 VSS drive on={m==3}
-XSEL4 SEL4 VSS drive on={m==4}
-XSEL5 SEL5 VSS drive on={m==5}
-XSEL6 SEL6 VSS drive on={m==6}
-XSEL7 SEL7 VSS drive on={m==7}
-XSEL8 SEL8 VSS drive on={m==8}
-XSEL9 SEL9 VSS drive on={m==9}
-XSEL10 SEL10 VSS drive on={m==10}
-XSEL11 SEL11 VSS drive on={m==11}
-XSEL12 SEL12 VSS drive on={m==12}
-XSEL13 SEL13 VSS drive on={m==13}
-XSEL14 SEL14 VSS drive on={m==14}
-XSEL15 SEL15 VSS drive on={m==15}
-XSEL16 SEL16 VSS drive on={m==16}
-XSEL17 SEL17 VSS drive on={m==17}
-XSEL18 SEL18 VSS drive on={m==18}
-XSEL19 SEL19 VSS drive on={m==19}
-XSEL20 SEL20 VSS drive on={m==20}
-XSEL21 SEL21 VSS drive on={m==21}
-XSEL22 SEL22 VSS drive on={m==22}
-XSEL23 SEL23 VSS drive on={m==23}
-XSEL24 SEL24 VSS drive on={m==24}
-XSEL25 SEL25 VSS drive on={m==25}
-XSEL26 SEL26 VSS drive on={m==26}
-XSEL27 SEL27 VSS drive on={m==27}
-XSEL28 SEL28 VSS drive on={m==28}
-XSEL29 SEL29 VSS drive on={m==29}
-XSEL30 SEL30 VSS drive on={m==30}
-XSEL31 SEL31 VSS drive on={m==31}
-
-XSA0 SA0 VSS drive on={upper}
-XSA1 SA1 VSS drive on={upper}
-XSA2 SA2 VSS drive on={upper}
-XSA3 SA3 VSS drive on={upper}
-XSA4 SA4 VSS drive on={upper}
-XSBT SBT VSS drive on=1
-XSB0 SB0 VSS drive on={1-upper}
-XSB1 SB1 VSS drive on={1-upper}
-XSB2 SB2 VSS drive on={1-upper}
-XSB3 SB3 VSS drive on={1-upper}
-XSB4 SB4 VSS drive on={1-upper}
-XSOT SOT VSS drive on=0
-XSO0 SO0 VSS drive on=0
-XSO1 SO1 VSS drive on=0
-XSO2 SO2 VSS drive on=0
-XSO3 SO3 VSS drive on=0
-XSO4 SO4 VSS drive on=0
-XAZ AZ VSS drive on=1
-
-* wire-load estimates of gemsa_dac, outside the array (the extracted array carries the taps' own wiring)
-CWBUSA BUSA VSS 40f
-CWBUSB BUSB VSS 40f
-CWTOP TOP VSS 15f
-CWOUT OUT VSS 30f
-CWBT BT VSS 10f
-CWB0 B0 VSS 10f
-CWB1 B1 VSS 10f
-CWB2 B2 VSS 10f
-CWB3 B3 VSS 10f
-CWB4 B4 VSS 10f
-CWVBP VBP VSS 10f
-CWVBN VBN VSS 10f
-CWPDA PDA VSS 20f
-CWPDBA PDBA VSS 20f
-
-* pin load
-CL OUT VSS 2p
-
+XD TOP TOP OUT VREFL BUSB BT B0 B1 B2 B3 B4 RL RH AVDD DVDD VSS dacphase m={m} upper={upper} hold=0
 BFROZEN FROZEN VSS V = V(TOP) - (V(BT) + V(B0) + 2*V(B1) + 4*V(B2) + 8*V(B3) + 16*V(B4)) / 32
 RFROZEN FROZEN VSS 1meg
 .ends azphase
@@ -139,101 +41,7 @@ RFROZEN FROZEN VSS 1meg
 * the held charge's voltage. 1 Gohm, not the plan's 1 Tohm: TOP's leakage (pA at fast_hot) through 1 Tohm would
 * move the operating point by volts; with the 8 pF array it makes a 20 Hz corner, well below the loop's crossover.
 .subckt holdphase OUT BUSB VREFL RL RH AVDD DVDD VSS params: m=16
-
-* references through 50 ohm, from the bench's sources
-RRL RL VREFL 50
-RRH RH VREFH 50
-
-* IBIAS source as in benches/fixture.sp
-BIB AVDD IBIAS I = {ibias}*tanh(V(AVDD,IBIAS)/0.05)
-RIB AVDD IBIAS 100meg
-
-XPDLS VSS PDA PDBA AVDD DVDD VSS gemsa_pdls
-XBIAS IBIAS VBP VBN PDA PDBA AVDD VSS gemsa_bias
-XBUF VREFL TOP OUT VBP VBN PDA PDBA AVDD VSS gemsa_buf
-
-XARRAY VREFL VREFH T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22
-+ T23 T24 T25 T26 T27 T28 T29 T30 T31 TOP BT B0 B1 B2 B3 B4 VSS gemsa_array
-
-XTAPSEL VREFL T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23
-+ T24 T25 T26 T27 T28 T29 T30 T31 VREFH SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10
-+ SEL11 SEL12 SEL13 SEL14 SEL15 SEL16 SEL17 SEL18 SEL19 SEL20 SEL21 SEL22 SEL23 SEL24 SEL25 SEL26
-+ SEL27 SEL28 SEL29 SEL30 SEL31 BUSA BUSB DVDD VSS gemsa_tapsel
-
-XLSBSW BUSA BUSB OUT TOP VREFL BT B0 B1 B2 B3 B4 SA0 SA1 SA2 SA3 SA4 SBT SB0 SB1 SB2 SB3 SB4 SOT
-+ SO0 SO1 SO2 SO3 SO4 AZ DVDD VSS gemsa_lsbsw
-
-XSEL0 SEL0 VSS drive on={m==0}
-XSEL1 SEL1 VSS drive on={m==1}
-XSEL2 SEL2 VSS drive on={m==2}
-XSEL3 SEL3 VSS drive on={m==3}
-XSEL4 SEL4 VSS drive on={m==4}
-XSEL5 SEL5 VSS drive on={m==5}
-XSEL6 SEL6 VSS drive on={m==6}
-XSEL7 SEL7 VSS drive on={m==7}
-XSEL8 SEL8 VSS drive on={m==8}
-XSEL9 SEL9 VSS drive on={m==9}
-XSEL10 SEL10 VSS drive on={m==10}
-XSEL11 SEL11 VSS drive on={m==11}
-XSEL12 SEL12 VSS drive on={m==12}
-XSEL13 SEL13 VSS drive on={m==13}
-XSEL14 SEL14 VSS drive on={m==14}
-XSEL15 SEL15 VSS drive on={m==15}
-XSEL16 SEL16 VSS drive on={m==16}
-XSEL17 SEL17 VSS drive on={m==17}
-XSEL18 SEL18 VSS drive on={m==18}
-XSEL19 SEL19 VSS drive on={m==19}
-XSEL20 SEL20 VSS drive on={m==20}
-XSEL21 SEL21 VSS drive on={m==21}
-XSEL22 SEL22 VSS drive on={m==22}
-XSEL23 SEL23 VSS drive on={m==23}
-XSEL24 SEL24 VSS drive on={m==24}
-XSEL25 SEL25 VSS drive on={m==25}
-XSEL26 SEL26 VSS drive on={m==26}
-XSEL27 SEL27 VSS drive on={m==27}
-XSEL28 SEL28 VSS drive on={m==28}
-XSEL29 SEL29 VSS drive on={m==29}
-XSEL30 SEL30 VSS drive on={m==30}
-XSEL31 SEL31 VSS drive on={m==31}
-
-XSA0 SA0 VSS drive on=0
-XSA1 SA1 VSS drive on=0
-XSA2 SA2 VSS drive on=0
-XSA3 SA3 VSS drive on=0
-XSA4 SA4 VSS drive on=0
-XSBT SBT VSS drive on=0
-XSB0 SB0 VSS drive on=0
-XSB1 SB1 VSS drive on=0
-XSB2 SB2 VSS drive on=0
-XSB3 SB3 VSS drive on=0
-XSB4 SB4 VSS drive on=0
-XSOT SOT VSS drive on=1
-XSO0 SO0 VSS drive on=1
-XSO1 SO1 VSS drive on=1
-XSO2 SO2 VSS drive on=1
-XSO3 SO3 VSS drive on=1
-XSO4 SO4 VSS drive on=1
-XAZ AZ VSS drive on=0
-
-* wire-load estimates of gemsa_dac, outside the array (the extracted array carries the taps' own wiring)
-CWBUSA BUSA VSS 40f
-CWBUSB BUSB VSS 40f
-CWTOP TOP VSS 15f
-CWOUT OUT VSS 30f
-CWBT BT VSS 10f
-CWB0 B0 VSS 10f
-CWB1 B1 VSS 10f
-CWB2 B2 VSS 10f
-CWB3 B3 VSS 10f
-CWB4 B4 VSS 10f
-CWVBP VBP VSS 10f
-CWVBN VBN VSS 10f
-CWPDA PDA VSS 20f
-CWPDBA PDBA VSS 20f
-
-* pin load
-CL OUT VSS 2p
-
+XD TOP TOP OUT VREFL BUSB BT B0 B1 B2 B3 B4 RL RH AVDD DVDD VSS dacphase m={m} upper=0 hold=1
 BHELD HELD VSS V = V(OUT) - V(BUSB) + V(VREFL)
 RDC TOP HELD 1G noisy=0
 .ends holdphase

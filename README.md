@@ -170,7 +170,7 @@ start-up included.
 | circuit/ | the blocks (hand-written SPICE), gm/ID tables (generated) |
 | layout/ | the unit array's layout script (gdstk), the kit's device cells (KLayout PCells), the LU.b and wide-metal rule script, build rules |
 | rtl/ | the sequencer (SystemVerilog), its d_cosim wrapper and build rules |
-| benches/ | the benches (plain ngspice decks), their shared fixture, dacmeas.py (stimulus and the arithmetic .meas can't do), and records.toml for the runs outside CI |
+| benches/ | the benches (plain ngspice decks), their shared fixtures (fixture.sp around gemsa_top, dacphase.sp for the loop and noise benches), dacmeas.py (stimulus and the arithmetic .meas can't do), and records.toml for the runs outside CI |
 | signoff/ | the sign-off configurations, the locked limits (copied unchanged), the pending list |
 | tests/ | pytest: bench arithmetic and the rule script; tests/cases/ for the project's own inputs (a generator of small GDS cases); tests/faults/ for the planted faults; tests/seq/ for the sequencer's bench |
 | tools/ | gm/ID table script, update and layout pictures |
