@@ -121,7 +121,7 @@ unless the row says otherwise; its figures are in the README's table of results.
      - xtrtol 7, chgtol 1e-12, a 20 ns largest step and a triangle bench clock, 5 time points a
        cycle in hold (design note 19): one msb sweep alone at tt 407 s, against 741 s with 5 ns clock
        edges and 1286 s before any change, on one machine; 143 s on the machine of the closing CI
-       run (35.4 CPU-minutes for ``make test`` with set-up); the loop bench solves with KLU (design
+       run (42.8 CPU-minutes for ``make test`` with set-up); the loop bench solves with KLU (design
        note 20).
      - ``make test`` CPU time recorded in the README; msb sweep alone timed; R11 rerun with the
        present settings (``make halved``).

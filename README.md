@@ -135,26 +135,28 @@ kit is missing.
 ## Simulation cost and CI time
 
 The closing CI run (.ci/run on a clean clone with an empty HOME, on an 8-core machine, `make test` at its default of
-at most four simulations at once) used 35.4 CPU-minutes of user time (2,124 s, plus 20 s of system time) from set-up
-to the verdict, set-up, build and pytest included, and took 11 minutes 19 s of wall time. Two earlier clean-clone runs
-of the same circuit on other 8-core machines of this kind printed the same figures in 59.0 CPU-minutes (3,539 s; 19
-minutes 8 s) and in 85.0 CPU-minutes (5,099 s; 27 minutes 19 s): the cost moves with the machine, so the 90 CPU-minute
-budget is held against the slowest figure, 85.0. A run with eight simulations at once used 104 CPU-minutes in 22
-minutes 19 s on that slowest machine: runs beside each other slow each other down, which is why `make test` caps them
-at four (design note 19). Each bench's cost in the closing run, wall seconds per run from the run folders' file times
-(run.sp written to run.log closed):
+at most four simulations at once) used 42.8 CPU-minutes of user time (2,571 s, plus 25 s of system time) from set-up
+to the verdict, set-up, build and pytest included, and took 13 minutes 24 s of wall time. The run before it, on the
+same machine with the same circuit and benches (only the loop and noise decks since rewritten to share one fixture,
+their figures equal to eleven digits), took 35.4 CPU-minutes (2,124 s) and 11 minutes 19 s: on one machine the cost
+moves by a fifth from run to run. Two clean-clone runs of the same circuit on other 8-core machines of this kind
+printed the same figures in 59.0 CPU-minutes (3,539 s; 19 minutes 8 s) and in 85.0 CPU-minutes (5,099 s; 27 minutes 19
+s), so the 90 CPU-minute budget is held against the slowest figure, 85.0. A run with eight simulations at once used
+104 CPU-minutes in 22 minutes 19 s on that slowest machine: runs beside each other slow each other down, which is why
+`make test` caps them at four (design note 19). Each bench's cost in the closing run, wall seconds per run from the
+run folders' file times (run.sp written to run.log closed):
 
 | bench | simulated | runs | seconds a run | seconds per simulated us |
 |---|---|---|---|---|
-| msb | 324.1 us | 3 corners, twice (signoff/gemsa.toml and signoff/gemsa_array.toml) | 150 to 161 | 0.46 to 0.50 |
-| function | 64.1 us | 3 | 33 to 37 | 0.51 to 0.57 |
-| offset | 9.1 us | 2 corners x 40 seeds | 4.5 mean (3.5 to 5.8) | 0.49 |
-| droop | 221.1 us | fast_hot, and once more with the planted clamp fault | 70 and 68 | 0.32 and 0.31 |
-| supply | 70.1 us | tt, fast_hot | 23 and 25 | 0.32 and 0.36 |
-| wake | 41.1 us | 3 | 11 to 14 | 0.26 to 0.34 |
-| settle | 25.1 us | 3 | 9 to 12 | 0.37 to 0.48 |
-| loop (.op, .ac; five loops, each a copy of the whole DAC) | - | 3 | 71 to 106 | - |
-| noise (.noise) | - | 3 | 50 to 69 | - |
+| msb | 324.1 us | 3 corners, twice (signoff/gemsa.toml and signoff/gemsa_array.toml) | 132 to 233 | 0.41 to 0.72 |
+| function | 64.1 us | 3 | 38 to 48 | 0.59 to 0.74 |
+| offset | 9.1 us | 2 corners x 40 seeds | 6.0 mean (4.2 to 8.2) | 0.66 |
+| droop | 221.1 us | fast_hot, and once more with the planted clamp fault | 79 and 63 | 0.36 and 0.28 |
+| supply | 70.1 us | tt, fast_hot | 31 and 29 | 0.44 and 0.41 |
+| wake | 41.1 us | 3 | 19 to 23 | 0.47 to 0.55 |
+| settle | 25.1 us | 3 | 18 to 21 | 0.70 to 0.84 |
+| loop (.op, .ac; five loops, each a copy of the whole DAC) | - | 3 | 84 to 131 | - |
+| noise (.noise) | - | 3 | 68 to 79 | - |
 
 One msb sweep alone at tt (`signoff sim signoff/gemsa.toml msb --corner tt`, nothing else running) took 143 s of wall
 time (143 s user) on the machine of the closing run, and 407 s on the slowest machine above; review finding D2 asked
