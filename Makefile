@@ -9,6 +9,7 @@
 #   make mismatch   the msb bench on three fixed mismatch draws at slow_cold (a record, not CI)
 #   make pdpulse    a 20 ns PD pulse in hold, the whole circuit at tt (a record, not CI)
 #   make halved     the msb bench at tt with every tolerance halved, in a copy of the project (a record, not CI)
+#   make model-corners  the error model at every corner, 40 draws each (a record, not CI)
 # Run from the project's root. Every target fails loudly on a missing tool or kit.
 
 PYTHON ?= python3
@@ -19,7 +20,7 @@ STIM   := build/stim/function.vec build/stim/msb.vec build/stim/settle.vec build
           build/stim/offset.vec build/stim/supply.vec build/stim/droop.vec \
           build/stim/pdpulse.vec
 
-.PHONY: all test pytest signoff gmid probe plot crossings mismatch pdpulse halved clean check-kit
+.PHONY: all test pytest signoff gmid probe plot crossings mismatch pdpulse halved model-corners clean check-kit
 
 all: check-kit seq-cosim $(STIM) layout
 
@@ -64,6 +65,10 @@ mismatch: all
 
 pdpulse: all
 	signoff sim benches/records.toml pdpulse --corner tt --out build/records/pdpulse
+
+model-corners: all
+	signoff sim benches/records.toml model --corner tt,fast_hot,$(CROSSINGS) --samples 40 -j $(JOBS) \
+	  --out build/records/model
 
 # reltol, abstol, vntol and chgtol halved; trtol from 7 to 3, since ngspice reads xtrtol as a whole number.
 HALVED := build/records/halved

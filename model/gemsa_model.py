@@ -1,0 +1,170 @@
+"""GEMSA error model: the DAC's transfer, linearity and noise from the parameters of its blocks.
+
+Code D = 32 M + L. The string gives the taps Vt[0..32]; the tap selector puts Vt[M + 1] on Bus A and Vt[M] on
+Bus B. In auto-zero each data plate i samples Bus A where bit i of L is 1, else Bus B, and the termination plate
+always samples Bus B. In hold every plate is on OUT and the charge on TOP gives
+
+    V0(D)  = ( Cterm Vt[M] + sum_i Ci (L_i Vt[M + 1] + (1 - L_i) Vt[M]) ) / Ctot,    Ctot = Cterm + sum_i Ci
+
+With a finite gain the buffer holds TOP at VCM - e(OUT), e being its input error at that output level, so TOP
+sits at VCM - e(VCM) in auto-zero and at VCM - e(OUT) in hold. TOP's charge is conserved, and
+
+    V(D) = V0(D) + r + (Ctop / Ctot) (e(VCM) - e(V(D)))
+
+where Ctop is everything on TOP with the plates at AC ground (Ctot and TOP's parasitic to ground; Ctot / Ctop is
+the feedback factor) and r is the residue that opening the AZ switch leaves, the same at every code.
+
+INL and DNL are fitted through the end points: LSB' = (V(1023) - V(0)) / 1023, INL(k) = (V(k) - V(0)) / LSB' - k,
+DNL(k) = (V(k) - V(k - 1)) / LSB' - 1.
+
+Noise, an estimate from .noise: the charge frozen on the array when AZ opens (kT/C of both plates' switches and
+the buffer's noise in the auto-zero loop) and the hold loop's own noise at OUT add as powers.
+"""
+
+import math
+from dataclasses import dataclass, field
+
+BITS = 5
+SEGMENTS = 32
+CODES = 1024
+PLATES = ("b0", "b1", "b2", "b3", "b4")
+
+DNL_LIMIT = 0.5
+INL_LIMIT = 1.0
+INL_STRETCH = 0.5
+
+
+class ModelError(Exception):
+    """The parameters can't describe a converter: missing, misshapen or not physical."""
+
+
+@dataclass
+class Parameters:
+    taps: list                      # Vt[0..32] in V, Vt[0] at the VREFL pin (VCM), Vt[32] at VREFH
+    cterm: float                    # termination plate to TOP, F
+    caps: list                      # C0..C4 to TOP, F
+    ctop: float = 0.0               # TOP to everything, plates at AC ground, F (0: the plates alone)
+    error: list = field(default_factory=list)   # buffer input error: [(OUT, e(OUT))] in V, rising OUT
+    residue: float = 0.0            # r, V
+
+    def check(self):
+        if len(self.taps) != SEGMENTS + 1:
+            raise ModelError(f"{len(self.taps)} tap voltages, not {SEGMENTS + 1}")
+        if any(b <= a for a, b in zip(self.taps, self.taps[1:])):
+            raise ModelError("the tap voltages do not rise along the string")
+        if len(self.caps) != BITS or min(self.caps + [self.cterm]) <= 0:
+            raise ModelError("the array needs a positive termination and five positive binary plates")
+        if self.ctop and self.ctop < self.ctot:
+            raise ModelError(f"Ctop {self.ctop:.4g} F is less than the plates' {self.ctot:.4g} F")
+        outs = [point[0] for point in self.error]
+        if any(b <= a for a, b in zip(outs, outs[1:])):
+            raise ModelError("the buffer's error table does not rise in OUT")
+
+    @property
+    def ctot(self):
+        return self.cterm + sum(self.caps)
+
+    @property
+    def vcm(self):
+        return self.taps[0]
+
+
+def ideal(vrefl=0.10, vrefh=0.35, unit=250e-15):
+    """The converter with a perfect string, a perfect binary array and an ideal buffer."""
+    step = (vrefh - vrefl) / SEGMENTS
+    return Parameters(taps=[vrefl + k * step for k in range(SEGMENTS + 1)], cterm=unit,
+                      caps=[unit * 2 ** i for i in range(BITS)])
+
+
+def input_error(p, out):
+    """e(OUT), linear between the measured points and held flat beyond them."""
+    if not p.error:
+        return 0.0
+    points = p.error
+    if out <= points[0][0]:
+        return points[0][1]
+    if out >= points[-1][0]:
+        return points[-1][1]
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        if x1 <= out <= x2:
+            return y1 + (y2 - y1) * (out - x1) / (x2 - x1)
+    raise ModelError(f"OUT = {out} V is not in the error table")
+
+
+def charge_output(p, code):
+    """V0(D): the charge sampled on the plates, shared over Ctot."""
+    m, low = divmod(code, SEGMENTS)
+    bus_a, bus_b = p.taps[m + 1], p.taps[m]
+    charge = p.cterm * bus_b
+    for bit, c in enumerate(p.caps):
+        charge += c * (bus_a if (low >> bit) & 1 else bus_b)
+    return charge / p.ctot
+
+
+def output(p, code):
+    """V(D): V0(D) with the residue and the finite-gain term, solved by iteration (the term moves by 1/A)."""
+    if not 0 <= code < CODES:
+        raise ModelError(f"code {code} is not a 10-bit code")
+    ctop = p.ctop or p.ctot
+    base = charge_output(p, code) + p.residue
+    volts = base
+    for _ in range(8):
+        volts = base + ctop / p.ctot * (input_error(p, p.vcm) - input_error(p, volts))
+    return volts
+
+
+def transfer(p):
+    """V(D) for every code."""
+    p.check()
+    return [output(p, code) for code in range(CODES)]
+
+
+def linearity(volts):
+    """(LSB', INL list, DNL list) fitted through the end points; DNL[0] is 0 by definition."""
+    if len(volts) != CODES:
+        raise ModelError(f"{len(volts)} output levels, not {CODES}")
+    lsb = (volts[-1] - volts[0]) / (CODES - 1)
+    if lsb <= 0:
+        raise ModelError("V(1023) is not above V(0)")
+    inl = [(v - volts[0]) / lsb - k for k, v in enumerate(volts)]
+    dnl = [0.0] + [(b - a) / lsb - 1 for a, b in zip(volts, volts[1:])]
+    return lsb, inl, dnl
+
+
+def worst(values):
+    """(index, value) of the largest magnitude; the first such index on a tie."""
+    if not values:
+        raise ModelError("no values to take the worst of")
+    index = max(range(len(values)), key=lambda k: abs(values[k]))
+    return index, values[index]
+
+
+def boundary_dnl(levels, lsb):
+    """DNL of the 31 MSB-boundary steps, 32m - 1 to 32m, from {code: volts} and the end-point LSB'."""
+    try:
+        return [(levels[SEGMENTS * m] - levels[SEGMENTS * m - 1]) / lsb - 1 for m in range(1, SEGMENTS)]
+    except KeyError as missing:
+        raise ModelError(f"no level for code {missing}") from None
+
+
+def figures(volts):
+    """The yield figures of one draw."""
+    _, inl, dnl = linearity(volts)
+    inl_code, inl_worst = worst(inl)
+    dnl_code, dnl_worst = worst(dnl)
+    dnl_ok = abs(dnl_worst) <= DNL_LIMIT
+    return {
+        "seed_pass": int(dnl_ok and abs(inl_worst) <= INL_LIMIT),
+        "seed_pass_stretch": int(dnl_ok and abs(inl_worst) <= INL_STRETCH),
+        "inl_max_lsb": abs(inl_worst),
+        "inl_worst_code": inl_code,
+        "dnl_max_lsb": abs(dnl_worst),
+        "dnl_worst_code": dnl_code,
+    }
+
+
+def output_noise(frozen, hold):
+    """Total output noise from the frozen and hold-loop parts (rms, same unit)."""
+    if frozen < 0 or hold < 0 or not math.isfinite(frozen + hold):
+        raise ModelError("noise parts must be finite and not negative")
+    return math.hypot(frozen, hold)
