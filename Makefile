@@ -3,7 +3,8 @@
 #                 array's GDS (build/layout/gemsa_array.gds)
 #   make test     pytest on the project's own code, then the sign-off runs of the drawn array and the whole circuit
 #   make gmid     regenerate the gm/ID tables in circuit/gmid/ from the kit (committed; not part of `make`)
-#   make plot     draw doc/update_tt.png from the update bench at tt (committed)
+#   make plot     the datasheet's plots in doc/ (committed): one update at tt, the loops, the model's INL and DNL
+#                 and the MSB-boundary steps against the model at slow_cold
 #   make probe    time a 10 us run of gemsa_top at typical (the simulated-time cost the benches are budgeted on)
 #   make crossings  each block's shortest bench at the crossings of the specification's ranges (records, not CI)
 #   make mismatch   the msb bench on three fixed mismatch draws at slow_cold (a record, not CI)
@@ -52,8 +53,14 @@ probe: all
 	  end=$$(date +%s.%N); echo "probe: $$(echo "($$end - $$start) / 10" | bc -l | cut -c1-6) s of wall time per simulated us (10 us, tt, with the tool's start-up)"
 
 plot: all
-	signoff sim signoff/gemsa.toml update --corner tt --out build/plot
-	$(PYTHON) tools/plot_update.py build/plot/spec/update/tt/wave.dat doc/update_tt.png
+	signoff sim signoff/gemsa.toml update --corner tt --out build/plot/update
+	$(PYTHON) tools/plot_update.py build/plot/update/spec/update/tt/wave.dat doc/update_tt.png
+	signoff sim signoff/gemsa.toml loop --corner slow_cold --out build/plot/loop
+	$(PYTHON) tools/plot_loop.py build/plot/loop/spec/loop/slow_cold/loop.dat doc/loop_slow_cold.png
+	signoff sim signoff/gemsa.toml model --corner slow_cold --samples 40 -j $(JOBS) --out build/plot/model
+	$(PYTHON) tools/plot_model.py build/plot/model/spec/model slow_cold doc/model_slow_cold.png
+	signoff sim signoff/gemsa.toml agree --corner slow_cold --samples 3 -j $(JOBS) --out build/plot/agree
+	$(PYTHON) tools/plot_boundaries.py build/plot/agree/spec/agree slow_cold doc/boundaries_slow_cold.png
 
 CROSSINGS := slow_cold,ff_hot_low,ss_rc_bcs,ff_rc_wcs,ss_a132_d108,ss_a108_d132,ff_a132_d108,ff_a108_d132
 

@@ -180,6 +180,15 @@ foreach lp t_0 t_16 t_31 t_h1 t_h2
   let j = j + 1
 end
 
+* AZ loop at M = 0 and hold loop at 0.10 V, for the datasheet's plot
+let az_m0_db = db(t_0)
+let az_m0_deg = 180/pi*cph(t_0)
+let hold_db = db(t_h1)
+let hold_deg = 180/pi*cph(t_h1)
+set wr_singlescale
+set wr_vecnames
+wrdata loop.dat az_m0_db az_m0_deg hold_db hold_deg
+
 if ugf[0] > 0
   let pm_az_m0_deg = pmv[0]
   print pm_az_m0_deg
