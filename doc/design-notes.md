@@ -176,6 +176,26 @@ its make target; the runs' folders are under build/records/.
 - **Mismatch (`make mismatch`: msb bench, slow_cold, three fixed draws).** Largest MSB-boundary DNL and smallest
   step of each draw: 0.0436 LSB (boundary 32) and 0.956 LSB (boundary 32); 0.0143 (32) and 0.986 (32); 0.0102
   (736) and 0.995 (800). Limits 0.5 LSB and 0 LSB.
+- **Error model at every corner (`make model-corners`: model bench, 40 draws at each of the three corners and the
+  eight crossings, 400 runs, 47.5 CPU-minutes).** Every draw at every corner passes (|DNL| <= 0.5 LSB and |INL| <=
+  1 LSB, and also the stretch |INL| <= 0.5 LSB): 40 of 40 everywhere, no miss. The largest |INL| of any draw is
+  0.370 LSB (ff_rc_wcs) and the largest |DNL| 0.035 LSB (ss_rc_bcs); per corner the worst INL is 0.360 to 0.370 LSB,
+  nearly the same at every corner, as the string's draw of each seed sets it. The noise estimate,
+  taken on the first draw of each corner, is 53.1 uV (slow_cold) to 66.4 uV (fast_hot); the residue of opening the
+  AZ switch is 96 to 247 uV, the same at every code.
+
+| corner | worst INL, LSB | worst DNL, LSB | residue, uV | A at OUT = 0.10 V | noise, uV |
+|---|---|---|---|---|---|
+| tt | 0.362 | 0.033 | 158 to 167 | 20,200 to 30,500 | 59.6 |
+| slow_cold | 0.362 | 0.031 | 96 to 108 | 18,900 to 45,500 | 53.1 |
+| fast_hot | 0.367 | 0.035 | 235 to 244 | 10,600 to 12,800 | 66.4 |
+| ff_hot_low | 0.368 | 0.035 | 158 to 166 | 8,690 to 11,600 | 65.7 |
+| ss_rc_bcs | 0.361 | 0.035 | 121 to 132 | 20,100 to 45,000 | 55.2 |
+| ff_rc_wcs | 0.370 | 0.031 | 197 to 206 | 8,730 to 11,100 | 62.2 |
+| ss_a132_d108 | 0.360 | 0.031 | 101 to 108 | 44,900 to 77,300 | 53.8 |
+| ss_a108_d132 | 0.362 | 0.031 | 144 to 155 | 18,900 to 45,600 | 54.2 |
+| ff_a132_d108 | 0.367 | 0.035 | 157 to 165 | 10,600 to 12,800 | 66.2 |
+| ff_a108_d132 | 0.368 | 0.035 | 237 to 247 | 8,690 to 11,600 | 66.0 |
 - **Shorter code slots rejected** (earlier run, before the present buffer). With 4 us slots (to cut the msb bench
   from 324 to 261 us) READY, which rises 2 us after the update edge, was still low in the measurement window
   (function bench, tt). The slots stay at 5 us, and each window now opens at least 0.2 us after READY rises.
