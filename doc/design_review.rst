@@ -49,13 +49,14 @@ unless the row says otherwise; its figures are in the README's table of results.
      - CODE through two flops, accepted when two samples agree; the register follows it through PD,
        WAKE and DIS and freezes from AZ to the update edge.
      - logic bench: code during PD, during WAKE, mid-sequence, and a change skewed across a clock
-       edge.
+       edge; planted fault fault_logic (a one-flop CODE synchroniser) fails the logic bench.
    * - R5
      - The NMOS output stage near OUT = 0.10 V loses gain and bows INL.
      - serious
      - Folded-cascode first stage, gain of several hundred; thick-oxide output device.
      - loop bench prints a0_db_010, a0_db_0225 and a0_db_035 at every corner; rows function_tt and
-       function_corners.
+       function_corners; the error model takes the buffer's input error e(OUT) over the whole output
+       range from a block run (model bench, row model_yield; ``make model-corners`` at every corner).
    * - R6
      - Power-down grounded IBIAS, so a real 1 uA source on AVDD kept flowing.
      - serious
@@ -85,7 +86,8 @@ unless the row says otherwise; its figures are in the README's table of results.
      - serious
      - Agreement only at slow_cold; bridges drive each block's input inverter through 1 kohm;
        seconds per simulated us measured on a 10 us probe first.
-     - ``make probe``; the README records the closing CI run's CPU-minutes and wall time (see D2).
+     - ``make probe``; agree bench at slow_cold only, three draws (row model_agreement); the README
+       records the closing CI run's CPU-minutes and wall time (see D2).
    * - R11
      - msb and agree at default tolerances are wrong by more than the DNL measured.
      - serious

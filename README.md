@@ -8,11 +8,12 @@ used flip-around on an auto-zeroed PMOS-input Miller buffer (charge scaling), af
 section 10.2). A SystemVerilog sequencer runs the discharge, auto-zero and update phases and the wake-up from
 power-down; in ngspice it runs inside d_cosim through Verilator.
 
-Status: the whole circuit, every analog block as transistors and the unit array (the 32 string units and the 32
-capacitor units) extracted from its drawn layout, meets every built row at every corner its row names; the array's
-own configuration signs off (SIGNOFF PASS: DRC, LVS, extraction, MSB steps at every corner). The error model and the
-sequencer's flow are not built; what is not built is listed in signoff/pending, which CI prints. The datasheet
-(first cut) is doc/datasheet.md.
+Status: the whole specification is built. The whole circuit, every analog block as transistors and the unit array
+(the 32 string units and the 32 capacitor units) extracted from its drawn layout, meets every row at every corner
+its row names; the error model meets its yield and agreement rows; the sequencer routes clean through the kit's
+OpenROAD flow with positive slack at the slow and fast corners; the four planted faults are caught. The array's own
+configuration signs off (DRC, LVS, extraction, MSB steps at every corner). signoff/pending, which CI prints, lists
+what is still open. The datasheet is doc/datasheet.md.
 
 ## Block diagram
 
@@ -86,15 +87,19 @@ block as transistors on the schematic; "schematic" means no drawn block takes pa
 | array DRC (kit's KLayout deck), LVS, extraction | 0 markers; match | 0; match (64 devices) | | | layout | met |
 | latch_up_ties (LU.b, project's own script) | 0 areas | 0 | | rules | layout | met |
 | wide_metal_space (project's own script) | 0 gaps | 0 | | rules | layout | met |
-| model_yield, model_agreement | >= 0.95; <= 0.15 LSB | not measured | slow_cold | model, agree | | pending: the error model is not built |
-| flow_violations, flow_setup, flow_hold | 0; >= 0 ns | not measured | | flow | | pending: the sequencer's flow is not built |
+| model_yield: draws with \|DNL\| <= 0.5 LSB and \|INL\| <= 1 LSB, 40 seeds | >= 0.95 | 1.00 (40 of 40; worst INL 0.362 LSB, DNL 0.031 LSB) | slow_cold | model | model | met |
+| model_yield_inl_half (stretch: \|INL\| <= 0.5 LSB) | >= 0.95 | 1.00 (40 of 40) | slow_cold | model | model | met |
+| model_agreement: largest MSB-boundary DNL difference, 3 draws | <= 0.15 LSB | 0.035 LSB (boundary 32) | slow_cold | model and extracted array | agree | met |
+| flow_violations, after routing | 0 | 0 | slow and fast Liberty | routed sequencer | flow | met |
+| flow_setup, flow_hold, 5 % derate | >= 0 ns | setup 8.669 ns (slow), hold 0.123 ns (fast) | fast 9.485 setup, slow 0.297 hold | routed sequencer | flow | met |
 
 The offset row's figure is the bench's OUT - BUSB at code 512 (the buffer's residual after auto-zero, before trim);
 the function bench's own offset at code 0 is 0.44 to 0.63 mV and its gain error -0.28 to -0.34 % (same run). The
 signoff command labels the whole-circuit rows "met on the schematic" because four of the five analog blocks are
-undrawn; its own table of values names the array's rows "layout". The planted faults that are built are caught:
-the AZ clamp that never closes fails the droop row (0.869 LSB/ms at fast_hot), and VREFH strapped to the wrong
-string unit fails LVS. Records made outside CI (crossings of the supply, process and temperature ranges, three
+undrawn; its own table of values names the array's rows "layout". The four planted faults are caught:
+the AZ clamp that never closes fails the droop row (0.869 LSB/ms at fast_hot), VREFH strapped to the wrong string
+unit fails LVS, a one-flop CODE synchroniser fails the logic bench (55 failures), and a string unit drawn at the
+wrong width, in the schematic and the layout alike, fails the model's yield row. Records made outside CI (crossings of the supply, process and temperature ranges, three
 mismatch draws of the msb bench, a 20 ns PD pulse, the halved-tolerance run) are in doc/design-notes.md.
 
 ## Commands
@@ -109,11 +114,13 @@ every corner:
 
     make test
 
-Other targets: `make probe` (10 us of the whole circuit at tt, timed), `make plot` (doc/update_tt.png from the update
-bench at tt), `make layout-plot` (doc/gemsa_array.png), `make gmid` (the gm/ID tables). Records outside CI, each in
+Other targets: `make probe` (10 us of the whole circuit at tt, timed), `make plot` (the datasheet's plots in doc/:
+one update at tt, the buffer's loops, the model's INL and DNL and the MSB-boundary steps against the model at
+slow_cold), `make layout-plot` (doc/gemsa_array.png), `make gmid` (the gm/ID tables). Records outside CI, each in
 build/records/: `make crossings` (the shortest bench of each block at eight crossings of the supply, process and
 temperature ranges), `make mismatch` (the msb bench on three fixed draws at slow_cold), `make pdpulse` (a 20 ns PD
-pulse in hold) and `make halved` (the msb bench at tt with every tolerance halved). One bench at one corner while
+pulse in hold), `make halved` (the msb bench at tt with every tolerance halved) and `make model-corners` (the error
+model at every corner and crossing, 40 draws each). One bench at one corner while
 working: `signoff sim signoff/gemsa.toml BENCH --corner tt`.
 
 ## Tools it needs
@@ -125,6 +132,8 @@ working: `signoff sim signoff/gemsa.toml BENCH --corner tt`.
   signoff/pending.
 - ngspice 45 with XSPICE d_cosim and its vlnggen script, Verilator 5, Icarus Verilog (the sequencer's bench),
   GNU make and g++, Python 3 with pytest and gdstk (the array's layout), and matplotlib for `make plot` only.
+- Yosys (with read_slang) and OpenROAD, and OpenROAD-flow-scripts in $FLOW_HOME (default /opt/orfs/flow) with its
+  ihp-sg13g2 platform, for the sequencer's flow.
 - KLayout's Python module in $PYTHON_EXE (default /opt/eda/bin/python3): the kit's device cells and the project's
   rule script.
 - The IHP SG13G2 kit under $PDK_ROOT (ihp-sg13g2/libs.tech/ngspice and libs.tech/klayout).
@@ -172,8 +181,10 @@ start-up included.
 | circuit/ | the blocks (hand-written SPICE), gm/ID tables (generated) |
 | layout/ | the unit array's layout script (gdstk), the kit's device cells (KLayout PCells), the LU.b and wide-metal rule script, build rules |
 | rtl/ | the sequencer (SystemVerilog), its d_cosim wrapper and build rules |
+| model/ | the error model (gemsa_model.py), its block decks and the model and agree benches (bench.py) |
+| flow/ | the sequencer's OpenROAD flow script, its settings and constraints, and the reader of its reports |
 | benches/ | the benches (plain ngspice decks), their shared fixtures (fixture.sp around gemsa_top, dacphase.sp for the loop and noise benches), dacmeas.py (stimulus and the arithmetic .meas can't do), and records.toml for the runs outside CI |
 | signoff/ | the sign-off configurations, the locked limits (copied unchanged), the pending list |
-| tests/ | pytest: bench arithmetic and the rule script; tests/cases/ for the project's own inputs (a generator of small GDS cases); tests/faults/ for the planted faults; tests/seq/ for the sequencer's bench |
-| tools/ | gm/ID table script, update and layout pictures |
+| tests/ | pytest: bench arithmetic, the error model, the flow's reader, the plots' readers and the rule script; tests/cases/ for the project's own inputs (a generator of small GDS cases); tests/faults/ for the planted faults; tests/seq/ for the sequencer's bench |
+| tools/ | gm/ID table script, the datasheet's plots (update, loops, model, MSB boundaries, layout) |
 | doc/ | datasheet, design notes, the review table, pictures |

@@ -1,22 +1,49 @@
-# GEMSA datasheet (first cut)
+# GEMSA datasheet
 
 GEMSA is a 10-bit reference DAC hard macro in IHP SG13G2 for a bridge-sensor readout that sleeps between
 measurements. It sets a programmable offset of 0.10 V to 0.35 V (VREFL to VREFH), which the readout subtracts ahead
-of its gain stage. Five MSBs come from a 32-unit rppd string; five LSBs from a binary cap_cmim array used flip-around
-on an auto-zeroed PMOS-input Miller buffer; an on-macro sequencer runs the discharge, auto-zero and update phases.
+of its gain stage, and powers down to leakage between measurements.
 
-Status: the whole circuit, with the unit array extracted from its drawn layout and the other blocks as transistors on
-the schematic, meets every built row of the specification at every corner its row names (CI sign-off run, 24 December
-2026). The other blocks are not drawn yet; the error model (yield over 40 seeds) is not built. Every figure below names
-the run that made it; the README's table of results is the current list.
+## Design
+
+The five MSBs pick one resistor of a 32-unit rppd string; the five LSBs divide the voltage across that resistor with
+a binary cap_cmim array, which works flip-around on an auto-zeroed buffer. An on-macro sequencer runs every switch.
+
+| block | what it is |
+|---|---|
+| gemsa_array | 32 rppd string units of 6 x 23 um (1006 ohm each at tt, 7.7 uA through the string) and 32 cap_cmim units of 250 fF (termination and C0 to C4 = 1, 1, 2, 4, 8, 16 units, 8 pF on the top plate TOP), drawn as one common-centroid array |
+| gemsa_tapsel | 64 NMOS switches, 2/0.13 um: SEL[M] puts tap M + 1 on Bus A and tap M on Bus B |
+| gemsa_lsbsw | each plate's switches to Bus A, Bus B and OUT, and the auto-zero T-switch from TOP to OUT with its middle node clamped to VCM when open |
+| gemsa_buf | two-stage Miller buffer: thick-oxide PMOS pair in its own well, folded cascode, thick-oxide NMOS output stage, Cc 13.5 pF with nulling resistor |
+| gemsa_bias | mirrors of the 1 uA IBIAS into VBN and VBP; opens IBIAS in power-down |
+| gemsa_pdls | PD from DVDD to AVDD levels with no static current |
+| gemsa_seq | the sequencer (synthesisable SystemVerilog on DVDD) |
+
+The buffer's non-inverting input, VCM, is the VREFL pin itself. Each conversion has three phases. In discharge the
+auto-zero switch ties TOP to OUT and every plate sits on OUT, so the array holds no charge. In auto-zero each plate
+moves to Bus A (its bit is 1) or Bus B, and TOP stores VCM plus the buffer's offset. At the update the auto-zero
+switch opens first, then the buses, and every plate closes onto OUT. The closing of the OUT switches is the update
+edge. The charge left on TOP sets OUT, free of the buffer's offset and of TOP's parasitic capacitance.
+
+![Unit array layout](gemsa_array.png)
+
+The unit array as drawn, 61,239 um2 (doc/gemsa_array.png, drawn from the array's GDS by tools/plot_layout.py): the
+8 x 8 capacitor grid with its dummy ring above, the folded string below. The other blocks are not drawn.
 
 ## Transfer function
 
     V(D) = Vt[M] + (Vt[M+1] - Vt[M]) * L / 32,     M = D[9:5], L = D[4:0],
     Vt[k] = VREFL + k (VREFH - VREFL) / 32          (tap pitch 7.8125 mV, LSB 244.14 uV at 0.10 / 0.35 V)
 
-The output is free of the buffer's offset and of the top plate's parasitic capacitance (flip-around, auto-zeroed).
-MSB-boundary steps are monotonic by construction.
+OUT runs from VREFL at code 0 to VREFH less one LSB at code 1023. An MSB-boundary step is the tap step times
+Cterm / Ctot, so the MSB boundaries are monotonic by construction. INL and DNL are fitted through codes 0 and 1023.
+
+The error model (model/gemsa_model.py) takes the tap voltages, each plate's capacitance, the buffer's input error
+e(OUT) and the residue r that opening the auto-zero switch leaves, all from block runs at the corner and mismatch
+draw:
+
+    V0(D) = ( Cterm Vt[M] + sum_i Ci (L_i Vt[M+1] + (1 - L_i) Vt[M]) ) / Ctot
+    V(D)  = V0(D) + r + (Ctop / Ctot) (e(VCM) - e(V(D)))
 
 ## Pins (gemsa_top)
 
@@ -25,8 +52,8 @@ MSB-boundary steps are monotonic by construction.
 | AVDD | supply | in | analog supply, 1.08 to 1.32 V |
 | DVDD | supply | in | digital supply (sequencer, switch drivers), 1.08 to 1.32 V, independent of AVDD |
 | VSS | ground | in | common ground |
-| VREFH | analog | in | upper reference, 0.35 V, from a low-impedance source; carries the string's 8 uA |
-| VREFL | analog | in | lower reference, 0.10 V; also the buffer's VCM (a separate wire in layout) |
+| VREFH | analog | in | upper reference, 0.35 V, from a low-impedance source; carries the string's 7 to 8.5 uA |
+| VREFL | analog | in | lower reference, 0.10 V; also the buffer's VCM |
 | IBIAS | analog | in | 1 uA bias current into the pin, from a source on AVDD; opened in power-down |
 | OUT | analog | out | DAC output, 0.10 to 0.35 V, into up to 2 pF; pulled to VSS in power-down |
 | CLK | digital | in | sequencer clock, 10 MHz |
@@ -36,7 +63,7 @@ MSB-boundary steps are monotonic by construction.
 | CODE0..CODE9 | digital | in | the code, asynchronous (two-flop synchroniser, accepted when two samples agree) |
 | READY | digital | out | high while the output holds the current code and the hold limit has not run out |
 
-## Timing (10 MHz clock; from rtl/gemsa_seq.sv)
+## Timing (10 MHz clock)
 
 | event | time |
 |---|---|
@@ -45,16 +72,82 @@ MSB-boundary steps are monotonic by construction.
 | update edge to READY | 20 cycles: 2.0 us |
 | maximum hold time with READY high | HOLD_CYCLES = 8192 cycles: 819.2 us |
 
-During the discharge and auto-zero phases the output sits near VREFL (0.10 V): a step of up to 0.25 V follows every
-update edge. A falling code therefore falls at the discharge, and after its update edge the output only recovers
-from the switching; the settling row's full-scale step is the rise from VREFL to code 1023.
+During discharge and auto-zero the output sits near VREFL, so a step of up to 0.25 V follows every update edge. A
+falling code therefore falls at the discharge, and after its update edge the output only recovers from the
+switching. The settling row's full-scale step is the rise from VREFL to code 1023.
 
-On release from power-down the output first overshoots while the buffer starts (to 374 mV, 1.66 us after the
-release, in the update bench at tt with the array extracted and the other blocks on the schematic) and is within 1 mV
-of VREFL 3.31 us after the release, before the update edge (doc/update_tt.png, made by `make plot` from the same run).
+![One update at tt](update_tt.png)
 
-The held output is charge frozen on the array's top plate, which leaks. READY falls when the hold has lasted
-HOLD_CYCLES clock cycles (819.2 us at 10 MHz) without a new update; the output stays held. A rising edge on REFRESH,
-or a new code, reruns the conversion (2.5 to 2.6 us, with the output at VREFL meanwhile). The drift over that time at the
-fast, hot corner is the droop bench's droop_at_limit_lsb (README). With the clock stopped, the hold timer stops too
-and READY stays high: keep CLK running, or refresh before each measurement.
+One update from code 0 to 1023 at tt (update bench, array extracted, drawn by tools/plot_update.py from `make plot`):
+OUT and TOP above, the phase controls below. On release from power-down the output first overshoots while the buffer
+starts (to 374 mV, 1.66 us after the release, same run) and is within 1 mV of VREFL 3.31 us after the release,
+before the update edge.
+
+The held output is charge frozen on TOP, which leaks. READY falls when the hold has lasted HOLD_CYCLES cycles
+without a new update; the output stays held. A rising edge on REFRESH, or a new code, reruns the conversion. With
+the clock stopped the hold timer stops too and READY stays high, so keep CLK running or refresh before each
+measurement.
+
+## Results
+
+Each row of the specification with its limit and worst figure. Source: "extracted array" is the whole circuit with
+the unit array simulated from its extracted layout (capacitance only) and every other block as transistors on the
+schematic; "model" is the error model on block runs of the same netlist; "layout" is the drawn array. Unless a row
+says otherwise, every figure comes from the closing CI run (`make test` on a clean clone, 24 December 2026), where the
+whole circuit's configuration and the array's each ended as the README records.
+
+| row | limit | worst figure | corner | source | run |
+|---|---|---|---|---|---|
+| function_tt: end-point INL over the written codes | <= 1 LSB | 0.049 LSB | tt | extracted array | function bench |
+| function_corners | <= 1 LSB | 0.076 LSB | fast_hot | extracted array | function bench |
+| msb_dnl: largest MSB-boundary DNL | <= 0.5 LSB | 0.028 LSB (boundary 32) | tt | extracted array | msb bench |
+| msb_monotonic: smallest MSB-boundary step | >= 0 LSB | 0.972 LSB | tt | extracted array | msb bench |
+| msb_dnl_extracted (array's configuration) | <= 0.5 LSB | 0.028 LSB | tt | extracted array | msb bench |
+| settle: full-scale rise to 0.5 LSB into 2 pF | <= 2 us | 1.108 us | slow_cold | extracted array | settle bench |
+| offset after auto-zero, mean and 3 sigma, 40 seeds | +/-0.5 mV | 0.113 mV | tt | extracted array | offset bench |
+| wake: PD release to within 0.5 LSB | <= 10 us | 6.10 us | slow_cold | extracted array | wake bench |
+| phase_margin, both loops | >= 55 deg | 61.6 deg (auto-zero loop, M = 0) | slow_cold | extracted array | loop bench |
+| supply_active, AVDD | <= 50 uA | 47.3 uA | tt | extracted array | supply bench |
+| supply_powerdown, AVDD | <= 100 nA | 8.9 nA | fast_hot | extracted array | supply bench |
+| noise at 85 C with kT/C (.noise estimate) | <= 70 uV rms | 67.4 uV | fast_hot | extracted array | noise bench |
+| model_yield: draws with DNL and INL in limits | >= 0.95 of 40 | 40 of 40 (worst INL 0.362 LSB, DNL 0.031 LSB) | slow_cold | model | model bench |
+| model_yield_inl_half (stretch: INL within 0.5 LSB) | >= 0.95 of 40 | 40 of 40 | slow_cold | model | model bench |
+| model_agreement: MSB-boundary DNL, model less transistors | <= 0.15 LSB | 0.035 LSB (boundary 32) | slow_cold | model and extracted array | agree bench, 3 draws |
+| droop at code 512 (project's own) | <= 0.5 LSB/ms | 0.016 LSB/ms | fast_hot | extracted array | droop bench |
+| droop over the hold limit (project's own) | <= 0.5 LSB | 0.013 LSB | fast_hot | extracted array | droop bench |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL | RTL | logic bench |
+| flow_violations, after routing | 0 | 0 | slow and fast | routed sequencer | flow bench |
+| flow_setup, 5 % derate | >= 0 ns | 8.669 ns | slow | routed sequencer | flow bench |
+| flow_hold, 5 % derate | >= 0 ns | 0.123 ns | fast | routed sequencer | flow bench |
+| array DRC, LVS, extraction | 0; match | 0; match (64 devices) | | layout | array's configuration |
+
+Figures the rows do not judge, same runs: the function bench's offset at code 0 is 0.44 to 0.63 mV and its gain
+error -0.28 to -0.34 %. The buffer's open-loop gain at OUT = 0.10 V is 78.8 to 86.9 dB. Active AVDD current is
+48.7 uA at fast_hot. The model's own noise estimate, on the first draw, is 53.1 uV at slow_cold (model bench).
+
+![Model INL and DNL at slow_cold](model_slow_cold.png)
+
+INL and DNL over all 1024 codes from the error model at slow_cold, 40 mismatch draws: the median at each code and
+the draw with the largest error (model bench, array extracted, drawn by tools/plot_model.py from `make plot`).
+The INL is the string's random walk; the DNL's regular dips are the binary array's weight errors.
+
+![MSB-boundary DNL against the model](boundaries_slow_cold.png)
+
+The 31 MSB-boundary DNLs of the whole circuit against the model's, three draws at slow_cold (agree bench, drawn by
+tools/plot_boundaries.py from `make plot`). The largest difference sits at boundary 32, where the whole circuit
+steps about 0.03 LSB short and the model does not. Below that boundary (M = 0) Bus B is the VREFL pin itself; the
+cause of the difference was not traced further.
+
+![Buffer loops at slow_cold](loop_slow_cold.png)
+
+Loop gain and phase of the auto-zero loop at M = 0, the lowest margin of any loop and corner, and of the hold loop at
+OUT = 0.10 V (loop bench at slow_cold, drawn by tools/plot_loop.py from `make plot`).
+
+The error model at every corner and the crossings of the supply, process and temperature ranges, 40 draws each, is a
+record outside CI (`make model-corners`). Every draw passed at every corner, the largest INL being 0.370 LSB; the
+design notes give the table.
+
+## Not covered
+
+Only the unit array is drawn; the other blocks and the macro's top level are schematics with estimated wire loads.
+The noise row is an estimate from .noise, since ngspice has no periodic noise analysis.
