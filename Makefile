@@ -1,19 +1,7 @@
-# GEMSA: build what the benches need, and run the checks.
-#   make          the sequencer for d_cosim (build/gemsa_seq_cosim.so), the benches' vector files and the unit
-#                 array's GDS (build/layout/gemsa_array.gds)
-#   make test     pytest on the project's own code, then the sign-off runs of the drawn array and the whole circuit
-#   make gmid     regenerate the gm/ID tables in circuit/gmid/ from the kit (committed; not part of `make`)
-#   make plot     draw doc/update_tt.png from the update bench at tt (committed)
-#   make probe    time a 10 us run of gemsa_top at typical (the simulated-time cost the benches are budgeted on)
-#   make crossings  each block's shortest bench at the crossings of the specification's ranges (records, not CI)
-#   make mismatch   the msb bench on three fixed mismatch draws at slow_cold (a record, not CI)
-#   make pdpulse    a 20 ns PD pulse in hold, the whole circuit at tt (a record, not CI)
-#   make halved     the msb bench at tt with every tolerance halved, in a copy of the project (a record, not CI)
-# Run from the project's root. Every target fails loudly on a missing tool or kit.
+# GEMSA build and checks, run from the project's root
 
 PYTHON ?= python3
-# At most four simulations at once: beside each other they slow each other down, and the CPU time is the budget
-# (msb bench at tt: 414 s alone, 532 s among eight).
+# At most four simulations at once, since beside each other they slow each other down
 JOBS   ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && echo 4 || echo $$n)
 STIM   := build/stim/function.vec build/stim/msb.vec build/stim/settle.vec build/stim/wake.vec \
           build/stim/offset.vec build/stim/supply.vec build/stim/droop.vec \
@@ -54,6 +42,7 @@ plot: all
 	signoff sim signoff/gemsa.toml update --corner tt --out build/plot
 	$(PYTHON) tools/plot_update.py build/plot/spec/update/tt/wave.dat doc/update_tt.png
 
+# Records outside CI
 CROSSINGS := slow_cold,ff_hot_low,ss_rc_bcs,ff_rc_wcs,ss_a132_d108,ss_a108_d132,ff_a132_d108,ff_a108_d132
 
 crossings: all
@@ -65,7 +54,7 @@ mismatch: all
 pdpulse: all
 	signoff sim benches/records.toml pdpulse --corner tt --out build/records/pdpulse
 
-# reltol, abstol, vntol and chgtol halved; trtol from 7 to 3, since ngspice reads xtrtol as a whole number.
+# Every tolerance halved. trtol goes from 7 to 3, since ngspice reads xtrtol as a whole number.
 HALVED := build/records/halved
 
 halved: all

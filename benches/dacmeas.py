@@ -1,31 +1,4 @@
-"""GEMSA bench arithmetic: the whole-circuit benches' stimulus, and the figures that .meas can't give.
-
-    python3 benches/dacmeas.py stim DIR      write the benches' code vectors (d_source files) into DIR
-    python3 benches/dacmeas.py BENCH         after a run of BENCH (function, msb, settle, wake, offset,
-                                             supply, droop, pdpulse): read $SIGNOFF_DIR/wave.dat and print its
-                                             figures as "name = number"
-
-Transfer function (architecture, "Transfer function and the technique"), end-point fitted through codes 0
-and 1023:
-    LSB' = (V(1023) - V(0)) / 1023
-    INL(k) = (V(k) - V(0)) / LSB' - k
-    DNL(32m) = (V(32m) - V(32m - 1)) / LSB' - 1        at the 31 MSB boundaries m = 1..31
-Settling and wake-up: the time from an edge after which the output stays within 0.5 LSB of its final
-value (the mean over the end of the slot), the ideal LSB being (VREFH - VREFL) / 1024.
-Offset: at code 512 (L = 0) the ideal output is Bus B itself, so vos = OUT - BUSB in hold.
-Supply: AVDD's mean current (IBIAS's source included) over 10 us of hold, and over the 0.5 us that end
-50 us after power-down is asserted.
-Droop: in hold, OUT moves by -I_TOP / Ctot (charge leaking onto the floating top plate), so
-I_TOP = -Ctot dOUT/dt, with the corner's Ctot that the deck writes as v(ctot_pf); the drift over the
-sequencer's hold limit (HOLD_CYCLES in rtl/gemsa_seq.sv) is the rate times HOLD_CYCLES clock periods.
-PD pulse: a 20 ns power-down pulse between two rising clock edges, in hold at code 682; the output before the
-pulse and after the sequencer's wake and update, and the time from the pulse's end until it stays within 0.5 LSB
-of the level after.
-
-Every figure rests on a measured window in which READY is high, and has been for 0.2 us, and the output
-is steady; a missing, short or garbled waveform, or a window without READY, is an error (exit 1), never
-a figure.
-"""
+"""GEMSA bench arithmetic: the whole-circuit benches' stimulus, and the figures that .meas can't give."""
 
 import math
 import os
@@ -34,30 +7,30 @@ import sys
 from pathlib import Path
 
 CLK_PERIOD = 100e-9       # the bench clock, 10 MHz
-PD_RELEASE = 1.037e-6     # power-down released off the clock's edges (the sequencer synchronises it)
-FIRST_END = 9.037e-6      # end of the first slot: wake (5.0 us + 0.2 us synchroniser) plus settling
-SLOT = 5.0e-6             # a code change: 2.5 to 2.6 us to the update edge, READY 2 us later, then the window
-WINDOW = 0.15e-6          # the output is averaged over the last 0.15 us of a slot ...
-GUARD = 0.05e-6           # ... ending 50 ns before the next change
-READY_LEAD = 0.2e-6       # READY must have been high this long when a window opens
+PD_RELEASE = 1.037e-6     # off the clock's edges
+FIRST_END = 9.037e-6      # end of the first slot, after wake-up and settling
+SLOT = 5.0e-6             # update edge by 2.6 us, READY 2 us later, then the window
+WINDOW = 0.15e-6          # output averaged over the end of a slot
+GUARD = 0.05e-6           # window end before the next change
+READY_LEAD = 0.2e-6       # READY high before a window opens
 
 FUNCTION_CODES = [0, 1, 31, 32, 33, 341, 511, 512, 682, 992, 1022, 1023]
 MSB_CODES = [0, 1023] + [code for m in range(1, 32) for code in (32 * m - 1, 32 * m)]
 SETTLE_CODES = [0, 1023, 0]
 SETTLE_SLOT = 8.0e-6
 WAKE_CODE = 1023
-WAKE_FINAL = 40e-6        # the wake row compares with the output 40 us after release
-MID_CODE = 512            # L = 0: the output is Bus B, tap 16
-HOLD_START = 10e-6        # supply: 10 us of hold from here (the update edge is near 6.3 us) ...
-PD_ASSERT = 20.037e-6     # ... then power-down
-PD_SETTLE = 50e-6         # power-down current, 50 us into power-down
-DROOP_FIRST = 20e-6       # droop: the output's mean over 1 us at 20 us and 200 us later
+WAKE_FINAL = 40e-6        # final value of the wake row, after release
+MID_CODE = 512            # L = 0, the output is Bus B
+HOLD_START = 10e-6        # supply, 10 us of hold
+PD_ASSERT = 20.037e-6     # supply, then power-down
+PD_SETTLE = 50e-6         # supply, power-down current
+DROOP_FIRST = 20e-6       # droop, two 1 us means
 DROOP_SPAN = 200e-6
-PULSE_CODE = 682          # pdpulse: alternating bits, 1010101010
-PULSE_START = 10.06e-6    # ... a 20 ns PD pulse between the rising clock edges at 10.0025 and 10.1025 us
+PULSE_CODE = 682          # pdpulse, alternating bits
+PULSE_START = 10.06e-6    # between two rising clock edges
 PULSE_LENGTH = 20e-9
-PULSE_AFTER = 7.7e-6      # ... wake and update (5 us) and READY (2 us) after it, then the window
-CTOT_RANGE = (6e-12, 10e-12)  # Ctot that the droop deck may report: 8 pF, 0.9x to 1.1x, with margin
+PULSE_AFTER = 7.7e-6      # wake-up, READY, then the window
+CTOT_RANGE = (6e-12, 10e-12)  # 8 pF, 0.9x to 1.1x, with margin
 RTL = Path(__file__).resolve().parents[1] / "rtl" / "gemsa_seq.sv"
 BENCHES = ("function", "msb", "settle", "wake", "offset", "supply", "droop", "pdpulse")
 
@@ -66,7 +39,7 @@ class MeasureError(Exception):
     """The waveform can't give the figure: the bench failed, or its output is not what was asked for."""
 
 
-# Stimulus. An event is (time, PD, REFRESH, code); RST_N stays high (power-down resets the sequencer).
+# Stimulus, events of (time, PD, REFRESH, code) with RST_N high
 
 def slots(codes, first_end=FIRST_END, slot=SLOT):
     """Events and measurement windows for codes written one after another, the first during power-down."""
@@ -131,7 +104,7 @@ def vector_file(events):
     return "\n".join(lines) + "\n"
 
 
-# Reading a run.
+# Reading a run
 
 def read_wave(path, columns):
     """{column: list} from an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
@@ -207,7 +180,7 @@ def rising_edges(times, values, threshold):
     return edges
 
 
-# The figures.
+# Figures
 
 def endpoint_fit(codes, volts):
     """LSB' and {code: INL} through codes 0 and 1023."""
@@ -291,8 +264,8 @@ def main(argv):
         levels(table, windows, dvdd)
         starts = [PD_RELEASE] + [time for time, _, _, _ in events[2:]]
         ups_downs = settle_figures(table, windows, starts, lsb, dvdd)
-        # Every update starts from VCM (code 0's level), where DIS leaves OUT: the rise to code 1023 is the
-        # full-scale step, and the return to code 0 only the recovery from the update's switching.
+        # DIS leaves OUT at VCM, code 0's level, before every update. The rise to code 1023 is the full-scale
+        # step, and the return to code 0 only the recovery from the update's switching.
         figures = {"t_settle_us": max(ups_downs[1:]) * 1e6, "t_settle_up_us": ups_downs[1] * 1e6,
                    "t_recover_us": ups_downs[2] * 1e6}
     elif bench == "wake":

@@ -1,26 +1,25 @@
-* GEMSA small-signal fixture, shared by the loop and noise benches: one copy of gemsa_dac's leaf blocks, wired as
-* in gemsa_dac with the buffer's INN, TOP, the buses and the plates brought out, with gemsa_dac's wire-load estimates,
-* each control held by a DC level (1 kohm from DVDD or VSS). The references' 50 ohm, the IBIAS source, the control
-* drivers, the wire-load estimates and the 2 pF load are the bench's. The deck includes the blocks' netlists first.
+* GEMSA small-signal fixture, gemsa_dac's leaf blocks held in one phase, for the loop and noise benches
 
-* One control from the sequencer's driver: DVDD or VSS through 1 kohm (bench-only)
+* The including deck reads the blocks' netlists first.
+
+* One control, DVDD or VSS through the driver's 1 kohm
 .subckt drive IN VSS params: on=0
 VD D VSS {on*dvdd}
 RD D IN 1k
 .ends drive
 
-* M = m, data plates on Bus A (upper = 1) or Bus B (upper = 0) with AZ closed, or every plate on OUT with AZ open
-* (hold = 1). RL and RH take the bench's reference sources; the 50 ohm behind them is the readout's.
+* Code m with the data plates on Bus A (upper = 1) or Bus B, or in hold (hold = 1)
 .subckt dacphase INN TOP OUT VREFL BUSB BT B0 B1 B2 B3 B4 RL RH AVDD DVDD VSS params: m=16 upper=0 hold=0
 
-* references through 50 ohm
+* References through the readout's 50 ohm
 RRL RL VREFL 50
 RRH RH VREFH 50
 
-* IBIAS source as in benches/fixture.sp
+* IBIAS source as in the fixture
 BIB AVDD IBIAS I = {ibias}*tanh(V(AVDD,IBIAS)/0.05)
 RIB AVDD IBIAS 100meg
 
+* Blocks, wired as in gemsa_dac
 XPDLS VSS PDA PDBA AVDD DVDD VSS gemsa_pdls
 XBIAS IBIAS VBP VBN PDA PDBA AVDD VSS gemsa_bias
 XBUF VREFL INN OUT VBP VBN PDA PDBA AVDD VSS gemsa_buf
@@ -36,6 +35,7 @@ XTAPSEL VREFL T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19
 XLSBSW BUSA BUSB OUT TOP VREFL BT B0 B1 B2 B3 B4 SA0 SA1 SA2 SA3 SA4 SBT SB0 SB1 SB2 SB3 SB4 SOT
 + SO0 SO1 SO2 SO3 SO4 AZ DVDD VSS gemsa_lsbsw
 
+* Tap pair of code m
 XSEL0 SEL0 VSS drive on={m==0}
 XSEL1 SEL1 VSS drive on={m==1}
 XSEL2 SEL2 VSS drive on={m==2}
@@ -69,6 +69,7 @@ XSEL29 SEL29 VSS drive on={m==29}
 XSEL30 SEL30 VSS drive on={m==30}
 XSEL31 SEL31 VSS drive on={m==31}
 
+* Bus, output and AZ switches
 XSA0 SA0 VSS drive on={upper*(1-hold)}
 XSA1 SA1 VSS drive on={upper*(1-hold)}
 XSA2 SA2 VSS drive on={upper*(1-hold)}
@@ -88,7 +89,7 @@ XSO3 SO3 VSS drive on={hold}
 XSO4 SO4 VSS drive on={hold}
 XAZ AZ VSS drive on={1-hold}
 
-* wire-load estimates of gemsa_dac, outside the array (the extracted array carries the taps' own wiring)
+* gemsa_dac's wire-load estimates
 CWBUSA BUSA VSS 40f
 CWBUSB BUSB VSS 40f
 CWTOP TOP VSS 15f
@@ -104,6 +105,6 @@ CWVBN VBN VSS 10f
 CWPDA PDA VSS 20f
 CWPDBA PDBA VSS 20f
 
-* pin load
+* Pin load
 CL OUT VSS 2p
 .ends dacphase

@@ -1,36 +1,5 @@
-GEMSA loop bench: the buffer's loop gain in its auto-zero and hold loops with their real loads, and its open-loop DC gain at three output levels.
-*
-* Figures (printed as "name = number"):
-*   pm_az_m0_deg, pm_az_m16_deg, pm_az_m31_deg   phase margin of the auto-zero loop (OUT -> AZ T-switch
-*                -> TOP = INN) at M = 0, 16 and 31, the plates as at codes 0, 512 and 1023
-*   pm_hold_deg  phase margin of the hold loop, worse of OUT = 0.10 V and OUT = 0.35 V (OUT -> SO
-*                switches -> bottom plates -> 8 pF -> TOP = INN)
-*   pm_deg       worst of those five loops (row phase_margin)
-*   gbw_mhz      lowest unity-loop-gain frequency of the five loops, MHz
-*   a0_db_010, a0_db_0225, a0_db_035   open-loop DC gain (at 0.1 Hz) at OUT = 0.10, 0.225, 0.35 V (R5)
-*   op_check_mv  worst |V(OUT) - expected| over the operating points of the five loops (expected: VCM
-*                in auto-zero, VCM + Vq in hold); it includes the buffer's own offset (a few 0.1 mV),
-*                which auto-zero removes in use (R8)
-* A loop with no unity-gain crossing prints an Error line and no pm_deg or gbw_mhz.
-*
-* Method. Each loop is broken at the buffer's INN pin by Middlebrook's double injection: a 0 V
-* source in series (voltage injection) and a current source into the pin side (current
-* injection), two AC runs, T from 1/(1+T) = 1/(1+Tv) + 1/(1+Ti). The loop stays closed for the
-* operating point and every load stays in place. PM = 180 deg + phase(T) where |T| first falls
-* through 1, interpolated in log f.
-* The hold loop has no DC path of its own: a bench-only DC source Vq (the charge the array holds)
-* and a bench-only 1 Gohm from OUT to TOP set its operating point, OUT = VREFL + Vq (R8). 1 Gohm,
-* not the plan's 1 Tohm: TOP's fA-to-pA leakage (the open AZ switch) through 1 Tohm moved OUT by
-* ~5 mV at tt and would move it by volts at fast_hot; through 1 Gohm by < 1 mV, and the corner it
-* makes with the 8 pF array (20 Hz) lies five decades below the crossover.
-* The open-loop gain uses one more buffer with the usual bench-only huge-L DC feedback (through a
-* DC source that sets OUT) and huge-C AC drive at INN.
-*
-* Each loop is one copy of gemsa_dac's leaf blocks (subcircuit dacphase in benches/dacphase.sp), wired
-* as in gemsa_dac with the buffer's INN brought out, with gemsa_dac's wire-load estimates. The worst
-* auto-zero loops sit at the code ends: at M = 0 every plate is on Bus B, which is the VREFL pin
-* through one tap switch, and at M = 31 the data plates are on Bus A, the VREFH pin through one;
-* a stiff bus makes the 8 pF array an AC ground behind the AZ switch.
+GEMSA loop bench: loop gain of the auto-zero and hold loops, and open-loop DC gain
+* Each loop is broken at INN by Middlebrook's double injection, with the loop closed for the operating point.
 
 .param vdd=1.2 dvdd=1.2 vrefl=0.10 vrefh=0.35
 .param ibias=1u vq=0 vsh=0
@@ -44,7 +13,7 @@ GEMSA loop bench: the buffer's loop gain in its auto-zero and hold loops with th
 
 .include dacphase.sp
 
-* One loop, its references from the bench's sources (the 50 ohm is in dacphase)
+* One loop with its own reference sources
 .subckt dacloop INN TOP OUT AVDD DVDD VSS params: m=16 upper=0 hold=0
 VRL RL VSS {vrefl}
 VRH RH VSS {vrefh}
@@ -54,7 +23,7 @@ XD INN TOP OUT VREFL BUSB BT B0 B1 B2 B3 B4 RL RH AVDD DVDD VSS dacphase m={m} u
 VAVDD AVDD 0 {vdd}
 VDVDD DVDD 0 {dvdd}
 
-* auto-zero loops at M = 0, 16, 31, each broken at INN (bench-only injection sources)
+* Auto-zero loops at M = 0, 16 and 31, broken at INN
 XAZ0 INN0 TOP0 OUT0 AVDD DVDD 0 dacloop m=0 upper=0 hold=0
 VI0 INN0 TOP0 dc 0 ac 1
 II0 0 INN0 dc 0 ac 0
@@ -65,15 +34,15 @@ XAZ31 INN31 TOP31 OUT31 AVDD DVDD 0 dacloop m=31 upper=1 hold=0
 VI31 INN31 TOP31 dc 0 ac 1
 II31 0 INN31 dc 0 ac 0
 
-* hold loop at M = 16, broken at INN
+* Hold loop at M = 16, broken at INN
 XH INNH TOPH OUTH AVDD DVDD 0 dacloop m=16 upper=0 hold=1
 VIH INNH TOPH dc 0 ac 1
 IIH 0 INNH dc 0 ac 0
-* bench-only DC path for .op/.ac (R8): Vq stands for the array's charge, 1 Gohm to TOP (see above)
+* Bench-only DC path, Vq for the array's charge through 1 Gohm to TOP
 VQH OUTH OQH dc {vq}
 RQH OQH TOPH 1G
 
-* open-loop gain (bench-only references, IBIAS source, PD levels and feedback)
+* Open-loop gain
 VRLO RLO 0 {vrefl}
 RRLO RLO VCMO 50
 BIBO AVDD IBO I = {ibias}*tanh(V(AVDD,IBO)/0.05)
@@ -81,22 +50,21 @@ RIBO AVDD IBO 100meg
 XPO 0 PDAO PDBAO AVDD DVDD 0 gemsa_pdls
 XBO IBO VBPO VBNO PDAO PDBAO AVDD 0 gemsa_bias
 XUO VCMO INNO OUTO VBPO VBNO PDAO PDBAO AVDD 0 gemsa_buf
-* Vsh sets OUT = VREFL + Vsh; huge L closes the loop at DC only, huge C drives INN in AC
+* OUT = VREFL + Vsh, DC feedback through L and AC drive through C
 VSHO OUTO FBO dc {vsh}
 LBO FBO INNO 1e9
 CBO INNO ACO 1
 VACO ACO 0 dc 0 ac 1
 CLO OUTO 0 2.03p
 
-* KLU: the five loops' copies of the whole DAC make a large sparse matrix; at tt it cut the run from 267 to 168 s
-* with every figure equal to eight digits.
+* KLU for the five copies' large sparse matrix (design note 20)
 .options klu
 
 .control
 set num_threads=1
 let nerr = 0
 
-* ---- state 1: hold at OUT = 0.10 V, open loop at OUT = 0.10 V ----
+* Hold and open loop at OUT = 0.10 V
 op
 set pop1 = $curplot
 let opc_0 = abs(v(out0) - v(xaz0.vrefl))
@@ -125,7 +93,7 @@ let t_16 = 1/(1/(1+{$pac1}.tv_16) + 1/(1+i(vi16)/(1-i(vi16)))) - 1
 let t_31 = 1/(1/(1+{$pac1}.tv_31) + 1/(1+i(vi31)/(1-i(vi31)))) - 1
 let t_h1 = 1/(1/(1+{$pac1}.tv_h1) + 1/(1+i(vih)/(1-i(vih)))) - 1
 
-* ---- state 2: hold at OUT = 0.35 V, open loop at OUT = 0.225 V ----
+* Hold at OUT = 0.35 V, open loop at 0.225 V
 alter vqh dc = 0.25
 alter vsho dc = 0.125
 alter vih ac = 1
@@ -143,12 +111,12 @@ ac dec 20 0.1 1g
 set pac4 = $curplot
 let t_h2 = 1/(1/(1+{$pac3}.tv_h2) + 1/(1+i(vih)/(1-i(vih)))) - 1
 
-* ---- state 3: open loop at OUT = 0.35 V ----
+* Open loop at OUT = 0.35 V
 alter vsho dc = 0.25
 ac dec 20 0.1 1g
 let a0_3 = mag(v(outo)/v(inno))
 
-* ---- crossings: first fall of |T| through 1, interpolated in log f; PM = 180 + phase there ----
+* Unity-gain crossings and phase margins
 let t_0 = {$pac2}.t_0
 let t_16 = {$pac2}.t_16
 let t_31 = {$pac2}.t_31
@@ -208,7 +176,7 @@ else
   echo "Error: pm_deg and gbw_mhz not measured (a loop has no crossing)"
 end
 
-* ---- open-loop DC gain (first point, 0.1 Hz) ----
+* Open-loop DC gain at 0.1 Hz
 let a0v = vector(3)
 let a0v[0] = {$pac1}.a0_1[0]
 let a0v[1] = {$pac3}.a0_2[0]
@@ -224,7 +192,7 @@ else
   echo "Error: open-loop gain below 1 at an output level: the operating point is wrong"
 end
 
-* ---- operating-point check (R8) ----
+* Operating-point check
 let opc = vector(5)
 let opc[0] = {$pop1}.opc_0
 let opc[1] = {$pop1}.opc_16

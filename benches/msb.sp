@@ -1,7 +1,5 @@
 GEMSA msb bench: the whole circuit writes codes 0 and 1023 and both codes of each of the 31 MSB boundaries.
-* Figures (post): dnl_max_lsb and step_min_lsb over the boundaries 32k-1 to 32k. Rows msb_dnl, msb_monotonic.
-* The stimulus (codes, power-down) and the windows that benches/dacmeas.py measures come from one place,
-* benches/dacmeas.py; `make` writes the vector file. The deck only simulates and writes the waveform.
+* Stimulus and measurement windows from benches/dacmeas.py
 .include ../circuit/gemsa_top.sp
 .include fixture.sp
 .model gemsa_stim d_source input_file="$ROOT/build/stim/msb.vec"

@@ -1,7 +1,5 @@
 GEMSA offset bench: wake-up and one update at code 512, where the ideal output is Bus B itself.
-* Figures (post): vos_mv = OUT - BUSB in hold, the buffer's offset left after auto-zero (AZ-switch injection). Row offset (40 seeds).
-* The stimulus (codes, power-down) and the windows that benches/dacmeas.py measures come from one place,
-* benches/dacmeas.py; `make` writes the vector file. The deck only simulates and writes the waveform.
+* Stimulus and measurement windows from benches/dacmeas.py
 .include ../circuit/gemsa_top.sp
 .include fixture.sp
 .model gemsa_stim d_source input_file="$ROOT/build/stim/offset.vec"

@@ -1,7 +1,5 @@
 GEMSA PD-pulse bench: a 20 ns power-down pulse between two clock edges, in hold at code 682.
-* Figures (post): out_before_mv, out_after_mv, change_lsb, t_back_us (from the end of the pulse). A record, not CI (review finding R3).
-* The stimulus (codes, power-down) and the windows that benches/dacmeas.py measures come from one place,
-* benches/dacmeas.py; `make` writes the vector file. The deck only simulates and writes the waveform.
+* Stimulus and measurement windows from benches/dacmeas.py
 .include ../circuit/gemsa_top.sp
 .include fixture.sp
 .model gemsa_stim d_source input_file="$ROOT/build/stim/pdpulse.vec"

@@ -1,6 +1,5 @@
 GEMSA probe: 10 us of the whole circuit at one corner, power-down released with code 1023 waiting.
-* Review finding R10: the seconds of wall time per simulated microsecond measured here budget every bench (README).
-* No row judges it; `make probe` times it.
+* No row reads it; `make probe` times it.
 .include ../circuit/gemsa_top.sp
 .include fixture.sp
 .model gemsa_stim d_source input_file="$ROOT/build/stim/wake.vec"

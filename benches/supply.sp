@@ -1,7 +1,5 @@
 GEMSA supply bench: AVDD current in hold at code 512, then in power-down.
-* Figures (post): iavdd_ua over 10 us of hold and ipd_na 50 us into power-down, IBIAS's source included. Rows supply_active, supply_powerdown.
-* The stimulus (codes, power-down) and the windows that benches/dacmeas.py measures come from one place,
-* benches/dacmeas.py; `make` writes the vector file. The deck only simulates and writes the waveform.
+* Stimulus and measurement windows from benches/dacmeas.py
 .include ../circuit/gemsa_top.sp
 .include fixture.sp
 .model gemsa_stim d_source input_file="$ROOT/build/stim/supply.vec"

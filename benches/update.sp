@@ -1,6 +1,5 @@
-GEMSA update bench: one code change, 0 to 1023, with the phase controls saved, for the datasheet's picture of DIS, AZ and UPD.
-* No row reads it; `make plot` runs it at tt and tools/plot_update.py draws docs/update_tt.png from its waveform.
-* The stimulus is the settle bench's (benches/dacmeas.py).
+GEMSA update bench: one code change, 0 to 1023, with the phase controls saved
+* Settle bench's stimulus, drawn by `make plot` into doc/update_tt.png
 .include ../circuit/gemsa_top.sp
 .include fixture.sp
 .model gemsa_stim d_source input_file="$ROOT/build/stim/settle.vec"

@@ -1,7 +1,5 @@
 GEMSA wake bench: power-down is released with code 1023 waiting.
-* Figures (post): t_wake_us, from the release to within 0.5 LSB of the output 40 us later. Row wake.
-* The stimulus (codes, power-down) and the windows that benches/dacmeas.py measures come from one place,
-* benches/dacmeas.py; `make` writes the vector file. The deck only simulates and writes the waveform.
+* Stimulus and measurement windows from benches/dacmeas.py
 .include ../circuit/gemsa_top.sp
 .include fixture.sp
 .model gemsa_stim d_source input_file="$ROOT/build/stim/wake.vec"

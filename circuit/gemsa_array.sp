@@ -1,33 +1,8 @@
-* gemsa_array: GEMSA's unit array, the voltage-scaling MSB string and the charge-scaling LSB caps.
-* A 32-unit rppd string from VREFL (tap 0) to VREFH (tap 32) gives taps T1..T31 at a pitch of
-* (0.35 V - 0.10 V) / 32 = 7.8125 mV; a binary cap_cmim array (Cterm, C0..C4 = 1, 1, 2, 4, 8, 16
-* units of 250 fF, Ctot = 32 units = 8 pF) with every top plate on TOP divides one tap step into
-* 32 LSBs of 244.14 uV.
-*
-* String unit, rppd w=6u l=23u (b=0): 260 ohm/sq x 23/6.006 sq + 2 x 5.8 ohm heads = 1006 ohm at
-* typical, 27 C (1096 ohm at res_wcs and -40 C, 916 ohm at res_bcs and 85 C); 32 units make
-* 32.2 kohm, so 7.74 uA flows from VREFH to VREFL at typical (7.11 uA slow_cold, 8.50 uA fast_hot,
-* with 50 ohm reference sources), from the references only. The kit's mismatch model
-* (r3_cmc, resistors_mod_mismatch.lib) draws sheet resistance at 1.5 %um / sqrt(W L), width at
-* 0.01 um^1.5 / sqrt(L) and length at 0.01 um^1.5 / sqrt(W); for 6.006 x 23 um:
-*   sigma(R)/R = sqrt(0.1276^2 + 0.0347^2 + 0.0177^2) % = 0.133 % (budget 0.15 %; the plan's
-*   5 x 20 um gives 0.159 %, over budget). Tap 16 then has sigma = 0.133 % x 7.8125 mV x sqrt(8)
-*   = 29.5 uV = 0.12 LSB (Brownian bridge over 32 units), within the 0.45 LSB string INL budget.
-* Mid-string Thevenin resistance 16k || 16k = 8 kohm; each unit's substrate pin to VSS. Every unit
-* is its own instance (no m=) so that each draws its own mismatch.
-*
-* Capacitor unit, cap_cmim w=l=12.86u: 1.5 fF/um2 x 165.4 um2 + 40 aF/um x 51.4 um = 250.1 fF at
-* cap_typ (275 fF at cap_wcs, 225 fF at cap_bcs, from the model's 1.1 and 0.9 area factors).
-* The unit is set by noise, not matching: 8 pF gives kT/C = sqrt(k x 358 K / 8 pF) = 25 uV at
-* 85 C, 0.10 LSB. The kit draws each unit at 1 % / sqrt(area in um2) = 0.078 % (budget 0.1 %);
-* the worst binary weight C4/Ctot then errs by 0.078 % x sqrt(16 x 16 / 32) / 32 = 0.007 %,
-* 0.002 LSB over a tap step. Each unit is its own instance (no m=) so that the 32 units draw
-* their own mismatch; PLUS (top plate, TopMetal1) on TOP.
-*
+* gemsa_array: the 32-unit rppd string and the binary cap_cmim array
 .subckt gemsa_array VREFL VREFH T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18
 + T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 TOP BT B0 B1 B2 B3 B4 VSS
-*
-* String: unit k from tap k to tap k+1; 6 x 23 um each: 1006 ohm, sigma 0.133 %
+
+* String, unit k from tap k to tap k+1
 XR0 VREFL T1 VSS rppd w=6u l=23u b=0 $ unit 0: 6x23 um, 1 kohm, sigma 0.133 % (138 um2)
 XR1 T1 T2 VSS rppd w=6u l=23u b=0 $ unit 1: same size as unit 0, own mismatch draw
 XR2 T2 T3 VSS rppd w=6u l=23u b=0 $ unit 2: same size as unit 0, own mismatch draw
@@ -60,8 +35,8 @@ XR28 T28 T29 VSS rppd w=6u l=23u b=0 $ unit 28: same size as unit 0, own mismatc
 XR29 T29 T30 VSS rppd w=6u l=23u b=0 $ unit 29: same size as unit 0, own mismatch draw
 XR30 T30 T31 VSS rppd w=6u l=23u b=0 $ unit 30: same size as unit 0, own mismatch draw
 XR31 T31 VREFH VSS rppd w=6u l=23u b=0 $ unit 31: same size as unit 0, own mismatch draw
-*
-* Binary caps, top plate first (PLUS on TOP); 12.86 x 12.86 um each: 250 fF, sigma 0.078 %
+
+* Binary capacitors, PLUS on TOP
 XCT TOP BT cap_cmim w=12.86u l=12.86u $ Cterm: 1 unit, 250 fF; 8 pF total sets kT/C 25 uV at 85 C
 XC0 TOP B0 cap_cmim w=12.86u l=12.86u $ C0: 1 unit, weight 1/32 of a tap step (1 LSB)
 XC1A TOP B1 cap_cmim w=12.86u l=12.86u $ C1: unit 1 of 2, weight 2 LSB

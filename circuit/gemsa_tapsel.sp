@@ -1,36 +1,9 @@
-* gemsa_tapsel: GEMSA's tap selector. SELk (one-hot, logic 1 = closed) joins string tap Tk to BUSB
-* and tap Tk+1 to BUSA, k = 0..31, so the two buses span one string unit: BUSB = Vt[M],
-* BUSA = Vt[M+1]. T0 is VREFL and T32 is VREFH at the level above.
-*
-* Switches: NMOS only, sg13_lv_nmos 2/0.13 um, bulk on VSS. The taps sit at 0.10 to 0.35 V, so the
-* NMOS has 0.73 V or more of gate drive at 1.08 V: Ron = 0.53 / 0.89 / 2.09 kohm at 0.10 / 0.225 /
-* 0.35 V at slow_cold (ss, -40 C, 1.08 V; budget 5 kohm), 0.39 / 0.52 / 0.78 kohm at typical.
-* The planned PMOS halves were left out. An on sg13_lv_pmos 1/0.13 with its well on DVDD gives
-* 1 Gohm at 0.35 V at slow_cold and 380 kohm at fast_hot (ff, 85 C, 1.32 V), at most 0.14 % of the
-* NMOS conductance; off, each passes about 21 pA from its well and gate into its tap and bus at
-* fast_hot. With them, the selector's leakage moved a tap by up to 9.3 uV at fast_hot; without
-* them, by up to 3.4 uV. They add only leakage from DVDD into the string, charge and area.
-* L = 0.13 um: the kit's devices have a reverse short-channel (halo) Vth, so a longer L has a lower
-* Vth and Ron x off leakage is smallest at the minimum length (per um of W: 2.4e-7, 3.5e-7,
-* 5.5e-7 V at L = 0.13, 0.18, 0.25 um). Off, a gate sits at VSS and both channel ends at >= 0.10 V,
-* so every off switch has Vgs <= -0.10 V.
-*
-* Controls: each SELk comes from the sequencer through 1 kohm into a local input inverter on DVDD
-* (SkB, the complement), then a second inverter (Sk, buffered true) drives the two NMOS gates of
-* that k, so every pair of switches gets its own edges. Inverters are minimum-length: input
-* inverter 0.5/1.0 um (n/p), a few fF on the 1 kohm line (estimate); second inverter 0.5/1.0 um
-* into the two 2/0.13 um gates (under 10 fF, estimate).
-* Settling: through SEL16 from a 0.35 V source of 8 kohm (mid-string) into 8.8 pF of the array's
-* bottom plates (cap_wcs) from 0.10 V, BUSB is within 24 uV (0.1 LSB) 0.81 us after the SEL edge at
-* slow_cold (0.65 us typical), before any bus switch of the LSB array is added in series.
-* Off leakage, fast_hot, all SEL low: 2.5 nA into a bus held at 0.10 V, -0.3 nA at 0.225 V,
-* -0.5 nA at 0.35 V; with one SEL high the buses and taps move by at most 3.4 uV (0.014 LSB).
-*
+* gemsa_tapsel: one-hot NMOS tap selector onto BUSA and BUSB
 .subckt gemsa_tapsel T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20
 + T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 T32 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8
 + SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 SEL16 SEL17 SEL18 SEL19 SEL20 SEL21 SEL22 SEL23
 + SEL24 SEL25 SEL26 SEL27 SEL28 SEL29 SEL30 SEL31 BUSA BUSB DVDD VSS
-*
+
 * k = 0: T0 (VREFL) -> BUSB, T1 -> BUSA
 XI0N S0B SEL0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ input inverter n: small load on the 1 kohm line
 XI0P S0B SEL0 DVDD DVDD sg13_lv_pmos w=1u l=0.13u $ input inverter p: 2x n for even edges

@@ -1,38 +1,28 @@
-* gemsa_top: GEMSA as delivered, the analog macro gemsa_dac with its sequencer gemsa_seq. In ngspice the sequencer
-* runs inside d_cosim (rtl/gemsa_seq.sv through Verilator, built by `make` into build/gemsa_seq_cosim.so) with one
-* input vector and two output vectors (see rtl/gemsa_seq_cosim.v for why two, and for the bit order: the first node
-* of a bracketed list is the vector's most significant bit).
-*
-* The bridges stand for the logic's cells, not for analog blocks: adc_bridge reads the digital pins at half DVDD,
-* dac_bridge drives each control at DVDD levels with 1 ns edges, and the 1 kohm in series with each control is the
-* output resistance of the logic's driver. Each control then meets its block's own input inverter (review finding
-* R10: this replaces 51 kit buffers, which would cost more simulated time than the whole analog macro).
-*
-* Hand-written. Cw_* are estimated wire loads (the pins' routing), not devices.
+* gemsa_top: GEMSA as delivered, the analog macro and its sequencer in d_cosim
 .include gemsa_dac.sp
 
 .subckt gemsa_top AVDD DVDD VSS VREFH VREFL IBIAS OUT CLK RST_N PD REFRESH
 + CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9 READY
 
-* The analog macro. PD reaches it directly: power-down acts at once, with no clock (review finding R3).
+* Analog macro. PD reaches it directly, so power-down acts without a clock.
 xdac AVDD DVDD VSS VREFH VREFL IBIAS OUT PD
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
 + SEL16 SEL17 SEL18 SEL19 SEL20 SEL21 SEL22 SEL23 SEL24 SEL25 SEL26 SEL27 SEL28 SEL29 SEL30 SEL31
 + SA0 SA1 SA2 SA3 SA4 SBT SB0 SB1 SB2 SB3 SB4 SOT SO0 SO1 SO2 SO3 SO4 AZ gemsa_dac
 
-* The logic's inputs, read at half DVDD (dvdd is the corner's digital supply).
+* Logic inputs, read at half DVDD
 ain [CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 REFRESH PD RST_N CLK]
 + [dcode9 dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 drefresh dpd drst_n dclk] gemsa_in
 .model gemsa_in adc_bridge in_low={0.5*dvdd} in_high={0.5*dvdd}
 
-* The sequencer.
+* Sequencer. The first node of a bracketed list is the vector's most significant bit.
 aseq [dcode9 dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 drefresh dpd drst_n dclk]
 + [dready daz dsot dso4 dso3 dso2 dso1 dso0 dsbt dsb4 dsb3 dsb2 dsb1 dsb0 dsa4 dsa3 dsa2 dsa1 dsa0
 + dsel31 dsel30 dsel29 dsel28 dsel27 dsel26 dsel25 dsel24 dsel23 dsel22 dsel21 dsel20 dsel19 dsel18 dsel17 dsel16
 + dsel15 dsel14 dsel13 dsel12 dsel11 dsel10 dsel9 dsel8 dsel7 dsel6 dsel5 dsel4 dsel3 dsel2 dsel1 dsel0] gemsa_seq
 .model gemsa_seq d_cosim simulation="$ROOT/build/gemsa_seq_cosim.so"
 
-* The logic's output cells: DVDD levels, 1 ns edges, then 1 kohm of driver resistance into each control.
+* Logic output cells, 1 ns edges
 aout [dready daz dsot dso4 dso3 dso2 dso1 dso0 dsbt dsb4 dsb3 dsb2 dsb1 dsb0 dsa4 dsa3 dsa2 dsa1 dsa0
 + dsel31 dsel30 dsel29 dsel28 dsel27 dsel26 dsel25 dsel24 dsel23 dsel22 dsel21 dsel20 dsel19 dsel18 dsel17 dsel16
 + dsel15 dsel14 dsel13 dsel12 dsel11 dsel10 dsel9 dsel8 dsel7 dsel6 dsel5 dsel4 dsel3 dsel2 dsel1 dsel0]
@@ -41,7 +31,7 @@ aout [dready daz dsot dso4 dso3 dso2 dso1 dso0 dsbt dsb4 dsb3 dsb2 dsb1 dsb0 dsa
 + sel15_d sel14_d sel13_d sel12_d sel11_d sel10_d sel9_d sel8_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d] gemsa_out
 .model gemsa_out dac_bridge out_low=0 out_high={dvdd} t_rise=1n t_fall=1n
 
-* 1 kohm: the output resistance of each logic driver.
+* Logic driver resistance
 Rdrv_ready ready_d READY 1k
 Rdrv_az az_d AZ 1k
 Rdrv_sot sot_d SOT 1k
@@ -94,7 +84,7 @@ Rdrv_sel29 sel29_d SEL29 1k
 Rdrv_sel30 sel30_d SEL30 1k
 Rdrv_sel31 sel31_d SEL31 1k
 
-* Estimated wire loads on the pins (not devices).
+* Estimated pin wire loads, not devices
 Cw_clk CLK VSS 10f
 Cw_ready READY VSS 10f
 .ends gemsa_top

@@ -9,9 +9,8 @@ VIA3, METAL4, VIA4, METAL5 = (49, 0), (50, 0), (66, 0), (67, 0)
 TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
 VIA = 0.19
 
-# String: one row, unit 2j at position 15 - j and unit 2j + 1 at 16 + j. Each pair sits symmetric about the
-# centre, so a linear gradient cancels at every even tap and leaves one unit's share at the odd ones; units at
-# the same height see no vertical gradient at all. Odd taps join the units' upper ends, even taps their lower.
+# String in one row, unit 2j at position 15 - j and unit 2j + 1 at 16 + j, so that a linear gradient cancels at
+# every even tap. Odd taps join the units' upper ends, even taps their lower ends.
 UNITS = 32
 RESISTOR_PITCH = 8.0
 X0 = 5.0
@@ -22,8 +21,8 @@ STRIP_X = (0.02, 5.98)
 TRACK = 1.0
 HALF = 0.25
 
-# Capacitors: an 8 x 8 grid whose outer ring and the inner 6 x 6 corners are dummies. The 18 um pitch leaves
-# the TopMetal1 exit of TOP room between two dummy plates.
+# Capacitors in an 8 x 8 grid, with dummies on the outer ring and at the core's corners. The 18 um pitch leaves
+# room for TOP's TopMetal1 exit between two dummy plates.
 CAP_PITCH = 18.0
 Y_CAPS = 74.0
 MIM, PLATE_IN, PLATE_OUT = 12.86, 0.13, 12.73

@@ -1,6 +1,4 @@
-# The unit array's layout: the kit's device cells from KLayout's PCells, then the array around them (gdstk).
-#   make layout        build/layout/gemsa_array.gds, which signoff/gemsa_array.toml checks
-#   make layout-plot   doc/gemsa_array.png from that GDS (committed)
+# Unit array layout, the kit's PCells from KLayout and the array around them from gdstk
 
 PYTHON     ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3

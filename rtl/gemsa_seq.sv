@@ -1,50 +1,8 @@
-// gemsa_seq: the GEMSA sequencer. From the 10 MHz clock it makes the discharge, auto-zero and
-// update phases of the LSB capacitor array, the wake-up after power-down or reset, and READY.
-//
-// Phases (cycles at 10 MHz) and the switches closed in each (1 = closed):
-//   WAKE     30  AZ, all SO and SOT, SEL     after reset or PD release; takes the place of DIS
-//   DIS       5  AZ, all SO and SOT, SEL     after a code change or a REFRESH
-//   GAP       1  AZ, SEL                     plates leave OUT before they meet a bus
-//   AZ       15  AZ, SA/SB by code bits, SBT, SEL
-//   OPEN_AZ   1  SA/SB, SBT, SEL             AZ opens first: bottom-plate sampling
-//   OPEN_BUS  1  SEL                         then the buses open
-//   HOLD      -  all SO and SOT, SEL         closing SO is the update edge
-// So the update edge comes 48 cycles after the reset synchroniser releases (WAKE) and 23 cycles
-// after a sequence starts (DIS). A code change waits up to one cycle for the first sampling edge,
-// then two more edges until the two samples agree and DIS starts: 25 cycles from the first
-// sampling edge, 2.5 to 2.6 us after the change. PD release: 49 cycles from the first edge after
-// it, 4.9 to 5.0 us.
-//
-// Reset (R3): PD = 1 or RST_N = 0 clears a two-flop synchroniser at once (asynchronous assert,
-// synchronous release), and its output resets the state. In reset AZ and every SO/SOT are closed
-// and SA, SB, SBT, SEL and READY are 0, so TOP, the plates and OUT rest together (the buffer pulls
-// OUT to VSS) and nothing floats, even when PD is shorter than a clock or the clock is stopped.
-//
-// CODE (R4) is asynchronous: two flops sample it and a value is accepted when the two agree, so
-// a word caught mid-change is never taken. The code register follows the accepted value through
-// power-down, WAKE, DIS and GAP and freezes from the first AZ cycle to the update edge; in HOLD a
-// new value starts DIS at once. A change while frozen is seen when HOLD begins, so it starts a new
-// sequence as soon as the current one ends. The CODE and REFRESH flops are reset by RST_N only,
-// not by PD, so that the code written during power-down is the one converted after it.
-//
-// REFRESH: the held output is charge frozen on TOP, which droops slowly (leakage of TOP), and
-// writing the same code again does nothing. A rising edge of REFRESH (after its two-flop
-// synchroniser) starts a new sequence at the unchanged code (DIS ... update edge). It is latched:
-// an edge during a sequence is taken when that sequence ends, like a code change. Holding REFRESH
-// high does nothing more: only an edge counts. An edge during power-down is dropped (the wake-up
-// converts anyway); REFRESH already high when RST_N is released counts as one edge.
-//
-// READY falls when a sequence starts (WAKE or DIS) and rises 20 cycles (2 us) after the update
-// edge if no change or REFRESH is pending (a change pending at the update edge starts DIS on the
-// next cycle, so READY stays low). The hold timer: READY falls again when the hold has
-// lasted HOLD_CYCLES cycles without a new update. The output stays held; a REFRESH or a new code
-// reruns the sequence. Maximum hold time with READY high: HOLD_CYCLES / f_CLK, by default
-// 8192 cycles = 819.2 us at 10 MHz, inside the 1 ms over which TOP's leakage budget (1 pA on 8 pF)
-// keeps the droop below 0.5 LSB.
-//
-// The outputs are a decode of the state register (plus the reset gate on SEL). Each drives a
-// block's input inverter through 1 kohm; the phase order above, with whole-cycle gaps, is what
-// guarantees break-before-make between AZ, the bus switches and the OUT switches.
+// gemsa_seq: the GEMSA sequencer. From the 10 MHz clock it runs the discharge, auto-zero and update
+// phases of the LSB capacitor array after each code change or REFRESH edge, and the wake-up after
+// power-down or reset, then raises READY. Every output is a decode of one state register, and the
+// whole-cycle phases give break-before-make between the AZ, bus and output switches. PD or RST_N
+// resets it at once, without a clock, with AZ and every output switch closed so that nothing floats.
 
 module gemsa_seq #(
     parameter int HOLD_CYCLES = 8192  // READY times out after this many hold cycles (819.2 us)
@@ -64,13 +22,13 @@ module gemsa_seq #(
     output logic        READY
 );
 
-  // Phase lengths in cycles (architecture.md, "Sequencer").
+  // Phase lengths in cycles
   localparam int N_WAKE = 30;
   localparam int N_DIS = 5;
   localparam int N_AZ = 15;
   localparam int N_READY = 20;  // update edge to READY
 
-  // One counter serves the phases (counts up to 29) and the hold timer (up to HOLD_CYCLES).
+  // One counter for the phases and the hold timer
   localparam int CMAX = (HOLD_CYCLES > N_WAKE) ? HOLD_CYCLES : N_WAKE;
   localparam int CW = $clog2(CMAX + 1);
 
@@ -88,7 +46,7 @@ module gemsa_seq #(
   logic [CW-1:0] cnt, cnt_d;
   logic ref_pend;  // a REFRESH edge not yet served
 
-  // ---- reset: asynchronous assert, synchronous release (two flops) ----
+  // Reset, asynchronous assert and synchronous release
   logic arst;  // PD or RST_N low: the sequencer's reset request, acts without a clock
   logic rst_q1, rst_n;
   assign arst = PD | ~RST_N;
@@ -103,7 +61,7 @@ module gemsa_seq #(
     end
   end
 
-  // ---- CODE and REFRESH synchronisers, reset by RST_N only (they run through power-down) ----
+  // CODE and REFRESH synchronisers. RST_N alone resets them, so a code written in power-down is kept.
   logic [9:0] code_s1, code_s2, code_q;
   logic ref_s1, ref_s2, ref_s3;
   logic code_agree, code_frozen, code_new;
@@ -131,7 +89,7 @@ module gemsa_seq #(
     end
   end
 
-  // ---- phase state machine, cycle counter, pending REFRESH ----
+  // Phase state machine
   logic ref_rise, start, last;
 
   assign ref_rise = ref_s2 & ~ref_s3;
@@ -179,7 +137,7 @@ module gemsa_seq #(
     end
   end
 
-  // ---- outputs: a decode of the phase (1 = switch closed) ----
+  // Outputs, 1 = switch closed
   logic plates_on_out, az_closed, buses_on;
   assign plates_on_out = (state == S_WAKE) || (state == S_DIS) || (state == S_HOLD);
   assign az_closed = (state == S_WAKE) || (state == S_DIS) || (state == S_GAP) || (state == S_AZ);
@@ -196,8 +154,7 @@ module gemsa_seq #(
   assign SO = plates_on_out ? 5'b11111 : 5'b0;
   assign SOT = plates_on_out;
   assign AZ = az_closed;  // state resets to WAKE, so AZ and SO are closed in reset
-  // READY: up from 20 cycles after the update edge until the hold timer ends; it falls when the
-  // state leaves HOLD (DIS), and does not rise at all on a cycle that already starts a sequence.
+  // READY does not rise on a cycle that already starts a new sequence.
   assign READY = (state == S_HOLD) && (cnt >= CW'(N_READY)) && (cnt < CW'(HOLD_CYCLES)) &&
       !(start && (cnt == CW'(N_READY)));
 

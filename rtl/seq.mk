@@ -1,9 +1,7 @@
-# rtl/seq.mk: builds the sequencer for ngspice's d_cosim, build/gemsa_seq_cosim.so, with
-# ngspice's vlnggen script (Verilator, then g++). Run from the project root:
-#   make -f rtl/seq.mk            (or `include rtl/seq.mk` in the top Makefile; target seq-cosim)
-# vlnggen names the library after the first *.v file and works in the current folder, so the
-# build runs inside build/ and leaves build/gemsa_seq_cosim_obj_dir beside the library.
-# vlnggen exits 0 even when Verilator or g++ fails, so the rule checks its result itself.
+# The sequencer for ngspice's d_cosim, built by vlnggen into build/gemsa_seq_cosim.so
+
+# vlnggen names the library after the first *.v file and works in the current folder, so the build runs
+# inside build/. It exits 0 even when Verilator or g++ fails, so the rule checks its result itself.
 # Verilator's own flags are kept (-Os, no -march=native: gcc 12.2 miscompiles under it).
 
 SEQ_SAVED_GOAL := $(.DEFAULT_GOAL)
@@ -11,9 +9,9 @@ SEQ_SAVED_GOAL := $(.DEFAULT_GOAL)
 SEQ_BUILD  := build
 SEQ_SO     := $(SEQ_BUILD)/gemsa_seq_cosim.so
 SEQ_OBJDIR := $(SEQ_BUILD)/gemsa_seq_cosim_obj_dir
-# The wrapper comes first: it names the library and is the top module.
+# The wrapper first, since it names the library and is the top module
 SEQ_SRCS   := rtl/gemsa_seq_cosim.v rtl/gemsa_seq.sv
-# Extra Verilator arguments, e.g. SEQ_VFLAGS=-GHOLD_CYCLES=100 for a short hold timer.
+# Extra Verilator arguments, e.g. -GHOLD_CYCLES=100
 SEQ_VFLAGS ?=
 SEQ_NGSPICE  ?= ngspice
 SEQ_VERILATOR ?= verilator
@@ -32,8 +30,8 @@ $(SEQ_SO): $(SEQ_SRCS) rtl/seq.mk
 	  || { cat gemsa_seq_cosim.log >&2; echo "seq.mk: ERROR: ngspice vlnggen failed" >&2; exit 1; }
 	@test -s $(SEQ_SO) || { cat $(SEQ_BUILD)/gemsa_seq_cosim.log >&2; \
 	  echo "seq.mk: ERROR: vlnggen made no $(SEQ_SO) (see the log above)" >&2; exit 1; }
-	@# d_cosim maps the ports in the order of the generated outputs.h; the wrapper's comment and
-	@# the level above rely on dout_hi (dout[50:32]) coming before dout_lo (dout[31:0]).
+	@# Port order check
+	@# d_cosim maps the ports in the order of outputs.h, and gemsa_top needs dout_hi before dout_lo.
 	@grep -o 'VL_DATA([^)]*)' $(SEQ_OBJDIR)/outputs.h | tr '\n' ' ' \
 	  | grep -qx 'VL_DATA(,dout_hi,18,0) VL_DATA(,dout_lo,31,0) ' \
 	  || { rm -f $(SEQ_SO); echo "seq.mk: ERROR: unexpected output order in $(SEQ_OBJDIR)/outputs.h" >&2; exit 1; }
@@ -45,7 +43,7 @@ $(SEQ_SO): $(SEQ_SRCS) rtl/seq.mk
 seq-cosim-clean:
 	rm -rf $(SEQ_SO) $(SEQ_OBJDIR) $(SEQ_BUILD)/gemsa_seq_cosim.log
 
-# Included from another Makefile: give the default goal back to it.
+# Default goal back to an including Makefile
 ifneq ($(firstword $(MAKEFILE_LIST)),rtl/seq.mk)
 .DEFAULT_GOAL := $(SEQ_SAVED_GOAL)
 endif

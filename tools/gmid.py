@@ -1,18 +1,7 @@
 #!/usr/bin/env python3
 """gm/ID tables of the IHP SG13G2 MOS devices that GEMSA's buffer and bias are sized from.
 
-For each device, corner and channel length, ngspice sweeps |VGS| from 0 to 1.2 V at |VDS| = 0.5 V,
-VSB = 0, W = 10 um (one finger), and reads the PSP model's own gm, gds, ids, vdss and cgg. The sweep is
-then sampled at round gm/ID values on its strong-inversion side (where gm/ID falls with |VGS|):
-
-    gm/ID (1/V) -> ID/W (uA/um), gm/gds, |VGS| (V), vdsat (the model's vdss, V), Cgg/W (fF/um)
-
-and written as circuit/gmid/DEVICE_CORNER.csv. Sizing reads: pick gm/ID for the job, then
-W = ID / (ID/W), intrinsic gain gm/gds, headroom |VGS| and vdsat. PMOS figures are magnitudes.
-
 Usage: python3 tools/gmid.py [--corners tt,ss_cold,ff_hot] [--out DIR]
-Needs ngspice on PATH and $PDK_ROOT (the kit's root, holding ihp-sg13g2/). Fails with a non-zero exit
-and a message if the kit, its model files or any ngspice run are missing or fail.
 """
 
 import argparse
@@ -24,14 +13,14 @@ import tempfile
 
 import numpy as np
 
-# Corner name -> (MOS library section, temperature in C).
+# Corner name -> (MOS library section, temperature in C)
 CORNERS = {
     "tt": ("mos_tt", 27.0),
     "ss_cold": ("mos_ss", -40.0),
     "ff_hot": ("mos_ff", 85.0),
 }
 
-# Device -> (polarity +1 NMOS / -1 PMOS, corner library file, lengths in um).
+# Device -> (polarity +1 NMOS or -1 PMOS, corner library file, lengths in um)
 DEVICES = {
     "sg13_lv_nmos": (+1, "cornerMOSlv.lib", [0.13, 0.5, 1.0, 2.0, 4.0]),
     "sg13_lv_pmos": (-1, "cornerMOSlv.lib", [0.13, 0.5, 1.0, 2.0, 4.0]),

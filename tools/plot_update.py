@@ -1,10 +1,6 @@
 """Draw one update at tt (doc/update_tt.png) from the update bench's waveform.
 
     python3 tools/plot_update.py WAVE.DAT OUT.PNG
-
-Top panel: OUT and TOP (mV). Bottom panel: the phase controls AZ, SBT (the termination plate to Bus B, the auto-zero
-phase), SA4 (the MSB capacitor to Bus A) and SOT (bottom plates to OUT: closing it is the update edge), with the
-phases DIS (AZ closed, plates on OUT), AZ (plates on the buses) and UPD marked from the controls' own edges. Fails on a missing or garbled waveform.
 """
 
 import sys
@@ -19,7 +15,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 COLUMNS = ["v(out)", "v(xdut.xdac.top)", "v(xdut.az)", "v(xdut.sot)", "v(xdut.sbt)", "v(xdut.sa4)"]
-START, STOP = 8.9e-6, 13.2e-6   # around the code change at 9.037 us (benches/dacmeas.py, settle stimulus)
+START, STOP = 8.9e-6, 13.2e-6   # around the settle stimulus's code change at 9.037 us
 
 
 def main(wave, png):
@@ -47,7 +43,7 @@ def main(wave, png):
         bottom.plot(t, [offset * 1.5 + v / high for v in col[name]], label=name[7:-1].upper())
     bottom.set_yticks([0.5 + 1.5 * k for k in range(4)], ["AZ", "SBT", "SA4", "SOT"])
     bottom.set_xlabel("time (us)")
-    # DIS: AZ closes with the plates still on OUT; AZ: plates on the buses; UPD: from SOT closing.
+    # Phases from the controls' own edges
     phases = [(az_up[0], sot_down[0], "DIS"), (sb_up[0], az_down[0], "AZ"), (sot_up[-1], t[-1], "UPD")]
     for axis in (top, bottom):
         for start, stop, name in phases:

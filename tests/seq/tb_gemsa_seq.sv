@@ -1,8 +1,4 @@
-// Self-checking bench of gemsa_seq (Icarus, iverilog -g2012). Walks every phase cycle by cycle
-// against the phase table of architecture.md and checks the timing after reset release and after
-// a code change, the outputs in power-down (a 20 ns PD pulse, PD with the clock stopped), codes
-// written during power-down, WAKE and mid-sequence, REFRESH and the hold timer. Any unknown
-// output once RST_N is applied (1 ns) is a failure. Ends with "FAILURES = N" and "unknown_outputs = N".
+// Self-checking testbench of gemsa_seq (Icarus Verilog, -g2012)
 `timescale 1ns / 1ps
 
 module tb_gemsa_seq;
@@ -109,7 +105,7 @@ module tb_gemsa_seq;
 
   initial begin
     $timeformat(-9, 1, " ns", 10);
-    // ---- reset and release: update edge 48 cycles after the 2-flop synchroniser ----
+    // Reset and release, update edge 48 cycles after the synchroniser
     #1 rst_n = 1'b0;
     #0.2 expect_reset("RST_N low, before any clock edge");
     code = 10'd600;
@@ -124,7 +120,7 @@ module tb_gemsa_seq;
     if (cyc != r0 + 50) fail($sformatf("wake: update edge at %0d edges after release, want 50", cyc - r0));
     expect_ready("wake", 10'd600);
 
-    // ---- code change in hold: update edge 23 + 2 cycles after the first edge that sees it ----
+    // Code change in hold, update edge 25 cycles after the first sample
     between();
     code = 10'd517;  // M 16, L 5
     r0 = cyc;
@@ -136,7 +132,7 @@ module tb_gemsa_seq;
     if (cyc != r0 + 1 + 25) fail($sformatf("code: update edge %0d after first sample, want 25", cyc - r0 - 1));
     expect_ready("code", 10'd517);
 
-    // ---- a code change on a clock edge, bits skewed (511 -> 512): no mixed word is taken ----
+    // Code change skewed across a clock edge, 511 to 512
     code = 10'd511;
     wait (ready === 1'b1);  // the sequence at 511 is done
     @(posedge clk);
@@ -149,13 +145,13 @@ module tb_gemsa_seq;
     walk("skewed code", 4, 10'd512);
     expect_ready("skewed code", 10'd512);
 
-    // ---- PD in hold: outputs reset at once, without a clock edge ----
+    // PD in hold, reset without a clock edge
     between();
     pd = 1'b1;
     #2 expect_reset("PD high, no edge yet");
     repeat (3) between();
     expect_reset("PD high, clock running");
-    // code written during PD, twice: the latest is converted (R4)
+    // Code written twice during PD, the latest converted
     code = 10'd100;
     between();
     code = 10'd900;
@@ -171,7 +167,7 @@ module tb_gemsa_seq;
     expect_ready("pd wake", 10'd900);
     if (updates != u0 + 1) fail("pd wake: not exactly one sequence");
 
-    // ---- a 20 ns PD pulse between two edges still resets (R3); a code written in WAKE is taken ----
+    // 20 ns PD pulse between two edges, then a code written in WAKE
     between();
     #10 pd = 1'b1;
     #2 expect_reset("20 ns PD pulse");
@@ -188,7 +184,7 @@ module tb_gemsa_seq;
     expect_ready("pulse", 10'd333);
     if (updates != u0 + 1) fail("pulse: a code written in WAKE started a second sequence");
 
-    // ---- PD with the clock stopped: reset without an edge, released with the clock off ----
+    // PD with the clock stopped
     between();
     clk_en = 1'b0;
     #200 pd = 1'b1;
@@ -202,7 +198,7 @@ module tb_gemsa_seq;
     if (cyc != r0 + 50) fail($sformatf("stopped clock: update edge %0d, want 50", cyc - r0));
     expect_ready("stopped clock", 10'd333);
 
-    // ---- a change mid-sequence: the current one ends at the old code, then a new one runs ----
+    // Code change mid-sequence, taken after the update edge
     between();
     code = 10'd64;
     step(); step(); step();  // DIS starts
@@ -220,7 +216,7 @@ module tb_gemsa_seq;
     walk("mid new", 4, 10'd1023);
     expect_ready("mid new", 10'd1023);
 
-    // ---- REFRESH reruns the sequence at the same code, once per rising edge ----
+    // REFRESH, one rerun per rising edge
     between();
     u0 = updates;
     refresh = 1'b1;
@@ -247,7 +243,7 @@ module tb_gemsa_seq;
     #1;
     expect_ready("refresh queued", 10'd1023);
 
-    // ---- hold timer: READY falls after HOLD cycles of hold; output stays held; REFRESH reruns ----
+    // Hold timer, then a REFRESH
     u0 = cyc - 20;  // update edge
     while (cyc < u0 + HOLD - 1) begin
       step();
@@ -265,7 +261,7 @@ module tb_gemsa_seq;
     expect_ready("refresh after timeout", 10'd1023);
     refresh = 1'b0;
 
-    // ---- RST_N low again: same reset outputs ----
+    // RST_N low again
     between();
     rst_n = 1'b0;
     #1 expect_reset("RST_N low in hold");
