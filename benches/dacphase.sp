@@ -8,8 +8,8 @@ VD D VSS {on*dvdd}
 RD D IN 1k
 .ends drive
 
-* Code m with the data plates on Bus A (upper = 1) or Bus B, or in hold (hold = 1)
-.subckt dacphase INN TOP OUT VREFL BUSB BT B0 B1 B2 B3 B4 RL RH AVDD DVDD VSS params: m=16 upper=0 hold=0
+* MSB code msb with the data plates on Bus A (upper = 1) or Bus B, or in hold (hold = 1)
+.subckt dacphase INN TOP OUT VREFL BUSB BT B0 B1 B2 B3 B4 RL RH AVDD DVDD VSS params: msb=16 upper=0 hold=0
 
 * References through the readout's 50 ohm
 RRL RL VREFL 50
@@ -35,39 +35,39 @@ XTAPSEL VREFL T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19
 XLSBSW BUSA BUSB OUT TOP VREFL BT B0 B1 B2 B3 B4 SA0 SA1 SA2 SA3 SA4 SBT SB0 SB1 SB2 SB3 SB4 SOT
 + SO0 SO1 SO2 SO3 SO4 AZ DVDD VSS gemsa_lsbsw
 
-* Tap pair of code m
-XSEL0 SEL0 VSS drive on={m==0}
-XSEL1 SEL1 VSS drive on={m==1}
-XSEL2 SEL2 VSS drive on={m==2}
-XSEL3 SEL3 VSS drive on={m==3}
-XSEL4 SEL4 VSS drive on={m==4}
-XSEL5 SEL5 VSS drive on={m==5}
-XSEL6 SEL6 VSS drive on={m==6}
-XSEL7 SEL7 VSS drive on={m==7}
-XSEL8 SEL8 VSS drive on={m==8}
-XSEL9 SEL9 VSS drive on={m==9}
-XSEL10 SEL10 VSS drive on={m==10}
-XSEL11 SEL11 VSS drive on={m==11}
-XSEL12 SEL12 VSS drive on={m==12}
-XSEL13 SEL13 VSS drive on={m==13}
-XSEL14 SEL14 VSS drive on={m==14}
-XSEL15 SEL15 VSS drive on={m==15}
-XSEL16 SEL16 VSS drive on={m==16}
-XSEL17 SEL17 VSS drive on={m==17}
-XSEL18 SEL18 VSS drive on={m==18}
-XSEL19 SEL19 VSS drive on={m==19}
-XSEL20 SEL20 VSS drive on={m==20}
-XSEL21 SEL21 VSS drive on={m==21}
-XSEL22 SEL22 VSS drive on={m==22}
-XSEL23 SEL23 VSS drive on={m==23}
-XSEL24 SEL24 VSS drive on={m==24}
-XSEL25 SEL25 VSS drive on={m==25}
-XSEL26 SEL26 VSS drive on={m==26}
-XSEL27 SEL27 VSS drive on={m==27}
-XSEL28 SEL28 VSS drive on={m==28}
-XSEL29 SEL29 VSS drive on={m==29}
-XSEL30 SEL30 VSS drive on={m==30}
-XSEL31 SEL31 VSS drive on={m==31}
+* Tap pair of MSB code msb
+XSEL0 SEL0 VSS drive on={msb==0}
+XSEL1 SEL1 VSS drive on={msb==1}
+XSEL2 SEL2 VSS drive on={msb==2}
+XSEL3 SEL3 VSS drive on={msb==3}
+XSEL4 SEL4 VSS drive on={msb==4}
+XSEL5 SEL5 VSS drive on={msb==5}
+XSEL6 SEL6 VSS drive on={msb==6}
+XSEL7 SEL7 VSS drive on={msb==7}
+XSEL8 SEL8 VSS drive on={msb==8}
+XSEL9 SEL9 VSS drive on={msb==9}
+XSEL10 SEL10 VSS drive on={msb==10}
+XSEL11 SEL11 VSS drive on={msb==11}
+XSEL12 SEL12 VSS drive on={msb==12}
+XSEL13 SEL13 VSS drive on={msb==13}
+XSEL14 SEL14 VSS drive on={msb==14}
+XSEL15 SEL15 VSS drive on={msb==15}
+XSEL16 SEL16 VSS drive on={msb==16}
+XSEL17 SEL17 VSS drive on={msb==17}
+XSEL18 SEL18 VSS drive on={msb==18}
+XSEL19 SEL19 VSS drive on={msb==19}
+XSEL20 SEL20 VSS drive on={msb==20}
+XSEL21 SEL21 VSS drive on={msb==21}
+XSEL22 SEL22 VSS drive on={msb==22}
+XSEL23 SEL23 VSS drive on={msb==23}
+XSEL24 SEL24 VSS drive on={msb==24}
+XSEL25 SEL25 VSS drive on={msb==25}
+XSEL26 SEL26 VSS drive on={msb==26}
+XSEL27 SEL27 VSS drive on={msb==27}
+XSEL28 SEL28 VSS drive on={msb==28}
+XSEL29 SEL29 VSS drive on={msb==29}
+XSEL30 SEL30 VSS drive on={msb==30}
+XSEL31 SEL31 VSS drive on={msb==31}
 
 * Bus, output and AZ switches
 XSA0 SA0 VSS drive on={upper*(1-hold)}

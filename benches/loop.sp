@@ -14,28 +14,28 @@ GEMSA loop bench: loop gain of the auto-zero and hold loops, and open-loop DC ga
 .include dacphase.sp
 
 * One loop with its own reference sources
-.subckt dacloop INN TOP OUT AVDD DVDD VSS params: m=16 upper=0 hold=0
+.subckt dacloop INN TOP OUT AVDD DVDD VSS params: msb=16 upper=0 hold=0
 VRL RL VSS {vrefl}
 VRH RH VSS {vrefh}
-XD INN TOP OUT VREFL BUSB BT B0 B1 B2 B3 B4 RL RH AVDD DVDD VSS dacphase m={m} upper={upper} hold={hold}
+XD INN TOP OUT VREFL BUSB BT B0 B1 B2 B3 B4 RL RH AVDD DVDD VSS dacphase msb={msb} upper={upper} hold={hold}
 .ends dacloop
 
 VAVDD AVDD 0 {vdd}
 VDVDD DVDD 0 {dvdd}
 
 * Auto-zero loops at M = 0, 16 and 31, broken at INN
-XAZ0 INN0 TOP0 OUT0 AVDD DVDD 0 dacloop m=0 upper=0 hold=0
+XAZ0 INN0 TOP0 OUT0 AVDD DVDD 0 dacloop msb=0 upper=0 hold=0
 VI0 INN0 TOP0 dc 0 ac 1
 II0 0 INN0 dc 0 ac 0
-XAZ16 INN16 TOP16 OUT16 AVDD DVDD 0 dacloop m=16 upper=0 hold=0
+XAZ16 INN16 TOP16 OUT16 AVDD DVDD 0 dacloop msb=16 upper=0 hold=0
 VI16 INN16 TOP16 dc 0 ac 1
 II16 0 INN16 dc 0 ac 0
-XAZ31 INN31 TOP31 OUT31 AVDD DVDD 0 dacloop m=31 upper=1 hold=0
+XAZ31 INN31 TOP31 OUT31 AVDD DVDD 0 dacloop msb=31 upper=1 hold=0
 VI31 INN31 TOP31 dc 0 ac 1
 II31 0 INN31 dc 0 ac 0
 
 * Hold loop at M = 16, broken at INN
-XH INNH TOPH OUTH AVDD DVDD 0 dacloop m=16 upper=0 hold=1
+XH INNH TOPH OUTH AVDD DVDD 0 dacloop msb=16 upper=0 hold=1
 VIH INNH TOPH dc 0 ac 1
 IIH 0 INNH dc 0 ac 0
 * Bench-only DC path, Vq for the array's charge through 1 Gohm to TOP

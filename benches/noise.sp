@@ -12,16 +12,16 @@ GEMSA noise bench: charge frozen at auto-zero, at its worst code, and the hold l
 
 .include dacphase.sp
 
-* Auto-zero phase at code m. FROZEN is the charge that opening AZ freezes on the array, as a voltage.
-.subckt azphase FROZEN RL RH AVDD DVDD VSS params: m=16 upper=0
-XD TOP TOP OUT VREFL BUSB BT B0 B1 B2 B3 B4 RL RH AVDD DVDD VSS dacphase m={m} upper={upper} hold=0
+* Auto-zero phase at MSB code msb. FROZEN is the charge that opening AZ freezes on the array, as a voltage.
+.subckt azphase FROZEN RL RH AVDD DVDD VSS params: msb=16 upper=0
+XD TOP TOP OUT VREFL BUSB BT B0 B1 B2 B3 B4 RL RH AVDD DVDD VSS dacphase msb={msb} upper={upper} hold=0
 BFROZEN FROZEN VSS V = V(TOP) - (V(BT) + V(B0) + 2*V(B1) + 4*V(B2) + 8*V(B3) + 16*V(B4)) / 32
 RFROZEN FROZEN VSS 1meg
 .ends azphase
 
-* Hold at code m, with a bench-only, noiseless 1 Gohm from TOP to OUT less the held charge's voltage
-.subckt holdphase OUT BUSB VREFL RL RH AVDD DVDD VSS params: m=16
-XD TOP TOP OUT VREFL BUSB BT B0 B1 B2 B3 B4 RL RH AVDD DVDD VSS dacphase m={m} upper=0 hold=1
+* Hold at MSB code msb, with a bench-only, noiseless 1 Gohm from TOP to OUT less the held charge's voltage
+.subckt holdphase OUT BUSB VREFL RL RH AVDD DVDD VSS params: msb=16
+XD TOP TOP OUT VREFL BUSB BT B0 B1 B2 B3 B4 RL RH AVDD DVDD VSS dacphase msb={msb} upper=0 hold=1
 BHELD HELD VSS V = V(OUT) - V(BUSB) + V(VREFL)
 RDC TOP HELD 1G noisy=0
 .ends holdphase
@@ -39,10 +39,10 @@ VRH31 rh31 0 {vrefh}
 VRLH rlh 0 dc {vrefl} ac 1
 VRHH rhh 0 {vrefh}
 
-XAZ0 frozen0 rl0 rh0 avdd dvdd 0 azphase m=0 upper=0
-XAZ16 frozen16 rl16 rh16 avdd dvdd 0 azphase m=16 upper=0
-XAZ31 frozen31 rl31 rh31 avdd dvdd 0 azphase m=31 upper=1
-XH out_h busb_h vrefl_h rlh rhh avdd dvdd 0 holdphase m=16
+XAZ0 frozen0 rl0 rh0 avdd dvdd 0 azphase msb=0 upper=0
+XAZ16 frozen16 rl16 rh16 avdd dvdd 0 azphase msb=16 upper=0
+XAZ31 frozen31 rl31 rh31 avdd dvdd 0 azphase msb=31 upper=1
+XH out_h busb_h vrefl_h rlh rhh avdd dvdd 0 holdphase msb=16
 
 .control
 set num_threads=1

@@ -504,6 +504,35 @@ its strong-inversion side, where gm/ID falls with |VGS|, into ID/W, gm/gds, |VGS
 we pick gm/ID for the job and read W = ID / (ID/W), the intrinsic gain gm/gds, the headroom |VGS| and vdsat. PMOS
 figures are magnitudes.
 
+### Error model
+
+model/gemsa_model.py computes all 1024 output levels from the parameters of one corner and mismatch draw, then INL
+and DNL through the end points. model/bench.py takes those parameters from four short block runs on the same
+netlist as the benches, with the array extracted. The array alone (model/array.sp) gives the 33 tap voltages from
+an operating point and each plate's capacitance to TOP from a 1 MHz AC run with one plate driven at a time, and
+TOP's own capacitance with the plates at AC ground. The buffer alone as a follower with a level shift
+(model/buffer.sp) gives its input error e(OUT) from OUT = 0.10 to 0.36 V, from which the model takes the finite-gain
+term. One update at code 512 through the real switches (model/inject.sp) gives the level that opening AZ leaves,
+and the model keeps what the finite-gain term does not explain as the residue r, the same at every code. On the
+first draw, two .noise runs give the charge frozen at auto-zero (code 0) and the hold loop's noise at OUT, added
+as powers.
+
+The agree bench runs the msb bench's stimulus on the whole circuit (model/agree.sp), saves the tap voltages in hold
+and prints every array capacitor as the run drew it. The model then takes those taps and capacitors, the array's
+wiring capacitance to TOP from the extracted netlist, and the buffer at the same corner and seed, so that model and
+transistors see one mismatch draw. The bench prints the largest difference of the 31 MSB-boundary DNLs.
+
+### Sequencer flow
+
+flow/flow.sh runs rtl/gemsa_seq.sv through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform
+ihp-sg13g2) to a routed design with extracted parasitics, at the 10 MHz clock with a 5 % derate on early and late
+paths, timed at the slow (1.08 V) and fast (1.32 V) Liberty corners. The asynchronous inputs (CODE, PD, RST_N,
+REFRESH) carry a 10 ns maximum delay to their first flops, which keeps the skew between CODE bits far below the
+period that the two synchronising samples span; the switch controls must settle within 20 ns of the clock edge.
+The settings that differ from the platform's are in flow/config.mk with their reasons: fillers only, the cells'
+fanout limit on the clock tree, tracks on the cells' grid and 30 % of each layer held back in global routing.
+flow/flowmeas.py reads the router's violations, the antenna check and the worse corner's slacks.
+
 ## Design failures
 
 Each design failure met while building the circuit, with its cause and its fix.
@@ -644,6 +673,16 @@ Each design failure met while building the circuit, with its cause and its fix.
     across it cancels at the even taps; at the odd taps it leaves one unit's share, at most 0.40 LSB for a gradient
     of 0.01 % per um (computed from the placement, not simulated). The extracted msb bench at tt reads its largest
     MSB-boundary DNL at boundary 32 (0.028 LSB), where Bus B is the VREFL pin itself.
+
+### Error model
+
+25. **The model bench read values that were not printed.** Its first reader of ngspice's `name = value` lines
+    allowed any white space after the equals sign, newlines among it, so a name printed with no value took the number
+    on the next line; and the array deck's first form of `alter` for each plate's AC drive did not work in
+    ngspice 45. Fix: the reader matches within one line, a line that does not
+    parse leaves its name missing and the bench fails; the deck sets `@vNAME[acmag]`. A short test then found that
+    a wrdata file with a short row crashed the table reader instead of failing it with a message: fixed the same
+    way. The tests in tests/test_model.py hold each case.
 
 ## Recorded runs outside CI
 
