@@ -1,12 +1,6 @@
 """The sequencer flow's figures, from the reports of a run of flow/flow.sh.
 
-    python3 flow/flowmeas.py RUN_FOLDER      print violations, setup_slack_ns and hold_slack_ns as "name = number"
-
-violations counts what the routed design still breaks: the detailed router's DRC report (5_route_drc.rpt,
-which must agree with the router's last count in its log) and the nets of the final antenna check. The
-slacks are the worse of the slow and fast corners in 6_corner_slack.rpt (flow/corner_slack.tcl), each
-corner's figure printed beside them. A missing or garbled report, a line that is not understood, or a
-corner or check that is missing or doubled is an error (exit 1), never a figure.
+    python3 flow/flowmeas.py RUN_FOLDER
 """
 
 import math

@@ -1,6 +1,4 @@
 GEMSA agreement deck: the whole circuit's MSB-boundary sweep, saving the taps and printing the plates' draws
-* The run is the msb bench's (same stimulus, tolerances and steps). Its tap voltages in hold and the capacitor
-* values it drew are the model's parameters, so that model and transistors share one mismatch draw.
 .include corner.sp
 .include cells.sp
 .include $ROOT/benches/fixture.sp

@@ -1,13 +1,6 @@
 """GEMSA model benches: the error model's parameters from block runs at one corner and mismatch draw.
 
-    python3 model/bench.py model    the unit array's taps and plates, the buffer's input error, the AZ residue
-                                    and (on the first draw) the noise; prints the draw's yield figures
-    python3 model/bench.py agree    the whole circuit's MSB-boundary sweep; the model on that run's own taps and
-                                    capacitor draws; prints the largest difference of the 31 boundary DNLs
-
-Both run as sign-off command benches: the corner's models and seed come in $SIGNOFF_HEADER, the cells (the
-extracted array among them) in $SIGNOFF_NETLIST, and every file is written in $SIGNOFF_DIR. A simulation that
-fails, or prints less than asked for, is an error (exit 1), never a figure.
+    python3 model/bench.py model|agree
 """
 
 import math

@@ -1,25 +1,4 @@
-"""GEMSA error model: the DAC's transfer, linearity and noise from the parameters of its blocks.
-
-Code D = 32 M + L. The string gives the taps Vt[0..32]; the tap selector puts Vt[M + 1] on Bus A and Vt[M] on
-Bus B. In auto-zero each data plate i samples Bus A where bit i of L is 1, else Bus B, and the termination plate
-always samples Bus B. In hold every plate is on OUT and the charge on TOP gives
-
-    V0(D)  = ( Cterm Vt[M] + sum_i Ci (L_i Vt[M + 1] + (1 - L_i) Vt[M]) ) / Ctot,    Ctot = Cterm + sum_i Ci
-
-With a finite gain the buffer holds TOP at VCM - e(OUT), e being its input error at that output level, so TOP
-sits at VCM - e(VCM) in auto-zero and at VCM - e(OUT) in hold. TOP's charge is conserved, and
-
-    V(D) = V0(D) + r + (Ctop / Ctot) (e(VCM) - e(V(D)))
-
-where Ctop is everything on TOP with the plates at AC ground (Ctot and TOP's parasitic to ground; Ctot / Ctop is
-the feedback factor) and r is the residue that opening the AZ switch leaves, the same at every code.
-
-INL and DNL are fitted through the end points: LSB' = (V(1023) - V(0)) / 1023, INL(k) = (V(k) - V(0)) / LSB' - k,
-DNL(k) = (V(k) - V(k - 1)) / LSB' - 1.
-
-Noise, an estimate from .noise: the charge frozen on the array when AZ opens (kT/C of both plates' switches and
-the buffer's noise in the auto-zero loop) and the hold loop's own noise at OUT add as powers.
-"""
+"""GEMSA error model: the DAC's transfer, linearity and noise from the parameters of its blocks."""
 
 import math
 from dataclasses import dataclass, field
@@ -92,7 +71,11 @@ def input_error(p, out):
 
 
 def charge_output(p, code):
-    """V0(D): the charge sampled on the plates, shared over Ctot."""
+    """V0(D), the charge sampled on the plates shared over Ctot.
+
+    D = 32 M + L; Bus A is Vt[M + 1], Bus B is Vt[M]; plate i samples Bus A where bit i of L is 1, the termination
+    plate always Bus B:  V0(D) = (Cterm Vt[M] + sum_i Ci (L_i Vt[M + 1] + (1 - L_i) Vt[M])) / Ctot
+    """
     m, low = divmod(code, SEGMENTS)
     bus_a, bus_b = p.taps[m + 1], p.taps[m]
     charge = p.cterm * bus_b
@@ -102,7 +85,11 @@ def charge_output(p, code):
 
 
 def output(p, code):
-    """V(D): V0(D) with the residue and the finite-gain term, solved by iteration (the term moves by 1/A)."""
+    """V(D) = V0(D) + r + (Ctop / Ctot) (e(VCM) - e(V(D))), solved by iteration (the last term moves by 1/A).
+
+    The buffer holds TOP at VCM - e(OUT): at VCM in auto-zero, at V(D) in hold. Ctop is all of TOP's capacitance
+    with the plates at AC ground; r is the residue that opening the AZ switch leaves, the same at every code.
+    """
     if not 0 <= code < CODES:
         raise ModelError(f"code {code} is not a 10-bit code")
     ctop = p.ctop or p.ctot
@@ -120,7 +107,10 @@ def transfer(p):
 
 
 def linearity(volts):
-    """(LSB', INL list, DNL list) fitted through the end points; DNL[0] is 0 by definition."""
+    """(LSB', INL list, DNL list) fitted through the end points; DNL[0] is 0 by definition.
+
+    LSB' = (V(1023) - V(0)) / 1023,  INL(k) = (V(k) - V(0)) / LSB' - k,  DNL(k) = (V(k) - V(k - 1)) / LSB' - 1
+    """
     if len(volts) != CODES:
         raise ModelError(f"{len(volts)} output levels, not {CODES}")
     lsb = (volts[-1] - volts[0]) / (CODES - 1)
@@ -164,7 +154,7 @@ def figures(volts):
 
 
 def output_noise(frozen, hold):
-    """Total output noise from the frozen and hold-loop parts (rms, same unit)."""
+    """Total output noise, a .noise estimate: the charge frozen at auto-zero and the hold loop's noise, as powers."""
     if frozen < 0 or hold < 0 or not math.isfinite(frozen + hold):
         raise ModelError("noise parts must be finite and not negative")
     return math.hypot(frozen, hold)

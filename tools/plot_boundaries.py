@@ -1,8 +1,6 @@
 """Draw the 31 MSB-boundary DNLs of the whole circuit against the error model's (doc/boundaries_slow_cold.png).
 
     python3 tools/plot_boundaries.py RUNS CORNER OUT.PNG
-
-RUNS is a sign-off run's spec/agree folder, whose CORNER_sample_N folders each hold boundaries.csv.
 """
 
 import csv

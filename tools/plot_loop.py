@@ -1,9 +1,6 @@
 """Draw the buffer's loop gain and phase (doc/loop_slow_cold.png) from the loop bench's loop.dat.
 
     python3 tools/plot_loop.py LOOP.DAT OUT.PNG
-
-Two loops: auto-zero at M = 0 (the lowest phase margin) and hold at OUT = 0.10 V. The phase margin is read where the
-gain falls through 0 dB, as the bench reads it.
 """
 
 import math

@@ -1,9 +1,6 @@
 """Draw the error model's INL and DNL over all codes (doc/model_slow_cold.png) from the model bench's draws.
 
     python3 tools/plot_model.py RUNS CORNER OUT.PNG
-
-RUNS is a sign-off run's spec/model folder, whose CORNER_sample_N folders each hold transfer.csv. Each panel shows
-the median over the draws at every code and the draw with the largest error.
 """
 
 import csv
