@@ -108,7 +108,7 @@ unless the row says otherwise; its figures are in the README's table of results.
      - logic bench (REFRESH reruns, READY times out); row droop_at_hold_limit at fast_hot.
    * - D1
      - AZ-loop phase margin with the real string and tap selector: 49.0 to 53.2 deg at codes 0 and
-       1023 (the 8 pF array behind the AZ T-switch's 3.5 to 5 kohm, a pole near 5 MHz); the bench's
+       1023 (the 8 pF array behind the AZ T-switch's 4 to 5 kohm, a pole near 4 MHz); the bench's
        5 kohm stand-ins hid it.
      - serious
      - Miller Cc from 9.8 to 13.5 pF, which lowers the crossover below the pole (design note 18):

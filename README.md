@@ -81,8 +81,8 @@ block as transistors on the schematic; "schematic" means no drawn block takes pa
 | supply_active, AVDD, tt | <= 50 uA | 47.3 uA | tt (48.7 at fast_hot, no row) | supply | extracted array | met |
 | supply_powerdown, AVDD, fast_hot | <= 100 nA | 8.9 nA | fast_hot (0.29 at tt, no row) | supply | extracted array | met |
 | noise at 85 C, rms, with kT/C (.noise estimate) | <= 70 uV | 67.4 uV (fast_hot) | tt 64.0, slow_cold 61.1; frozen 39.2 to 44.9 (worst at M = 0), hold loop 46.8 to 50.2 | noise | extracted array | met |
-| droop at code 512 (project's own) | <= 0.5 LSB/ms | 0.016 LSB/ms (i_top 0.028 pA on 7.21 pF) | fast_hot | droop | extracted array | met |
-| droop over the hold limit, 819.2 us (project's own) | <= 0.5 LSB | 0.013 LSB | fast_hot | droop | extracted array | met |
+| droop at code 512 (project's own) | <= 0.5 LSB/ms | 0.016 LSB/ms (i_top 0.028 pA on 7.21 pF), an upper bound at the simulation's floor (design notes) | fast_hot | droop | extracted array | met |
+| droop over the hold limit, 819.2 us (project's own) | <= 0.5 LSB | 0.013 LSB, an upper bound | fast_hot | droop | extracted array | met |
 | logic_bench, logic_reset (sequencer in Icarus) | 0 | 0 and 0 | RTL | logic | RTL | met |
 | array DRC (kit's KLayout deck), LVS, extraction | 0 markers; match | 0; match (64 devices) | | | layout | met |
 | latch_up_ties (LU.b, project's own script) | 0 areas | 0 | | rules | layout | met |

@@ -113,8 +113,8 @@ whole circuit's configuration and the array's each ended as the README records.
 | model_yield: draws with DNL and INL in limits | >= 0.95 of 40 | 40 of 40 (worst INL 0.362 LSB, DNL 0.031 LSB) | slow_cold | model | model bench |
 | model_yield_inl_half (stretch: INL within 0.5 LSB) | >= 0.95 of 40 | 40 of 40 | slow_cold | model | model bench |
 | model_agreement: MSB-boundary DNL, model less transistors | <= 0.15 LSB | 0.035 LSB (boundary 32) | slow_cold | model and extracted array | agree bench, 3 draws |
-| droop at code 512 (project's own) | <= 0.5 LSB/ms | 0.016 LSB/ms | fast_hot | extracted array | droop bench |
-| droop over the hold limit (project's own) | <= 0.5 LSB | 0.013 LSB | fast_hot | extracted array | droop bench |
+| droop at code 512 (project's own) | <= 0.5 LSB/ms | 0.016 LSB/ms, an upper bound: the simulation's floor is about 0.02 LSB/ms (design notes, droop bench's floor) | fast_hot | extracted array | droop bench |
+| droop over the hold limit (project's own) | <= 0.5 LSB | 0.013 LSB, an upper bound (as above) | fast_hot | extracted array | droop bench |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL | RTL | logic bench |
 | flow_violations, after routing | 0 | 0 | slow and fast | routed sequencer | flow bench |
 | flow_setup, 5 % derate | >= 0 ns | 8.669 ns | slow | routed sequencer | flow bench |

@@ -739,6 +739,18 @@ its make target; the runs' folders are under build/records/.
 | ss_a108_d132 | 0.362 | 0.031 | 144 to 155 | 18,900 to 45,600 | 54.2 |
 | ff_a132_d108 | 0.367 | 0.035 | 157 to 165 | 10,600 to 12,800 | 66.2 |
 | ff_a108_d132 | 0.368 | 0.035 | 237 to 247 | 8,690 to 11,600 | 66.0 |
+- **The droop bench's floor (scratch runs: `signoff sim signoff/gemsa.toml droop` on copies of the project with only
+  the options line of signoff/gemsa.toml changed).** As configured, with ngspice's default sparse solver: 0.0161
+  LSB/ms at fast_hot (OUT falls 0.79 uV in 200 us, a steady 0.028 pA off TOP) and 0.0060 at slow_cold. With the KLU
+  solver (`klu` added) and nothing else changed: 0.00002 LSB/ms at fast_hot (OUT within 0.01 uV over the 200 us) and
+  0.0027 at slow_cold. With abstol 1e-15, or gmin 1e-15, each solver prints its own figure again to three digits.
+  OUT's level at the start of the hold is the same under both solvers to 0.1 uV, so the 0.028 pA is not a
+  different operating point of the switches: it belongs to the simulation, not to a device, and the bench cannot
+  tell a leak below about 0.03 pA (0.02 LSB/ms) from none. The row's limit, 0.5 LSB/ms (0.88 pA), stands 30 times
+  above that floor, and the planted clamp fault reads 0.869 LSB/ms. The datasheet gives the droop figures as an
+  upper bound. The same KLU copy ran the msb bench at tt in 164 s against 178 to 183 s (boundary steps within
+  0.00001 LSB); CI keeps the default solver, whose figures the documents carry, and the loop bench alone uses KLU
+  (note 20).
 - **Shorter code slots rejected** (earlier run, before the present buffer). With 4 us slots (to cut the msb bench
   from 324 to 261 us) READY, which rises 2 us after the update edge, was still low in the measurement window
   (function bench, tt). The slots stay at 5 us, and each window now opens at least 0.2 us after READY rises.
