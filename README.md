@@ -99,8 +99,9 @@ signoff command labels the whole-circuit rows "met on the schematic" because fou
 undrawn; its own table of values names the array's rows "layout". The four planted faults are caught:
 the AZ clamp that never closes fails the droop row (0.869 LSB/ms at fast_hot), VREFH strapped to the wrong string
 unit fails LVS, a one-flop CODE synchroniser fails the logic bench (55 failures), and a string unit drawn at the
-wrong width, in the schematic and the layout alike, fails the model's yield row. Records made outside CI (crossings of the supply, process and temperature ranges, three
-mismatch draws of the msb bench, a 20 ns PD pulse, the halved-tolerance run) are in doc/design-notes.md.
+wrong width, in the schematic and the layout alike, fails the model's yield row (0 of 40 draws, INL 3.07 to 3.50
+LSB). Records made outside CI (crossings of the supply, process and temperature ranges, three mismatch draws of the
+msb bench, a 20 ns PD pulse, the halved-tolerance run, the model at every corner) are in doc/design-notes.md.
 
 ## Commands
 
@@ -144,35 +145,45 @@ kit is missing.
 ## Simulation cost and CI time
 
 The closing CI run (.ci/run on a clean clone with an empty HOME, on an 8-core machine, `make test` at its default of
-at most four simulations at once) used 42.8 CPU-minutes of user time (2,571 s, plus 25 s of system time) from set-up
-to the verdict, set-up, build and pytest included, and took 13 minutes 24 s of wall time. The run before it, on the
-same machine with the same circuit and benches (only the loop and noise decks since rewritten to share one fixture,
-their figures equal to eleven digits), took 35.4 CPU-minutes (2,124 s) and 11 minutes 19 s: on one machine the cost
-moves by a fifth from run to run. Two clean-clone runs of the same circuit on other 8-core machines of this kind
-printed the same figures in 59.0 CPU-minutes (3,539 s; 19 minutes 8 s) and in 85.0 CPU-minutes (5,099 s; 27 minutes 19
-s), so the 90 CPU-minute budget is held against the slowest figure, 85.0. A run with eight simulations at once used
-104 CPU-minutes in 22 minutes 19 s on that slowest machine: runs beside each other slow each other down, which is why
-`make test` caps them at four (design note 19). Each bench's cost in the closing run, wall seconds per run from the
-run folders' file times (run.sp written to run.log closed):
+at most four simulations at once) used 60.3 CPU-minutes of user time (3,619 s, plus 56 s of system time) from set-up
+to the verdict, set-up, build and pytest included, and took 19 minutes 3 s of wall time. A clean-clone run of the same
+circuit and benches on another 8-core machine of this kind, the day before, used 84.5 CPU-minutes (5,070 s, plus 64 s
+of system time) in 26 minutes 35 s, with every figure the same: the cost follows the machine's speed. Both are within
+the 90 CPU-minute budget, the second with 6 % to spare. One msb sweep alone at tt (`signoff sim signoff/gemsa.toml msb
+--corner tt`) took 183 s (183 s user) on the machine of the closing run; four of them at once took 176 to 178 s each
+and two at once 178 and 181 s, so on that machine runs beside each other did not slow each other down, but one
+machine's speed moves from run to run: a later sign-off run there (a scratch copy) took 66 s for the flow bench, which
+runs no ngspice, against 82 s in the closing run. Earlier machines of this kind took 143 s and 407 s for the same
+sweep (design note 19); the earlier whole runs took 42.8 CPU-minutes on the first and 85.0 on the second, with fewer
+benches. Scaled to a machine as slow as the second, the closing run would take about 94 CPU-minutes by the whole runs'
+ratio (85.0 against 54.8 for the first machine's run scaled to this one by 183/143) and about 134 by the msb sweeps'
+ratio (407/183): over the budget either way. That was not run. Most of the cost is fixed by the specification's
+counts: nine whole-circuit sweeps of 324 us (the msb bench at three corners in each of the two configurations, and the
+agree bench's three draws) and 80 offset runs.
+
+Each bench's cost in the closing run, wall seconds per run from the run folders' file times (run.sp, or the command's
+log opened, to the log closed); each run is one thread, so its wall time is close to its CPU time (the msb sweeps
+above: 176 to 183 s user against 177 to 183 s wall):
 
 | bench | simulated | runs | seconds a run | seconds per simulated us |
 |---|---|---|---|---|
-| msb | 324.1 us | 3 corners, twice (signoff/gemsa.toml and signoff/gemsa_array.toml) | 132 to 233 | 0.41 to 0.72 |
-| function | 64.1 us | 3 | 38 to 48 | 0.59 to 0.74 |
-| offset | 9.1 us | 2 corners x 40 seeds | 6.0 mean (4.2 to 8.2) | 0.66 |
-| droop | 221.1 us | fast_hot, and once more with the planted clamp fault | 79 and 63 | 0.36 and 0.28 |
-| supply | 70.1 us | tt, fast_hot | 31 and 29 | 0.44 and 0.41 |
-| wake | 41.1 us | 3 | 19 to 23 | 0.47 to 0.55 |
-| settle | 25.1 us | 3 | 18 to 21 | 0.70 to 0.84 |
-| loop (.op, .ac; five loops, each a copy of the whole DAC) | - | 3 | 84 to 131 | - |
-| noise (.noise) | - | 3 | 68 to 79 | - |
+| msb | 324.1 us | 3 corners, twice (signoff/gemsa.toml and signoff/gemsa_array.toml) | 182 to 199 | 0.56 to 0.61 |
+| agree (the msb sweep with a mismatch draw, and the model's block runs) | 324.1 us | 3 draws at slow_cold | 200 to 201 | - |
+| function | 64.1 us | 3 | 36 to 39 | 0.56 to 0.60 |
+| offset | 9.1 us | 2 corners x 40 draws | 5.3 mean (4.3 to 6.5) | 0.58 |
+| model (block runs and 1024 codes) | - | 40 draws at slow_cold, and 40 more with the planted string fault | 5.9 mean (4.1 to 29.7) | - |
+| droop | 221.1 us | fast_hot, and once more with the planted clamp fault | 87 and 82 | 0.40 and 0.37 |
+| supply | 70.1 us | tt, fast_hot | 28 and 29 | 0.40 and 0.42 |
+| wake | 41.1 us | 3 | 15 to 19 | 0.36 to 0.45 |
+| settle | 25.1 us | 3 | 12 to 15 | 0.49 to 0.61 |
+| loop (.op, .ac; five loops, each a copy of the whole DAC) | - | 3 | 81 to 116 | - |
+| noise (.noise) | - | 3 | 59 to 74 | - |
+| flow (the sequencer through OpenROAD) | - | 1 | 83 | - |
 
-One msb sweep alone at tt (`signoff sim signoff/gemsa.toml msb --corner tt`, nothing else running) took 143 s of wall
-time (143 s user) on the machine of the closing run, and 407 s on the slowest machine above; review finding D2 asked
-for at most 10 minutes. On the slowest machine it took 1286 s before the changes to the steps, tolerances and bench
-clock of design note 19; the halved-tolerance check of those settings is in the design notes. The R10 probe (`make
-probe`, 10 us of gemsa_top at tt) took about 1.7 s of wall time per simulated us alone on the slowest machine,
-start-up included.
+Review finding D2 asked for at most 10 minutes for one msb sweep alone; on the slowest machine above it took 1286 s
+before the changes to the steps, tolerances and bench clock of design note 19. The halved-tolerance check of those
+settings is in the design notes. The R10 probe (`make probe`, 10 us of gemsa_top at tt) took about 1.7 s of wall time
+per simulated us alone on the slowest machine, start-up included.
 
 ## Layout of the project
 

@@ -748,9 +748,11 @@ its make target; the runs' folders are under build/records/.
   different operating point of the switches: it belongs to the simulation, not to a device, and the bench cannot
   tell a leak below about 0.03 pA (0.02 LSB/ms) from none. The row's limit, 0.5 LSB/ms (0.88 pA), stands 30 times
   above that floor, and the planted clamp fault reads 0.869 LSB/ms. The datasheet gives the droop figures as an
-  upper bound. The same KLU copy ran the msb bench at tt in 164 s against 178 to 183 s (boundary steps within
-  0.00001 LSB); CI keeps the default solver, whose figures the documents carry, and the loop bench alone uses KLU
-  (note 20).
+  upper bound. CI keeps the default solver, whose figures the documents carry, and the loop bench alone uses KLU
+  (note 20): a whole sign-off run of the KLU copy moved no rounded figure but msb_dnl at slow_cold (0.0192 to
+  0.0197 LSB) and wake at slow_cold (6.098 to 6.088 us), ran no faster than the machine's own change from run to run
+  (the msb sweeps 16 to 21 % faster, the flow, which runs no ngspice, 19 %), and lost the noise bench and the model's
+  noise deck, since ngspice 45 runs .noise only with Sparse 1.3.
 - **Shorter code slots rejected** (earlier run, before the present buffer). With 4 us slots (to cut the msb bench
   from 324 to 261 us) READY, which rises 2 us after the update edge, was still low in the measurement window
   (function bench, tt). The slots stay at 5 us, and each window now opens at least 0.2 us after READY rises.
