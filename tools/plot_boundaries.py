@@ -5,13 +5,10 @@
 
 import csv
 import sys
-from pathlib import Path
+
+from plot_model import PlotError, draws
 
 BOUNDARIES = [32 * m for m in range(1, 32)]
-
-
-class PlotError(Exception):
-    pass
 
 
 def read_boundaries(path):
@@ -30,13 +27,7 @@ def read_boundaries(path):
 
 
 def main(runs, corner, png):
-    found = {}
-    for folder in Path(runs).glob(f"{corner}_sample_*"):
-        number = folder.name.rsplit("_", 1)[1]
-        if number.isdigit():
-            found[int(number)] = read_boundaries(folder / "boundaries.csv")
-    if not found:
-        raise PlotError(f"no {corner}_sample_N folders in {runs}")
+    found = draws(runs, corner, read_boundaries, "boundaries.csv")
     import matplotlib
 
     matplotlib.use("Agg")
@@ -44,7 +35,7 @@ def main(runs, corner, png):
 
     fig, axis = plt.subplots(figsize=(7, 3.2))
     colours = ["tab:blue", "tab:orange", "tab:green", "tab:purple", "tab:brown"]
-    for (sample, (transistors, model)), colour in zip(sorted(found.items()), colours * 10):
+    for (sample, (transistors, model)), colour in zip(found.items(), colours * 10):
         axis.plot(BOUNDARIES, transistors, "o", ms=3.5, color=colour, label=f"transistors, sample {sample}")
         axis.plot(BOUNDARIES, model, "-", lw=0.9, color=colour, label=f"model, sample {sample}")
     axis.set_xlabel("boundary code (32 M)")

@@ -30,13 +30,13 @@ def read_transfer(path):
     return inl, dnl
 
 
-def draws(runs, corner):
-    """{sample number: (INL, DNL)} of every CORNER_sample_N folder."""
+def draws(runs, corner, read=read_transfer, name="transfer.csv"):
+    """{sample number: read(CORNER_sample_N/name)} of every sample folder, in sample order."""
     found = {}
     for folder in Path(runs).glob(f"{corner}_sample_*"):
         number = folder.name.rsplit("_", 1)[1]
         if number.isdigit():
-            found[int(number)] = read_transfer(folder / "transfer.csv")
+            found[int(number)] = read(folder / name)
     if not found:
         raise PlotError(f"no {corner}_sample_N folders in {runs}")
     return dict(sorted(found.items()))
