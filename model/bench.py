@@ -275,14 +275,6 @@ def gain(points, end):
 
 # The agreement run
 
-def capacitor_prints(units):
-    lines = []
-    for net in PLATE_NETS:
-        for instance in units[net]:
-            lines.append(f"print @c.xdut.xdac.xarray.{instance}.c1[capacitance]")
-    return lines
-
-
 def run_agree(env):
     folder = Path(env["DIR"])
     known = {"gemsa_array", "gemsa_tapsel", "gemsa_lsbsw", "gemsa_buf", "gemsa_bias", "gemsa_pdls", "gemsa_dac"}
@@ -290,11 +282,12 @@ def run_agree(env):
     top = stripped(ROOT / "circuit" / "gemsa_top.sp", known).replace("$ROOT", str(ROOT))
     netlist = prepare(env, dac + top)
     units, wiring = array_layout(netlist)
+    names = {instance: f"@c.xdut.xdac.xarray.{instance}.c1[capacitance]" for net in PLATE_NETS for instance in units[net]}
     deck = (HERE / "agree.sp").read_text().replace("$ROOT", str(ROOT))
     marker = "* the capacitor draws\n"
     if deck.count(marker) != 1:
         raise RunError("model/agree.sp has no single place for the capacitor prints")
-    deck = deck.replace(marker, marker + "\n".join(capacitor_prints(units)) + "\n")
+    deck = deck.replace(marker, marker + "".join(f"print {name}\n" for name in names.values()))
     log = simulate(folder, "agree.sp", deck)
 
     # the transistors: the msb bench's levels and boundary DNL
@@ -312,7 +305,6 @@ def run_agree(env):
     dnl_t = model.boundary_dnl(measured, lsb_t)
 
     # the model: this run's taps and capacitor draws, the array's wiring to TOP, the buffer at this corner and seed
-    names = {instance: f"@c.xdut.xdac.xarray.{instance}.c1[capacitance]" for net in PLATE_NETS for instance in units[net]}
     drawn = printed(log, list(names.values()))
     plate = {net: sum(drawn[names[instance]] for instance in units[net]) + wiring.get(net, 0.0) for net in PLATE_NETS}
     others = sum(value for net, value in wiring.items() if net not in PLATE_NETS)
