@@ -33,6 +33,8 @@ PULSE_AFTER = 7.7e-6      # wake-up, READY, then the window
 CTOT_RANGE = (6e-12, 10e-12)  # 8 pF, 0.9x to 1.1x, with margin
 RTL = Path(__file__).resolve().parents[1] / "rtl" / "gemsa_seq.sv"
 BENCHES = ("function", "msb", "settle", "wake", "offset", "supply", "droop", "pdpulse")
+STRING_UNITS = 32
+TAP_COLUMNS = ["v(vrefl)"] + [f"v(t{k})" for k in range(1, STRING_UNITS)] + ["v(vrefh)"]
 
 
 class MeasureError(Exception):
@@ -222,6 +224,23 @@ def msb_figures(codes, volts):
     }
 
 
+def tap_figures(volts):
+    """The tap furthest from an even division of the reference pins, in LSB of their span.
+
+    e(k) = (V(Tk) - V(VREFL) - k (V(VREFH) - V(VREFL)) / 32) / LSB, LSB = (V(VREFH) - V(VREFL)) / 1024,
+    with volts = [V(VREFL), V(T1), .., V(T31), V(VREFH)] at the pins.
+    """
+    if len(volts) != STRING_UNITS + 1:
+        raise MeasureError(f"{len(volts)} tap voltages, for the {STRING_UNITS + 1} of a {STRING_UNITS}-unit string")
+    span = volts[-1] - volts[0]
+    if span <= 0:
+        raise MeasureError(f"VREFH sits {span * 1e3:.4g} mV above VREFL")
+    lsb = span / 1024
+    errors = [(volt - volts[0] - k * span / STRING_UNITS) / lsb for k, volt in enumerate(volts)]
+    worst = max(range(1, STRING_UNITS), key=lambda k: abs(errors[k]))
+    return {"err_max_lsb": abs(errors[worst]), "err_signed_lsb": errors[worst], "err_tap": worst}
+
+
 def settle_figures(table, windows, slot_starts, lsb, high):
     """Settling from each update edge (the first SOT closing after each slot's start) to the slot's end."""
     times, out = table["time"], table["v(out)"]
@@ -242,9 +261,14 @@ def main(argv):
         for bench in BENCHES:
             (folder / f"{bench}.vec").write_text(vector_file(stimulus(bench)[0]))
         return 0
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        raise MeasureError(f"usage: dacmeas.py stim DIR | dacmeas.py {'|'.join(BENCHES)}")
+    if len(argv) != 2 or argv[1] not in BENCHES + ("taps",):
+        raise MeasureError(f"usage: dacmeas.py stim DIR | dacmeas.py {'|'.join(BENCHES)}|taps")
     bench = argv[1]
+    if bench == "taps":
+        if "SIGNOFF_DIR" not in os.environ:
+            raise MeasureError("the post needs SIGNOFF_DIR")
+        table = read_wave(Path(os.environ["SIGNOFF_DIR"]) / "wave.dat", TAP_COLUMNS)
+        return report(tap_figures([table[name][-1] for name in TAP_COLUMNS]))
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         vrefl, vrefh, dvdd = (float(os.environ[f"SIGNOFF_{name}"]) for name in ("VREFL", "VREFH", "DVDD"))
@@ -294,6 +318,10 @@ def main(argv):
             raise MeasureError(f"the deck's Ctot is {ctot * 1e12:.3g} pF, outside {CTOT_RANGE[0] * 1e12:g} to {CTOT_RANGE[1] * 1e12:g} pF")
         figures = {"droop_lsb_per_ms": per_ms, "i_top_pa": -ctot * rate * 1e12, "ctot_pf": ctot * 1e12,
                    "droop_at_limit_lsb": per_ms * hold_cycles() * CLK_PERIOD * 1e3}
+    return report(figures)
+
+
+def report(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -9,21 +9,26 @@ VIA3, METAL4, VIA4, METAL5 = (49, 0), (50, 0), (66, 0), (67, 0)
 TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
 VIA = 0.19
 
-# String in one row, unit 2j at position 15 - j and unit 2j + 1 at 16 + j, so that a linear gradient cancels at
-# every even tap. Odd taps join the units' upper ends, even taps their lower ends.
+# String as a serpentine of two rows, so that every series joint is a short strap between neighbouring heads.
+# Units 0 to 15 run east along the upper row, the turn drops to the lower row, and units 16 to 31 run back west.
+# Both references therefore leave at the west end, and a linear gradient along the rows cancels at tap 32.
 UNITS = 32
+ROW_UNITS = 16
 RESISTOR_PITCH = 8.0
 X0 = 5.0
-Y_STRING = 20.0
-STRIP_BOTTOM = (-0.43, -0.13)
-STRIP_TOP = (23.13, 23.43)
+Y_ROW = {1: 33.26, 2: 4.0}
+HEAD = (-0.43, -0.13, 23.13, 23.43)
 STRIP_X = (0.02, 5.98)
+STRAP = 1.5
+REFERENCE_STRAP = 2.5
 TRACK = 1.0
 HALF = 0.25
+TRACK_OFFSET = 3.5
 
 # Capacitors in an 8 x 8 grid, with dummies on the outer ring and at the core's corners. The 18 um pitch leaves
 # room for TOP's TopMetal1 exit between two dummy plates.
 CAP_PITCH = 18.0
+CAP_CENTRE = 140.0
 Y_CAPS = 74.0
 MIM, PLATE_IN, PLATE_OUT = 12.86, 0.13, 12.73
 BUSES = ["BT", "B0", "B1", "B2", "B3", "B4"]
@@ -35,24 +40,34 @@ RING = 1.0
 Y_SHIELD = 62.0
 
 
-def position(unit):
-    return 15 - unit // 2 if unit % 2 == 0 else 16 + unit // 2
+def place(unit):
+    """(row, position) of a string unit along the serpentine."""
+    return (1, unit) if unit < ROW_UNITS else (2, UNITS - 1 - unit)
 
 
-def x_unit(place):
-    return X0 + (place + 1) * RESISTOR_PITCH
+def x_unit(position):
+    return X0 + (position + 1) * RESISTOR_PITCH
 
 
 def tap(k):
     return {0: "VREFL", UNITS: "VREFH"}.get(k, f"T{k}")
 
 
-def odd_track(k):
-    return Y_STRING + STRIP_TOP[1] + 1.25 + (k // 2) * TRACK
+def joint(k):
+    """(row, gap, side) of the joint at tap k: the gap between positions gap and gap + 1, on the upper or lower
+    heads. Joint 16 is the turn between the rows, under position 15."""
+    if k < ROW_UNITS:
+        return 1, k - 1, "upper" if k % 2 else "lower"
+    if k == ROW_UNITS:
+        return None, ROW_UNITS - 1, "turn"
+    return 2, UNITS - 1 - k, "lower" if k % 2 else "upper"
 
 
-def even_track(index):
-    return Y_STRING + STRIP_BOTTOM[0] - 1.25 - index * TRACK
+def track(k):
+    """Height of tap k's Metal3 track, over its own row's bodies."""
+    if k <= ROW_UNITS:
+        return Y_ROW[1] + TRACK_OFFSET + (k - 1) * TRACK
+    return Y_ROW[2] + TRACK_OFFSET + (k - ROW_UNITS - 1) * TRACK
 
 
 def capacitor(i, j):
@@ -106,55 +121,69 @@ def substrate_tie(cell, x0, y0, x1, y1, keep_out=0.0):
             rect(cell, CONT, (x0 + x1) / 2 - 0.08, at, (x0 + x1) / 2 + 0.08, at + 0.16)
 
 
+def strap(cell, x0, y0, x1, y1):
+    """A joint of the string: Metal1 and Metal2 over the same box, joined by a field of Via1."""
+    rect(cell, METAL1, x0, y0, x1, y1)
+    rect(cell, METAL2, x0, y0, x1, y1)
+    vias(cell, VIA1, x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1, pitch=0.6)
+
+
+def head_strap(row, side, height=STRAP):
+    """(y0, y1) of a strap on a unit's upper or lower head, growing away from the body."""
+    y = Y_ROW[row]
+    return (y + HEAD[2], y + HEAD[2] + height) if side == "upper" else (y + HEAD[1] - height, y + HEAD[1])
+
+
 def string(top, rppd):
-    for place in range(-1, UNITS + 1):
-        top.add(gdstk.Reference(rppd, (x_unit(place), Y_STRING)))
+    for row in Y_ROW:
+        for position in range(-1, ROW_UNITS + 1):
+            top.add(gdstk.Reference(rppd, (x_unit(position), Y_ROW[row])))
 
-    # Dummies at both ends, both heads on VSS
-    for place, bar in ((-1, (-2.0, -1.0)), (UNITS, (7.0, 8.0))):
-        x = x_unit(place)
-        rect(top, METAL1, x + bar[0], RING - 0.35, x + bar[1], Y_STRING + STRIP_TOP[1])
-        for strip in (STRIP_BOTTOM, STRIP_TOP):
-            rect(top, METAL1, x + min(bar[0], STRIP_X[0]), Y_STRING + strip[0], x + max(bar[1], STRIP_X[1]),
-                 Y_STRING + strip[1])
+    # Dummies at both ends of both rows, heads on VSS through one bar at each end from ring to shield
+    for position, bar in ((-1, (-2.0, -1.0)), (ROW_UNITS, (7.0, 8.0))):
+        x = x_unit(position)
+        rect(top, METAL1, x + bar[0], RING - 0.35, x + bar[1], Y_SHIELD + 0.35)
+        for row in Y_ROW:
+            for y0, y1 in ((HEAD[0], HEAD[1]), (HEAD[2], HEAD[3])):
+                rect(top, METAL1, x + min(bar[0], STRIP_X[0]), Y_ROW[row] + y0, x + max(bar[1], STRIP_X[1]),
+                     Y_ROW[row] + y1)
 
-    # Heads onto Metal2
-    for unit in range(UNITS):
-        x = x_unit(position(unit))
-        for strip in (STRIP_BOTTOM, STRIP_TOP):
-            y = Y_STRING + (strip[0] + strip[1]) / 2
-            vias(top, VIA1, x + 0.3, y - VIA / 2, x + 5.89, y + VIA / 2, pitch=0.6)
-
-    # Taps: a stub from each head to its track, the track across, a Metal3 exit to the west edge
+    # Series joints, each tap's stub up or down its gap to its track, the track west to the edge. Every track
+    # runs over all sixteen units of its row, so that each unit sees the same metal above it.
+    track_end = x_unit(ROW_UNITS - 1) + 7.0 + HALF
     for k in range(1, UNITS):
-        lower, upper = position(k - 1), position(k)
-        left, right = sorted((x_unit(lower), x_unit(upper)))
-        if k % 2:
-            y = odd_track(k)
-            for x in (left, right):
-                rect(top, METAL2, x + STRIP_X[0], Y_STRING + STRIP_TOP[0], x + STRIP_X[1], y + HALF)
+        row, gap, side = joint(k)
+        x_stub = x_unit(gap) + 7.0
+        y_track = track(k)
+        if side == "turn":
+            x = x_unit(gap)
+            y0, y1 = Y_ROW[2] + HEAD[2], Y_ROW[1] + HEAD[1]
+            strap(top, x + STRIP_X[0], y0, x + STRIP_X[1], y1)
+            middle = (y0 + y1) / 2
+            rect(top, METAL2, x + STRIP_X[1], middle - 0.75, x_stub + HALF, middle + 0.75)
+            rect(top, METAL2, x_stub - HALF, middle - 0.75, x_stub + HALF, y_track + HALF)
         else:
-            y = even_track(k // 2 - 1)
-            for x in (left, right):
-                rect(top, METAL2, x + STRIP_X[0], y - HALF, x + STRIP_X[1], Y_STRING + STRIP_BOTTOM[1])
-        rect(top, METAL2, left + 3.0, y - HALF, right + 3.0, y + HALF)
-        rect(top, METAL3, 0.0, y - HALF, left + 3.0, y + HALF)
-        vias(top, VIA2, left + 0.8, y - VIA / 2, left + 2.4, y + VIA / 2, pitch=0.6)
-        port(top, METAL3, tap(k), 0.0, y - HALF, 1.0, y + HALF)
+            y0, y1 = head_strap(row, side)
+            strap(top, x_unit(gap) + STRIP_X[0], y0, x_unit(gap + 1) + STRIP_X[1], y1)
+            if side == "upper":
+                rect(top, METAL2, x_stub - HALF, y_track - HALF, x_stub + HALF, y0)
+            else:
+                rect(top, METAL2, x_stub - HALF, y1, x_stub + HALF, y_track + HALF)
+        rect(top, VIA2, x_stub - VIA / 2, y_track - VIA / 2, x_stub + VIA / 2, y_track + VIA / 2)
+        rect(top, METAL3, 0.0, y_track - HALF, track_end, y_track + HALF)
+        port(top, METAL3, tap(k), 0.0, y_track - HALF, 1.0, y_track + HALF)
 
-    # VREFH: unit 31's lower head, on a track below the even taps
-    x, y = x_unit(position(UNITS - 1)), even_track(15)
-    rect(top, METAL2, x + STRIP_X[0], y - HALF, x + STRIP_X[1], Y_STRING + STRIP_BOTTOM[1])
-    rect(top, METAL2, 0.0, y - HALF, x + 3.0, y + HALF)
-    port(top, METAL2, "VREFH", 0.0, y - HALF, 1.0, y + HALF)
-
-    # VREFL: unit 0's lower head, straight down across the even tracks on Metal3
-    x, y = x_unit(position(0)), even_track(16)
-    rect(top, METAL2, x + STRIP_X[0], Y_STRING - 0.7, x + STRIP_X[1], Y_STRING + STRIP_BOTTOM[1])
-    vias(top, VIA2, x + 2.1, Y_STRING - 0.6, x + 3.9, Y_STRING - 0.23, pitch=0.6)
-    rect(top, METAL3, x + 2.0, Y_STRING - 0.13, x + 4.0, y - HALF)
-    rect(top, METAL3, 0.0, y - HALF, x + 4.0, y + HALF)
-    port(top, METAL3, "VREFL", 0.0, y - HALF, 1.0, y + HALF)
+    # References: unit 0's lower head and unit 31's upper head, both at position 0, straight west on Metal2 and
+    # Metal3 in the gap between the rows
+    for name, unit, side in (("VREFL", 0, "lower"), ("VREFH", UNITS - 1, "upper")):
+        row, position = place(unit)
+        x = x_unit(position)
+        y0, y1 = head_strap(row, side, REFERENCE_STRAP)
+        strap(top, x + STRIP_X[0], y0, x + STRIP_X[1], y1)
+        rect(top, METAL2, 0.0, y0, x + STRIP_X[1], y1)
+        rect(top, METAL3, 0.0, y0, x + STRIP_X[1], y1)
+        vias(top, VIA2, 0.3, y0 + 0.1, x + STRIP_X[1] - 0.1, y1 - 0.1, pitch=0.6)
+        port(top, METAL3, name, 0.0, y0, 1.0, y1)
 
 
 def dummy_short(top, x, y, side):
@@ -174,7 +203,7 @@ def dummy_short(top, x, y, side):
 
 
 def capacitors(top, cmim):
-    x_caps = x_unit(15) + 3.0 + RESISTOR_PITCH / 2 - (7 * CAP_PITCH + MIM) / 2
+    x_caps = CAP_CENTRE - (7 * CAP_PITCH + MIM) / 2
 
     def origin(cx, cy):
         return x_caps + cx * CAP_PITCH, Y_CAPS + cy * CAP_PITCH

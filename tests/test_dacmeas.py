@@ -378,3 +378,49 @@ def test_post_pdpulse_fails_without_the_reconversion(tmp_path):
     write_wave(tmp_path / "wave.dat", pdpulse_rows(0.0, False))
     done = run_post(tmp_path, "pdpulse")
     assert done.returncode == 1 and "READY is low" in done.stderr
+
+
+def even_taps(vrefl=VREFL, vrefh=VREFH):
+    return [vrefl + k * (vrefh - vrefl) / 32 for k in range(33)]
+
+
+@pytest.mark.parametrize("first, second", [(0.3, -0.05), (-0.05, 0.3), (0.05, -0.3)])
+def test_taps_worst_in_both_orders_and_signs(first, second):
+    volts = even_taps()
+    volts[5] += first * LSB
+    volts[27] += second * LSB
+    found = dacmeas.tap_figures(volts)
+    worst_tap, worst = (5, first) if abs(first) > abs(second) else (27, second)
+    assert found["err_max_lsb"] == pytest.approx(abs(worst), abs=1e-9)
+    assert found["err_signed_lsb"] == pytest.approx(worst, abs=1e-9)
+    assert found["err_tap"] == worst_tap
+
+
+def test_taps_against_the_pins_not_the_nominal_references():
+    # The pins sit 1 mV inside the nominal references; an even division of the pins has no error.
+    assert dacmeas.tap_figures(even_taps(0.101, 0.349))["err_max_lsb"] == pytest.approx(0.0, abs=1e-9)
+    # A strap drop of 0.5 LSB between the VREFL pin and the string moves every tap up, least at the top.
+    volts = [v + (0.5 * LSB * (32 - k) / 32 if 0 < k < 32 else 0) for k, v in enumerate(even_taps())]
+    found = dacmeas.tap_figures(volts)
+    assert found["err_max_lsb"] == pytest.approx(0.5 * 31 / 32, abs=1e-9) and found["err_tap"] == 1
+
+
+def test_taps_bad_input_fails():
+    with pytest.raises(dacmeas.MeasureError, match="33"):
+        dacmeas.tap_figures(even_taps()[:-1])
+    with pytest.raises(dacmeas.MeasureError, match="above VREFL"):
+        dacmeas.tap_figures(even_taps(VREFH, VREFL))
+
+
+def test_post_taps_end_to_end_and_missing_column(tmp_path):
+    volts = even_taps()
+    volts[16] -= 0.25 * LSB
+    header = ["time"] + dacmeas.TAP_COLUMNS
+    write_wave(tmp_path / "wave.dat", [[t] + volts for t in (0.0, 1e-6)], " ".join(header))
+    done = run_post(tmp_path, "taps")
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["err_max_lsb"] == pytest.approx(0.25, abs=1e-6) and found["err_tap"] == 16
+    write_wave(tmp_path / "wave.dat", [[t] + volts[:-1] for t in (0.0, 1e-6)], " ".join(h for h in header if h != "v(t9)"))
+    done = run_post(tmp_path, "taps")
+    assert done.returncode == 1 and "v(t9)" in done.stderr
