@@ -7,7 +7,7 @@ STIM   := build/stim/function.vec build/stim/msb.vec build/stim/settle.vec build
           build/stim/offset.vec build/stim/supply.vec build/stim/droop.vec \
           build/stim/pdpulse.vec
 
-.PHONY: all test pytest signoff gmid probe plot crossings mismatch pdpulse halved model-corners clean check-kit
+.PHONY: all test pytest signoff gmid probe plot crossings mismatch pdpulse tapron halved model-corners clean check-kit
 
 all: check-kit seq-cosim $(STIM) layout
 
@@ -59,6 +59,9 @@ mismatch: all
 
 pdpulse: all
 	signoff sim benches/records.toml pdpulse --corner tt --out build/records/pdpulse
+
+tapron: all
+	signoff sim benches/records.toml tapron --corner slow_cold --out build/records/tapron
 
 model-corners: all
 	signoff sim benches/records.toml model --corner tt,fast_hot,$(CROSSINGS) --samples 40 -j $(JOBS) \

@@ -1,6 +1,6 @@
 """GEMSA model benches: the error model's parameters from block runs at one corner and mismatch draw.
 
-    python3 model/bench.py model|agree
+    python3 model/bench.py model|agree|residue
 """
 
 import math
@@ -212,9 +212,16 @@ def buffer_run(folder):
     return points
 
 
-def inject_run(folder):
-    """OUT - BUS B after one update at code 512 (model/inject.sp), and TOP's step as AZ opens."""
-    found = printed(simulate(folder, "inject.sp"), ["residue", "top_step", "drift", "busb_hold"])
+def inject_run(folder, msb=16, hold=1.5e-6):
+    """OUT - BUS B after one update at code 32 MSB and HOLD seconds of hold (model/inject.sp), and TOP's step as AZ
+    opens."""
+    deck = (HERE / "inject.sp").read_text()
+    default = ".param msb=16 thold=1.5u\n"
+    if deck.count(default) != 1:
+        raise RunError("model/inject.sp has no single .param line for the code and the hold")
+    name = "inject.sp" if (msb, hold) == (16, 1.5e-6) else f"inject_m{msb}.sp"
+    found = printed(simulate(folder, name, deck.replace(default, f".param msb={msb} thold={hold:.6g}\n")),
+                    ["residue", "top_step", "drift", "busb_hold"])
     if abs(found["drift"]) > 20e-6:
         raise RunError(f"the output still moves {found['drift'] * 1e6:.1f} uV at the end of the run")
     return found
@@ -227,18 +234,23 @@ def noise_run(folder):
     return found
 
 
-def run_model(env):
+def measured(env):
+    """The converter's parameters from the array and buffer runs at this corner and draw, the residue still zero."""
     folder = Path(env["DIR"])
     known = {"gemsa_array", "gemsa_tapsel", "gemsa_lsbsw", "gemsa_buf", "gemsa_bias", "gemsa_pdls"}
     prepare(env, stripped(ROOT / "circuit" / "gemsa_dac.sp", known) + f".include {ROOT / 'benches' / 'dacphase.sp'}\n")
     taps, cterm, caps, ctop = array_run(folder)
-    error = buffer_run(folder)
-    p = model.Parameters(taps=taps, cterm=cterm, caps=caps, ctop=ctop, error=error)
+    p = model.Parameters(taps=taps, cterm=cterm, caps=caps, ctop=ctop, error=buffer_run(folder))
     p.check()
+    return p
+
+
+def run_model(env):
+    folder = Path(env["DIR"])
+    p = measured(env)
+    ctop, error = p.ctop, p.error
     update = inject_run(folder)
-    # the run's own level at code 512, less the finite-gain term there: what is left is the residue
-    gain_term = ctop / p.ctot * (model.input_error(p, p.vcm) - model.input_error(p, update["busb_hold"]))
-    p.residue = update["residue"] - gain_term
+    p.residue = model.residue(p, update["residue"], update["busb_hold"])
     volts = model.transfer(p)
     figures = model.figures(volts)
     _, inl, dnl = model.linearity(volts)
@@ -263,6 +275,40 @@ def run_model(env):
             "vn_uv": model.output_noise(noise["vn_frozen_uv"], noise["vn_hold_uv"]),
         })
     return figures
+
+
+# The model's own run reads OUT 1.5 us after the update edge, where a step to M = 31 still moved 30 uV in the last
+# 0.15 us at slow_cold. After 7.5 us of hold no code moved by 0.1 uV in that time at tt, slow_cold or fast_hot.
+SETTLED_HOLD = 7.5e-6
+
+
+def run_residue(env):
+    """The residue at M = 0, 16 and 31 (L = 0), and the INL and DNL that holding it at one code leaves out."""
+    folder = Path(env["DIR"])
+    p = measured(env)
+    figures, points = {}, []
+    for msb in (0, 16, 31):
+        update = inject_run(folder, msb, SETTLED_HOLD)
+        r = model.residue(p, update["residue"], update["busb_hold"])
+        points.append((msb, r))
+        figures[f"residue_m{msb}_uv"] = r * 1e6
+        figures[f"top_step_m{msb}_uv"] = update["top_step"] * 1e6
+        figures[f"drift_m{msb}_uv"] = update["drift"] * 1e6
+    inl, dnl = model.held_residue_error(points)
+    figures.update({"held_inl_lsb": abs(inl), "held_dnl_lsb": abs(dnl)})
+    return figures
+
+
+def residue_note(corner):
+    """The line that states what the model's held residue leaves out: at CORNER, or the worst where it was measured."""
+    if corner in model.HELD_RESIDUE:
+        inl, dnl = model.HELD_RESIDUE[corner]
+        where = corner
+    else:
+        worst_corner, (inl, dnl) = max(model.HELD_RESIDUE.items(), key=lambda item: item[1][0])
+        where = f"{worst_corner}, the worst corner measured"
+    return (f"note: the residue is taken at code 512 and held at every code, which leaves out at most {inl} LSB of "
+            f"INL and {dnl} LSB of DNL at {where}")
 
 
 def gain(points, end):
@@ -334,12 +380,14 @@ def run_agree(env):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("model", "agree"):
-        raise RunError("usage: bench.py model|agree")
-    env = environment()
-    figures = run_model(env) if argv[1] == "model" else run_agree(env)
+    runs = {"model": run_model, "agree": run_agree, "residue": run_residue}
+    if len(argv) != 2 or argv[1] not in runs:
+        raise RunError("usage: bench.py model|agree|residue")
+    figures = runs[argv[1]](environment())
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if argv[1] == "model":
+        print(residue_note(os.environ.get("SIGNOFF_CORNER", "")))
     return 0
 
 

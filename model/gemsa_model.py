@@ -55,19 +55,21 @@ def ideal(vrefl=0.10, vrefh=0.35, unit=250e-15):
                       caps=[unit * 2 ** i for i in range(BITS)])
 
 
-def input_error(p, out):
-    """e(OUT), linear between the measured points and held flat beyond them."""
-    if not p.error:
-        return 0.0
-    points = p.error
-    if out <= points[0][0]:
+def linear(points, x):
+    """y(x) through the points [(x, y)] of rising x, linear between them and held flat beyond them."""
+    if x <= points[0][0]:
         return points[0][1]
-    if out >= points[-1][0]:
+    if x >= points[-1][0]:
         return points[-1][1]
     for (x1, y1), (x2, y2) in zip(points, points[1:]):
-        if x1 <= out <= x2:
-            return y1 + (y2 - y1) * (out - x1) / (x2 - x1)
-    raise ModelError(f"OUT = {out} V is not in the error table")
+        if x1 <= x <= x2:
+            return y1 + (y2 - y1) * (x - x1) / (x2 - x1)
+    raise ModelError(f"{x} is not in the table")
+
+
+def input_error(p, out):
+    """e(OUT), linear between the measured points and held flat beyond them."""
+    return linear(p.error, out) if p.error else 0.0
 
 
 def charge_output(p, code):
@@ -88,7 +90,10 @@ def output(p, code):
     """V(D) = V0(D) + r + (Ctop / Ctot) (e(VCM) - e(V(D))), solved by iteration (the last term moves by 1/A).
 
     The buffer holds TOP at VCM - e(OUT): at VCM in auto-zero, at V(D) in hold. Ctop is all of TOP's capacitance
-    with the plates at AC ground; r is the residue that opening the AZ switch leaves, the same at every code.
+    with the plates at AC ground; r is the residue that opening the AZ switch leaves, measured at code 512 and held
+    at every code. It moves a little with the bus impedance, which sets how the T-switch's charge splits: settled
+    at M = 0, 16 and 31 it was 145.9, 150.5 and 146.7 uV at tt, 95.6, 96.0 and 96.8 uV at slow_cold, and 213.9,
+    227.1 and 209.8 uV at fast_hot (L = 0, no mismatch). Holding it leaves out the INL and DNL in HELD_RESIDUE.
     """
     if not 0 <= code < CODES:
         raise ModelError(f"code {code} is not a 10-bit code")
@@ -98,6 +103,39 @@ def output(p, code):
     for _ in range(8):
         volts = base + ctop / p.ctot * (input_error(p, p.vcm) - input_error(p, volts))
     return volts
+
+
+# INL and DNL in LSB, worst over codes, that holding r at code 512 leaves out: held_residue_error() of the residues
+# in output(), linear in M between them (model/bench.py residue, once at each corner)
+HELD_RESIDUE = {"tt": (0.017, 0.0012), "slow_cold": (0.0012, 0.0002), "fast_hot": (0.063, 0.0047)}
+
+
+def residue(p, step, bus):
+    """r from one update at L = 0, where V0(D) is Bus B:  r = (OUT - BUSB) - (Ctop / Ctot) (e(VCM) - e(BUSB))
+
+    STEP is OUT - BUSB in hold and BUS is BUSB. The finite-gain term is taken at BUSB, a residue away from OUT.
+    """
+    ctop = p.ctop or p.ctot
+    return step - ctop / p.ctot * (input_error(p, p.vcm) - input_error(p, bus))
+
+
+def held_residue_error(points):
+    """(INL, DNL) in LSB, each the worst over codes, that a residue r(M) linear between POINTS [(M, r)] adds.
+
+    A residue the same at every code moves no INL or DNL, so holding r at one code leaves out the linearity of the
+    ideal converter plus r(M):  INL(k) = (r(M) - r(0)) / LSB' - k (r(31) - r(0)) / (1023 LSB')
+    """
+    if len(points) < 2:
+        raise ModelError("a residue that moves with the code needs two codes or more")
+    msbs = [m for m, _ in points]
+    if any(b <= a for a, b in zip(msbs, msbs[1:])) or msbs[0] < 0 or msbs[-1] > SEGMENTS - 1:
+        raise ModelError(f"the residue's codes {msbs} do not rise within M = 0 to {SEGMENTS - 1}")
+    if not all(math.isfinite(r) for _, r in points):
+        raise ModelError("a residue is not finite")
+    p = ideal()
+    volts = [charge_output(p, code) + linear(points, code // SEGMENTS) for code in range(CODES)]
+    _, inl, dnl = linearity(volts)
+    return worst(inl)[1], worst(dnl)[1]
 
 
 def transfer(p):

@@ -1,4 +1,4 @@
-GEMSA model deck: the residue that opening the AZ switch leaves on the held output, one update at code 512
+GEMSA model deck: the residue that opening the AZ switch leaves on the held output, one update at code 32 M
 .include corner.sp
 .include cells.sp
 
@@ -23,47 +23,49 @@ VD D VSS PWL(0 {dvdd*start} {t1} {dvdd*start} {t1+1n} {dvdd*(1-start)} {t2} {dvd
 RD D IN 1k
 .ends control
 
-* Code 512 (M = 16, L = 0), the sequencer's phases at 10 MHz: discharge to 0.5 us, gap, auto-zero from 0.6 us,
-* AZ opens at 2.1 us, the buses open at 2.2 us, the update edge at 2.3 us
-.param tgap=0.5u taz=0.6u topen=2.1u tbus=2.2u tupd=2.3u tend=3.8u
+* Code 32 M (L = 0), the sequencer's phases at 10 MHz: discharge to 0.5 us, gap, auto-zero from 0.6 us,
+* AZ opens at 2.1 us, the buses open at 2.2 us, the update edge at 2.3 us, then THOLD of hold
+.param msb=16 thold=1.5u
+.param tgap=0.5u taz=0.6u topen=2.1u tbus=2.2u tupd=2.3u
+.csparam tend={tupd+thold}
 XDAC avdd dvdd 0 vrefh vrefl ibias out pd
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31
 + sa0 sa1 sa2 sa3 sa4 sbt sb0 sb1 sb2 sb3 sb4 sot so0 so1 so2 so3 so4 az gemsa_dac
 CL out 0 2p
 
-XSEL16 sel16 0 control start=1
-XSEL0 sel0 0 control
-XSEL1 sel1 0 control
-XSEL2 sel2 0 control
-XSEL3 sel3 0 control
-XSEL4 sel4 0 control
-XSEL5 sel5 0 control
-XSEL6 sel6 0 control
-XSEL7 sel7 0 control
-XSEL8 sel8 0 control
-XSEL9 sel9 0 control
-XSEL10 sel10 0 control
-XSEL11 sel11 0 control
-XSEL12 sel12 0 control
-XSEL13 sel13 0 control
-XSEL14 sel14 0 control
-XSEL15 sel15 0 control
-XSEL17 sel17 0 control
-XSEL18 sel18 0 control
-XSEL19 sel19 0 control
-XSEL20 sel20 0 control
-XSEL21 sel21 0 control
-XSEL22 sel22 0 control
-XSEL23 sel23 0 control
-XSEL24 sel24 0 control
-XSEL25 sel25 0 control
-XSEL26 sel26 0 control
-XSEL27 sel27 0 control
-XSEL28 sel28 0 control
-XSEL29 sel29 0 control
-XSEL30 sel30 0 control
-XSEL31 sel31 0 control
+XSEL0 sel0 0 control start={msb==0}
+XSEL1 sel1 0 control start={msb==1}
+XSEL2 sel2 0 control start={msb==2}
+XSEL3 sel3 0 control start={msb==3}
+XSEL4 sel4 0 control start={msb==4}
+XSEL5 sel5 0 control start={msb==5}
+XSEL6 sel6 0 control start={msb==6}
+XSEL7 sel7 0 control start={msb==7}
+XSEL8 sel8 0 control start={msb==8}
+XSEL9 sel9 0 control start={msb==9}
+XSEL10 sel10 0 control start={msb==10}
+XSEL11 sel11 0 control start={msb==11}
+XSEL12 sel12 0 control start={msb==12}
+XSEL13 sel13 0 control start={msb==13}
+XSEL14 sel14 0 control start={msb==14}
+XSEL15 sel15 0 control start={msb==15}
+XSEL16 sel16 0 control start={msb==16}
+XSEL17 sel17 0 control start={msb==17}
+XSEL18 sel18 0 control start={msb==18}
+XSEL19 sel19 0 control start={msb==19}
+XSEL20 sel20 0 control start={msb==20}
+XSEL21 sel21 0 control start={msb==21}
+XSEL22 sel22 0 control start={msb==22}
+XSEL23 sel23 0 control start={msb==23}
+XSEL24 sel24 0 control start={msb==24}
+XSEL25 sel25 0 control start={msb==25}
+XSEL26 sel26 0 control start={msb==26}
+XSEL27 sel27 0 control start={msb==27}
+XSEL28 sel28 0 control start={msb==28}
+XSEL29 sel29 0 control start={msb==29}
+XSEL30 sel30 0 control start={msb==30}
+XSEL31 sel31 0 control start={msb==31}
 
 * Bus A switches stay open at L = 0; Bus B switches close for auto-zero
 XSA0 sa0 0 control
@@ -90,12 +92,15 @@ XAZ az 0 control start=1 t1={topen}
 .control
 set num_threads=1
 set xtrtol=7
-tran 5n 3.8u 0 20n
+let hold_from = tend - 0.2u
+let hold_to = tend - 0.05u
+let late_from = tend - 0.35u
+tran 5n $&tend 0 20n
 meas tran top_az avg v(xdac.top) from=1.95u to=2.09u
 meas tran top_open avg v(xdac.top) from=2.15u to=2.195u
-meas tran out_hold avg v(out) from=3.6u to=3.75u
-meas tran busb_hold avg v(xdac.busb) from=3.6u to=3.75u
-meas tran out_late avg v(out) from=3.45u to=3.6u
+meas tran out_hold avg v(out) from=$&hold_from to=$&hold_to
+meas tran busb_hold avg v(xdac.busb) from=$&hold_from to=$&hold_to
+meas tran out_late avg v(out) from=$&late_from to=$&hold_from
 let top_step = top_open - top_az
 let residue = out_hold - busb_hold
 let drift = out_hold - out_late

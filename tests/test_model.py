@@ -258,9 +258,87 @@ def test_failed_simulation_is_an_error(tmp_path):
         assert bench.FAILURE.search(line)
 
 
-def test_bench_without_the_sign_off_environment_fails(tmp_path):
-    done = subprocess.run([sys.executable, str(ROOT / "model" / "bench.py"), "model"], capture_output=True, text=True,
+@pytest.mark.parametrize("run", ["model", "residue"])
+def test_bench_without_the_sign_off_environment_fails(tmp_path, run):
+    done = subprocess.run([sys.executable, str(ROOT / "model" / "bench.py"), run], capture_output=True, text=True,
                           env={"PATH": "/usr/bin:/bin"}, cwd=tmp_path)
     assert done.returncode == 1
     assert "SIGNOFF_" in done.stderr
     assert " = " not in done.stdout
+
+
+@pytest.mark.parametrize("share", [1.0, 2.0])
+def test_residue_takes_out_the_gain_term_with_its_sign(share):
+    # e(OUT) = k OUT: r = step - s (k VCM - k BUSB) = 100 uV + s k (0.30 - 0.10)
+    k = 1e-4
+    p = model.ideal()
+    p.error = [(0.0, 0.0), (1.0, k)]
+    p.ctop = share * p.ctot
+    assert model.residue(p, 100e-6, 0.30) == pytest.approx(100e-6 + share * k * 0.2, abs=1e-12)
+    # the model given the residue of an update at L = 0 puts that update's level back, to within the gain term's
+    # move over the step itself
+    code = 32 * 25
+    bus = model.charge_output(p, code)
+    p.residue = model.residue(p, 100e-6, bus)
+    assert model.output(p, code) - bus == pytest.approx(100e-6, abs=share * k * 100e-6)
+
+
+def test_held_residue_error_of_a_tent_worked_by_hand():
+    # r = 0 at M = 0 and 31 and x at M = 16, linear between: LSB' stays 0.25 / 1024, INL(512) = x / LSB, and the
+    # boundary steps above M = 16 fall by x / 15 each.
+    lsb = 0.25 / 1024
+    x = 0.1 * lsb
+    inl, dnl = model.held_residue_error([(0, 0.0), (16, x), (31, 0.0)])
+    assert inl == pytest.approx(0.1, abs=1e-9)
+    assert dnl == pytest.approx(-0.1 / 15, abs=1e-9)
+    inl, dnl = model.held_residue_error([(0, 0.0), (16, -x), (31, 0.0)])
+    assert inl == pytest.approx(-0.1, abs=1e-9)
+    assert dnl == pytest.approx(0.1 / 15, abs=1e-9)
+
+
+def test_held_residue_error_is_nothing_for_a_residue_at_every_code_alike():
+    inl, dnl = model.held_residue_error([(0, 150e-6), (16, 150e-6), (31, 150e-6)])
+    assert abs(inl) < 1e-9 and abs(dnl) < 1e-9
+
+
+@pytest.mark.parametrize("points", [[(0, 0.0), (8, 24.4140625e-6), (16, 0.0), (24, -48.828125e-6), (31, 0.0)],
+                                    [(0, 0.0), (8, -48.828125e-6), (16, 0.0), (24, 24.4140625e-6), (31, 0.0)]])
+def test_held_residue_error_picks_the_larger_bump_in_both_orders(points):
+    inl, _ = model.held_residue_error(points)
+    assert inl == pytest.approx(-0.2, abs=1e-9)
+
+
+@pytest.mark.parametrize("points", [[(16, 1e-4)], [], [(0, 1e-4), (31, float("nan"))], [(16, 1e-4), (0, 1e-4)],
+                                    [(0, 1e-4), (32, 1e-4)], [(-1, 1e-4), (16, 1e-4)]])
+def test_held_residue_error_rejects_missing_or_garbled_points(points):
+    with pytest.raises(model.ModelError):
+        model.held_residue_error(points)
+
+
+def test_inject_deck_is_one_code_and_one_hold():
+    deck = (ROOT / "model" / "inject.sp").read_text()
+    assert deck.count(".param msb=16 thold=1.5u\n") == 1
+    for k in range(model.SEGMENTS):
+        assert deck.count(f"XSEL{k} sel{k} 0 control start={{msb=={k}}}\n") == 1
+
+
+def test_inject_run_without_its_parameter_line_fails(tmp_path, monkeypatch):
+    (tmp_path / "inject.sp").write_text("GEMSA broken inject deck\n.param msb=16\n.end\n")
+    monkeypatch.setattr(bench, "HERE", tmp_path)
+    with pytest.raises(bench.RunError, match="param"):
+        bench.inject_run(tmp_path, 0, 7.5e-6)
+
+
+def test_residue_note_names_the_corner_or_the_worst():
+    assert "0.0012 LSB of INL" in bench.residue_note("slow_cold") and "at slow_cold" in bench.residue_note("slow_cold")
+    assert "0.063 LSB of INL" in bench.residue_note("ss_rc_bcs") and "fast_hot" in bench.residue_note("ss_rc_bcs")
+    assert "=" not in bench.residue_note("tt")
+
+
+@pytest.mark.parametrize("corner, residues", [("tt", (145.9, 150.45, 146.69)), ("slow_cold", (95.6, 95.975, 96.843)),
+                                              ("fast_hot", (213.9, 227.11, 209.84))])
+def test_held_residue_bound_follows_from_the_recorded_residues(corner, residues):
+    # the residue record's figures at M = 0, 16 and 31, in uV, as it printed them
+    inl, dnl = model.held_residue_error([(m, r * 1e-6) for m, r in zip((0, 16, 31), residues)])
+    assert model.HELD_RESIDUE[corner] == (pytest.approx(abs(inl), rel=0.05, abs=5e-5),
+                                          pytest.approx(abs(dnl), rel=0.05, abs=5e-5))
