@@ -32,7 +32,7 @@ XTAPSEL VREFL T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19
 + SEL11 SEL12 SEL13 SEL14 SEL15 SEL16 SEL17 SEL18 SEL19 SEL20 SEL21 SEL22 SEL23 SEL24 SEL25 SEL26
 + SEL27 SEL28 SEL29 SEL30 SEL31 BUSA BUSB DVDD VSS gemsa_tapsel
 
-XLSBSW BUSA BUSB OUT TOP VREFL BT B0 B1 B2 B3 B4 SA0 SA1 SA2 SA3 SA4 SBT SB0 SB1 SB2 SB3 SB4 SOT
+XLSBSW BUSA BUSB OUT TOPSW VREFL BT B0 B1 B2 B3 B4 SA0 SA1 SA2 SA3 SA4 SBT SB0 SB1 SB2 SB3 SB4 SOT
 + SO0 SO1 SO2 SO3 SO4 AZ DVDD VSS gemsa_lsbsw
 
 * Tap pair of MSB code msb
@@ -107,4 +107,11 @@ CWPDBA PDBA VSS 20f
 
 * Pin load
 CL OUT VSS 2p
+
+* Bench-only, noiseless current meter on the switch block's TOP: V(TOPSW, TOP) is the current that the AZ switch
+* brings onto the top plate's net, in amperes. Opening AZ freezes that charge, so the noise benches take it, not the
+* plates' port voltages, whose extracted wiring makes its own broadband noise without moving charge onto the net. A
+* resistor, since a controlled source on this branch stops the operating point of the extracted array.
+RMTOP TOPSW TOP 1 noisy=0
+
 .ends dacphase

@@ -57,9 +57,6 @@ CBO INNO ACO 1
 VACO ACO 0 dc 0 ac 1
 CLO OUTO 0 2.03p
 
-* KLU for the five copies' large sparse matrix (design note 20)
-.options klu
-
 .control
 set num_threads=1
 let nerr = 0

@@ -12,11 +12,12 @@ GEMSA noise bench: charge frozen at auto-zero, at its worst code, and the hold l
 
 .include dacphase.sp
 
-* Auto-zero phase at MSB code msb. FROZEN is the charge that opening AZ freezes on the array, as a voltage.
-.subckt azphase FROZEN RL RH AVDD DVDD VSS params: msb=16 upper=0
+* The default solver, since .noise fails under the KLU set for every bench
+.options sparse
+
+* Auto-zero phase at MSB code msb. V(xd.topsw, top) is the current that AZ brings onto TOP (dacphase's meter).
+.subckt azphase RL RH AVDD DVDD VSS params: msb=16 upper=0
 XD TOP TOP OUT VREFL BUSB BT B0 B1 B2 B3 B4 RL RH AVDD DVDD VSS dacphase msb={msb} upper={upper} hold=0
-BFROZEN FROZEN VSS V = V(TOP) - (V(BT) + V(B0) + 2*V(B1) + 4*V(B2) + 8*V(B3) + 16*V(B4)) / 32
-RFROZEN FROZEN VSS 1meg
 .ends azphase
 
 * Hold at MSB code msb, with a bench-only, noiseless 1 Gohm from TOP to OUT less the held charge's voltage
@@ -29,6 +30,9 @@ RDC TOP HELD 1G noisy=0
 VAVDD avdd 0 {vdd}
 VDVDD dvdd 0 {dvdd}
 
+* Ctot in pF at this corner's capacitance per area, as in the droop bench
+VCTOT ctot_pf 0 {32*(cap_carea*12.86*12.86 + 40e-18*4*12.86)*1e12}
+
 * References of each copy
 VRL0 rl0 0 dc {vrefl} ac 1
 VRH0 rh0 0 {vrefh}
@@ -39,9 +43,9 @@ VRH31 rh31 0 {vrefh}
 VRLH rlh 0 dc {vrefl} ac 1
 VRHH rhh 0 {vrefh}
 
-XAZ0 frozen0 rl0 rh0 avdd dvdd 0 azphase msb=0 upper=0
-XAZ16 frozen16 rl16 rh16 avdd dvdd 0 azphase msb=16 upper=0
-XAZ31 frozen31 rl31 rh31 avdd dvdd 0 azphase msb=31 upper=1
+XAZ0 rl0 rh0 avdd dvdd 0 azphase msb=0 upper=0
+XAZ16 rl16 rh16 avdd dvdd 0 azphase msb=16 upper=0
+XAZ31 rl31 rh31 avdd dvdd 0 azphase msb=31 upper=1
 XH out_h busb_h vrefl_h rlh rhh avdd dvdd 0 holdphase msb=16
 
 .control
@@ -54,17 +58,30 @@ if abs(op_check_mv) > 20
   echo "Error: the hold loop's operating point is not the hold state (OUT - BUSB above 20 mV)"
 end
 
-* Auto-zero loops, 1 Hz to 100 GHz. A vector lives in its analysis's plot, so each figure goes on as a variable.
-noise v(frozen0) VRL0 dec 20 1 100g
-let vn_frozen_m0_uv = onoise_total * 1e6
+* Auto-zero loops, 1 Hz to 100 GHz. The current that AZ brings onto TOP, over j 2 pi f Ctot, is the frozen charge
+* as an output voltage, and integ sums its square over the sweep (each sweep's spectra are the plot noise1, noise3
+* or noise5). A vector lives in its analysis's plot, so each figure goes on as a variable.
+let ctot = v(ctot_pf) * 1e-12
+set ctot = "$&ctot"
+noise v(xaz0.xd.topsw, xaz0.top) VRL0 dec 20 1 100g
+setplot noise1
+let frozen = onoise_spectrum / (2 * pi * frequency * $ctot)
+let power = integ(frozen * frozen)
+let vn_frozen_m0_uv = sqrt(power[length(power) - 1]) * 1e6
 print vn_frozen_m0_uv
 set vn_m0 = "$&vn_frozen_m0_uv"
-noise v(frozen16) VRL16 dec 20 1 100g
-let vn_frozen_m16_uv = onoise_total * 1e6
+noise v(xaz16.xd.topsw, xaz16.top) VRL16 dec 20 1 100g
+setplot noise3
+let frozen = onoise_spectrum / (2 * pi * frequency * $ctot)
+let power = integ(frozen * frozen)
+let vn_frozen_m16_uv = sqrt(power[length(power) - 1]) * 1e6
 print vn_frozen_m16_uv
 set vn_m16 = "$&vn_frozen_m16_uv"
-noise v(frozen31) VRL31 dec 20 1 100g
-let vn_frozen_m31_uv = onoise_total * 1e6
+noise v(xaz31.xd.topsw, xaz31.top) VRL31 dec 20 1 100g
+setplot noise5
+let frozen = onoise_spectrum / (2 * pi * frequency * $ctot)
+let power = integ(frozen * frozen)
+let vn_frozen_m31_uv = sqrt(power[length(power) - 1]) * 1e6
 print vn_frozen_m31_uv
 set vn_m31 = "$&vn_frozen_m31_uv"
 let vfr = vector(3)

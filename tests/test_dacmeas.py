@@ -424,3 +424,26 @@ def test_post_taps_end_to_end_and_missing_column(tmp_path):
     write_wave(tmp_path / "wave.dat", [[t] + volts[:-1] for t in (0.0, 1e-6)], " ".join(h for h in header if h != "v(t9)"))
     done = run_post(tmp_path, "taps")
     assert done.returncode == 1 and "v(t9)" in done.stderr
+
+
+def frozen_lines():
+    """The noise bench's own lines that turn the AZ switch's current noise into the frozen charge's voltage."""
+    deck = (ROOT / "benches" / "noise.sp").read_text().splitlines()
+    start = deck.index("setplot noise1")
+    stop = deck.index("print vn_frozen_m0_uv")
+    return deck[start + 1:stop + 1]
+
+
+@pytest.mark.parametrize("ohms", [1e3, 1e5])
+def test_noise_bench_frozen_charge_is_kt_over_c(tmp_path, ohms):
+    # A resistor charging 8 pF through the bench's current meter freezes kT/C whatever its value: 24.86 uV at 85 C.
+    deck = "\n".join(["frozen charge of an RC", ".temp 85", "V1 in 0 dc 0 ac 1", f"R1 in topsw {ohms:g}",
+                      "RMTOP topsw top 1 noisy=0", "C1 top 0 8p", "VCTOT ctot_pf 0 8", ".control", "op",
+                      "let ctot = v(ctot_pf) * 1e-12", 'set ctot = "$&ctot"', "noise v(topsw, top) V1 dec 20 1 100g",
+                      "setplot noise1", *frozen_lines(), ".endc", ".end", ""])
+    (tmp_path / "frozen.sp").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", "frozen.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    values = [line.split("=")[1] for line in run.stdout.splitlines() if line.startswith("vn_frozen_m0_uv =")]
+    assert len(values) == 1, run.stdout + run.stderr
+    ktc = math.sqrt(1.380649e-23 * 358.15 / 8e-12) * 1e6
+    assert float(values[0]) == pytest.approx(ktc, rel=0.01)
