@@ -2,7 +2,8 @@ GEMSA design review
 ===================
 
 The plan was reviewed before any circuit (findings R1 to R12), the second review of the plan added S1,
-and the first landed circuit was reviewed on the schematic at all three corners (D1 to D7). Each row
+the first landed circuit was reviewed on the schematic at all three corners (D1 to D7), and the built
+specification with its drawn unit array, model and flow (E1 to E3). Each row
 gives the failing case, its severity, what the project did about it, and the test or run that covers
 it. A bench named here is a plain deck in benches/ run by the sign-off configuration signoff/gemsa.toml
 unless the row says otherwise; its figures are in the README's table of results.
@@ -157,3 +158,31 @@ unless the row says otherwise; its figures are in the README's table of results.
      - doc/ is the one documents folder with this table; test inputs the project writes go in
        tests/cases/.
      - this table; tests/cases/.
+   * - E1
+     - String wiring on the drawn array: the fold put consecutive units up to 248 um apart and each
+       series joint was the tap's 0.5 um Metal2 track, carrying the string's current; extracted with
+       wire resistance and solved alone at tt, the taps sat up to 5.96 LSB off (tap 17), which the
+       capacitance-only extraction that every bench simulated hid.
+     - serious
+     - The string redrawn as a two-row serpentine with short joints across neighbouring heads, tap
+       tracks that carry no string current and 2.5 um reference straps; the array extracted with
+       wire resistance (parasitics = "rc") in both configurations (design note 26): at most 0.014 LSB
+       at any tap and corner.
+     - taps bench, row string_taps (0.1 LSB) in signoff/gemsa_array.toml; the function, msb, model
+       and agree rows on the RC-extracted array; planted fault string_joint_long_thin (the turn drawn
+       as a 0.2 um line) caught by string_taps.
+   * - E2
+     - The tap selector is NMOS-only where the specification names transmission gates.
+     - minor
+     - Kept: below 0.35 V a PMOS half does not conduct. The top tap's switch at slow_cold reads
+       2084.2 ohm alone and 2084.2 ohm with a 4/0.13 um PMOS half (0.0007 % lower; the PMOS alone
+       2.95e8 ohm); the bottom tap's 525.6 ohm either way (design note 3).
+     - tapron record (``make tapron``, benches/tapron.sp, slow_cold).
+   * - E3
+     - The model takes the auto-zero residue at code 512 and holds it at every code; the residue
+       moves with the bus impedance.
+     - minor
+     - The residue measured at M = 0, 16 and 31 at each corner; holding it leaves out at most
+       0.063 LSB of INL and 0.0047 LSB of DNL (fast_hot), stated in the model's documentation and
+       printed by the model bench. Three runs a draw would have cost 11 to 13 s a draw.
+     - residue record (``signoff sim benches/records.toml residue``, tt, slow_cold, fast_hot).

@@ -44,7 +44,7 @@ In layout the string is a serpentine of two rows of 16 units at an 8 um pitch (l
 Units 0 to 15 run east along the upper row, the turn drops to the lower row under unit 15, and units 16 to 31 run back
 west, so both references leave at the west end. Each series joint is a strap of Metal1 and Metal2, 1.5 um tall,
 across two neighbouring heads, and the turn is a 6 um wide strap across the 6 um between the rows. Every joint
-between units is therefore drawn alike. A tap is read at the middle of its joint by a Metal2 stub in the 2 um gap
+within a row is drawn alike. A tap is read at the middle of its joint by a Metal2 stub in the 2 um gap
 between the two units, which meets the tap's own Metal3 track over its row. The track carries no string current, and
 every track runs over all sixteen units of its row, so each unit sees the same metal above it. The reference straps
 are 2.5 um of Metal2 and Metal3 from unit 0's lower head and unit 31's upper head straight to the west edge. On the
@@ -54,6 +54,497 @@ A linear gradient of 0.01 % per um along the rows bows the taps by at most 0.81 
 straight row of 32 units. Across the rows, 29.3 um apart, the same gradient gives 0.75 LSB. Both figures are
 computed from the placement, not simulated. The capacitors sit in an 8 x 8 grid whose outer ring and the four
 corners of the inner 6 x 6 core are dummies.
+
+### Tap selector
+
+SELk, one-hot and high to close, joins tap Tk to BUSB and tap Tk+1 to BUSA for k = 0 to 31. The two buses then span
+one string unit, BUSB = Vt[M] and BUSA = Vt[M+1]. T0 is the VREFL pin and T32 the VREFH pin.
+
+The switches are NMOS only, sg13_lv_nmos 2/0.13 um with the bulk on VSS. The taps sit at 0.10 to 0.35 V, so an NMOS
+has 0.73 V or more of gate drive at 1.08 V.
+
+| tap voltage | Ron at slow_cold (ss, -40 C, 1.08 V) | Ron at typical |
+|---|---|---|
+| 0.10 V | 0.53 kohm | 0.39 kohm |
+| 0.225 V | 0.89 kohm | 0.52 kohm |
+| 0.35 V | 2.09 kohm | 0.78 kohm |
+
+The budget is 5 kohm. The PMOS halves of transmission gates were left out (note 3). An on sg13_lv_pmos 1/0.13 um
+with its well on DVDD gives 1 Gohm at 0.35 V at slow_cold and 380 kohm at fast_hot (ff, 85 C, 1.32 V), at most 0.14
+% of the NMOS's conductance. Off, each passes about 21 pA from its well and gate into its tap and bus at fast_hot.
+With them the selector's leakage moved a tap by up to 9.3 uV at fast_hot, and without them by up to 3.4 uV. They
+would add only leakage from DVDD into the string, charge and area.
+
+The length is the minimum, 0.13 um. The kit's devices have a reverse short-channel (halo) threshold, so a longer L
+has a lower Vth, and Ron times the off leakage is smallest at the minimum length. Per um of width it is 2.4e-7,
+3.5e-7 and 5.5e-7 V at L = 0.13, 0.18 and 0.25 um. An off gate sits at VSS with both channel ends at 0.10 V or more,
+so every off switch has a Vgs of -0.10 V or less.
+
+Each SELk comes from the sequencer through 1 kohm into a local input inverter on DVDD, which makes the complement
+SkB. A second inverter drives the two NMOS gates of that k with the buffered Sk, so every pair of switches has its
+own edges. Both inverters are 0.5/1.0 um (n/p) at minimum length. The input inverter puts a few fF on the 1 kohm
+line, and the second drives under 10 fF of switch gate (both estimates).
+
+Through SEL16, from a 0.35 V source of 8 kohm (mid-string) into the 8.8 pF of the array's bottom plates at cap_wcs,
+starting at 0.10 V, BUSB is within 24 uV (0.1 LSB) 0.81 us after the SEL edge at slow_cold and 0.65 us after it at
+typical. No bus switch of the LSB array was in series for this figure. With every SEL low at fast_hot the off
+switches leak 2.5 nA into a bus held at 0.10 V, -0.3 nA at 0.225 V and -0.5 nA at 0.35 V. With one SEL high the
+buses and taps move by at most 3.4 uV (0.014 LSB).
+
+### LSB switches
+
+For each binary capacitor Ci (bottom plate Bi, i = 0 to 4) gemsa_lsbsw has a switch to BUSA (SAi), one to BUSB (SBi)
+and one to OUT (SOi). The termination unit's plate BT has a switch to BUSB (SBT) and one to OUT (SOT), but none to
+BUSA. The auto-zero switch joins TOP to OUT. A control at logic 1 closes its switch.
+
+Every switch is an NMOS with its body on VSS. Each switched node (the buses, the plates, OUT, TOP and VCM) sits
+between 0.10 and 0.35 V, so an NMOS with its gate at DVDD has at least 0.73 V of gate drive even at 1.08 V. A PMOS
+with its gate at VSS would see at most 0.35 V of source-gate voltage, below its threshold, and would add only
+charge, junction leakage and gate leakage. Every length is 0.13 um, since the kit's halo implants make a longer
+device's Vth lower and its off leakage higher, and Ron times charge grows as L^2.
+
+The bus and output switches use one sg13_lv_nmos 1.2/0.13 um unit per capacitor unit (m = 1, 2, 4, 8 and 16, and 1
+for the termination), so Ron x C is the same for every capacitor. At slow_cold (ss, -40 C, DVDD 1.08 V) the unit has
+0.94 kohm at 0.10 V and 3.9 kohm at 0.35 V against a 5 kohm budget, and the x16 switch of C4 has 0.06 and 0.25 kohm.
+Every capacitor's time constant is then 1 ns or less. The bus settling is set by the tap path instead, the string
+and a tap switch of up to about 13 kohm on up to 8 pF. That is a time constant of about 0.1 us, so ten of them fit
+in the 1.5 us AZ phase. The output switches put a zero at 1/(2 pi Ron C) of 160 MHz or more into the hold loop, far
+above the buffer's GBW. Their charge injection does not move OUT's final value, because TOP's charge is frozen when
+the AZ switch opens and every bottom plate is driven afterwards (bottom-plate sampling).
+
+The auto-zero switch is a T. XAZ1 joins TOP to the middle node MID, XAZ2 joins MID to OUT, and XAZ3 clamps MID to
+VCM while the switch is open. In hold the only device on TOP is XAZ1 with its gate at VSS. There is no TOP-side
+dummy and no PMOS, so no gate is held high over TOP, where gate tunnelling would droop the held output. With MID
+clamped, XAZ1 sees only TOP - VCM, which is the buffer's offset since TOP = VCM + Vos in hold, and not the up to
+0.25 V across XAZ2. TOP's leakage in hold is then XAZ1's off conductance at a VDS near 0 times the buffer's offset.
+
+XAZ1 is thick oxide (sg13_hv_nmos 1.5/0.45 um) and passes 0.014 pA per mV of TOP - VCM at fast_hot, 0.03 pA at 2 mV
+and 0.001 pA at 0 mV, for OUT at 0.10 or 0.35 V. Note 17 gives the thin-oxide device it replaced. Its size is set by
+charge injection against the AZ loop's stability, not by leakage. At a given Ron a thick-oxide device injects about
+six times the charge of a thin one, so XAZ1 is narrow. The T-switch's series Ron at 0.10 V, where TOP always sits,
+is 5.1 kohm at slow_cold, 5.2 kohm at tt and 1.08 V, and 3.8 kohm at tt (0.84, 0.78 and 0.62 kohm with the thin 1.5
+um device). That is above the 1 kohm budget, whose purpose, the AZ loop's stability, is met in the buffer instead.
+At the code ends one tap switch joins the bus to a reference pin, and this stiff bus makes the 8 pF array an AC
+ground behind the switch's Ron, a pole near 4 MHz. The buffer's 13.5 pF Cc keeps the AZ loop's phase margin at 61.6
+deg or more there over the three corners (note 18). A 2.25 um XAZ1 gave only 3.7 deg more at fast_hot, for about 1.5
+times the injection, and it also loads OUT with more of the array. With the earlier 9.8 pF Cc, TOP settled to 10 uV
+in 1.0 us of the 1.5 us AZ phase (0.75 us with the thin switch). When AZ opens TOP steps by about -1 fC on 8 pF
+(note 17 gives the step at each corner), so the output sits about 0.12 mV high at every code, within the 0.2 mV
+budget at tt.
+
+The T-switch opens and closes in order from the one AZ control, without a clock. XAZ1's gate G1 falls first. G1B,
+the complement of G1 from an inverter with a strong n and a weak p, rises only once G1 is near a thin-oxide n
+threshold. That lies below the thick-oxide XAZ1's threshold, whose source also sits 0.10 V up, so XAZ1 is off before
+XAZ2's gate G2 falls. MID therefore stays on the low-impedance OUT while XAZ1's channel charge leaves. The clamp's
+gate G3 rises only after G2 is low. On closing, G3 falls before G1 rises, and G2 rises after G1.
+
+Each control arrives from the sequencer through 1 kohm, the logic driver's output resistance, into a local input
+inverter on DVDD (n/p 0.5/1.0 um, about 3 fF on the line). A second inverter drives the switch gates of that
+control, so every control has its own edges. The gate drivers grow with the switches they drive, up to 2/4 um for
+the 19.2 um of gate of each C4 switch, to keep the edges under 1 ns.
+
+### Output buffer
+
+gemsa_buf is a two-stage Miller amplifier used as a unity-gain follower. INP is VCM, the VREFL pin at 0.10 V, and
+INN is the array's top plate TOP. OUT drives the 2 pF pin load and, in hold, the bottom plates. The block keeps its
+VBN and PDB pins, which it does not use, so that gemsa_dac and the benches keep their wiring.
+
+Stage 1 is a thick-oxide PMOS pair in its own well, tied to the pair's common source, so there is no gate tunnelling
+onto TOP and no body effect. It folds into degenerated NMOS sinks with NMOS cascodes and a degenerated PMOS mirror.
+The folded cascode keeps 0.23 to 0.58 V across the pair and gives stage 1 a gain of several hundred. With the mirror
+load on the pair's drains instead, those drains sat at the output stage's VGS and the pair had only 0.13 V left at
+fast_hot, for a stage-1 gain of 24 and A(0.10 V) of 46 dB (note 8). Stage 2 is a thick-oxide NMOS common source in
+weak inversion, which keeps a gain of about 10 even at OUT = 0.10 V, with a degenerated PMOS current-source load.
+The compensation is a 13.5 pF Miller Cc (cap_cmim) with a nulling rppd Rz, and 10 pF from OUT to VSS sits inside the
+block.
+
+Every current is mirrored from gemsa_bias's VBP unit, a 10/2 um PMOS at 1 uA. With gemsa_bias the supply bench reads
+47.3 uA at tt.
+
+| branch | current at tt |
+|---|---|
+| tail | 22 uA |
+| cascode branches | 2 x 2.8 uA |
+| cascode gate bias | 1 uA |
+| bias units of the sinks and the load | 2 x 1 uA |
+| output stage | 14 uA |
+
+The noise row asks for 70 uV rms at 85 C (note 16). Above the loop's crossover Cc shorts the output stage into a
+diode, so the stage's own noise (XN, XL and Rz) is integrated up to gm2 / C(OUT). That part is about kT/C(OUT) times
+(1 + gmL/gm2 + Rz gm2). With only the pin's 2 pF it alone was 78 uV, and the 10 pF on OUT, the degenerated load and
+a Cc-scaled Rz bring it to 30 uV at tt and 85 C. Below the crossover the noise of the pair and of everything folded
+onto it counts. The sinks, the mirror and the load carry source resistors, so their noise approaches 4kT/R instead
+of 2qI at a gm above the pair's. Each bias unit that feeds a x14 mirror is filtered by a capacitor across its
+resistor.
+
+A rising step slews at about 14 uA / (Cc + C(OUT)), 0.5 V/us, since XL's 14 uA feeds Cc and the 10 pF, the 2 pF and
+the array. DIS brings OUT down to VCM before every update, so a falling code only recovers from the update's
+switching. The README gives the settle bench's figures.
+
+**Tail and pair.** The tail XT is 22 fingers of the bias's 10/2 um unit, 22 uA at a gm/ID of about 20, saturated
+from a VSD of about 0.1 V. It carries 22 rather than 18 uA because the pair's gm, and with it Cc at the same GBW,
+sets the pair's output noise. Its power-down switch XSWT (thick oxide, 80/0.45 um) sits below it with its gate at
+VSS, so its source, XT's drain, sits one VSG up. XT then keeps 0.19 V (ss at 1.08 V, twice vdsat) to 0.56 V (ff),
+and the switch takes 40 to 190 mV. Below XT and in thick oxide, the switch lets XT's drain float up to AVDD in
+power-down instead of leaking nA through its drain junction and gate. A 40/0.13 um thin-oxide switch above XT passed
+about 10 nA. The pair devices XP1 and XP2 are 400/1 um (40 fingers) at 11 uA each in weak inversion. Their VSG is
+0.61 V at tt, 0.74 V at ss and -40 C (where the tail sits at 0.84 V and XT keeps 0.19 V at 1.08 V) and 0.47 V at ff.
+GBW = gm1 / (2 pi Cc) needs the width. Cgg is about 0.75 pF, mostly to the well, which follows half the signal.
+
+**Folding sinks.** XS1 and XS2 are 14 units of XSU (28/4 um) at 14 uA, the pair's 11 uA plus about 3 uA for the
+cascode branch. Undegenerated, in weak inversion at a gm of about 0.35 mS above the pair's, they were the largest
+noise after the pair, 27 and 23 uV of the hold loop's 104 uV at tt and 85 C. L = 4 um keeps gds low, so most of the
+pair's signal current goes up the cascode. Their source resistors XRS1 and XRS2 (rppd 2 x 83 um, 10.8 kohm) drop
+0.15 V at 14 uA. With gm R of 3 to 5 the channel noise falls by (1 + gm R)^2 and the resistor's 4kT/R dominates, so
+XS1 and XRS1 together give 14 uV. 0.15 V is what the fold node can give, since the sink keeps 0.10 V at ss and -40 C
+and weak inversion needs about 4 UT = 0.08 V.
+
+**Sinks' bias unit.** XSBP, one VBP unit, feeds 1 uA into the diode XSU (2/4 um), which is degenerated like the
+sinks. VSN sits at 0.48 V at tt, 0.56 V at ss and 0.41 V at ff. XSBP's source is on AVDD, not on TM, because XSWM's
+5 to 10 mV cut the unit, and the sinks with it, by 9 % and left about 1.4 uA in the cascode branches. XRSU (rppd 0.5
+x 292.5 um in three legs of 97.5 um) is 150 kohm, 14 times XRS1 at four times less width and 3.5 times the length,
+and drops 0.15 V at 1 uA. XCSU (cap_cmim 36 x 36 um, about 2 pF) across it makes VSN's noise fall to the diode's
+1/gm share above about 0.5 MHz. The unit's noise is common-mode in the sinks, times 14, and the mirror cancels it at
+N1 only well below the mirror's pole. Without the cap XSBP alone gave 17 uV at tt. The cap charges to only 0.15 V,
+so it costs nothing at wake-up.
+
+**Cascodes and their bias.** XC1 and XC2 (12/1 um) carry about 2.8 uA at a gm of about 70 uS, well above the sinks'
+output conductance. They hold the fold nodes at 0.31 V at tt, 0.25 to 0.26 V at ss and -40 C and 0.34 to 0.35 V at
+ff, so the pair keeps 0.23 V (ff) or more. They are wide so that their VGS barely grows at 14 uA while slewing. With
+4/1 um the fold node fell to 40 mV at slow_cold and the sink went into triode. XC2 keeps 0.13 V at ss and -40 C,
+with G2 at 0.38 V. The cascode gate VCN comes from XCBP, one VBP unit at 1 uA with its source on TM so that XSWM
+also cuts it in power-down, into the diode XCBN (0.8/6 um, moderate inversion) on XRSC. VCN is then the cascode's
+VGS plus about 0.3 V, 0.55 V at tt, 0.58 V at ss and 0.50 V at ff. XRSC is 150 kohm, equal to XRSU, so VCN rises
+with the sinks' drop and tracks it over corners. With 100 kohm (0.10 V under a 0.15 V sink drop) the sinks kept only
+0.08 V at ss and -40 C, and their current difference gave 0.77 mV of offset.
+
+**Mirror.** XSWM (thick oxide, 20/0.45 um) is the power-down switch of the mirror, the cascode bias and XL's unit,
+and drops 5 to 10 mV. Without it the off sinks and cascodes drew about 75 nA through the mirror at fast_hot. The
+mirror devices XT2 and XT1 (4/2 um) carry about 2.8 uA. They are small because common-mode noise from the tail and
+the bias units cancels at N1 only below the mirror's pole, and 8/2 um raised the noise by 1 uV (ff). XT2's VSD
+differs from XT1's by up to 0.3 V over corners, and the degeneration raises their output resistance about three
+times, so the systematic offset is 0.26 mV at fast_hot (0.59 mV with the earlier undegenerated 8/4 um) and 0.35 mV
+at slow_cold. XRM1 and XRM2 (rppd 0.5 x 58 um, 30 kohm) drop 85 mV at 2.8 uA. With 50 kohm XC2 kept only 0.08 V at
+ss and -40 C, and the offset there was 0.45 mV.
+
+**Output stage.** XN (thick oxide, 210/2 um in 21 fingers) runs at 14 uA and a gm/ID of about 20, a gm of about 0.28
+mS. Its low DIBL keeps the gain at about 14 at tt and 9 at ff with OUT at 0.10 V, and its VGS of about 0.6 V suits
+the folded output node. The load XL (140/2 um, 14 units of XLU) carries 14 uA, which must exceed what Cc draws while
+slewing up plus the load's share. Undegenerated, with a gm equal to XN's, it gave 49 uV of the hold loop's 104 uV.
+XRL (rppd 1 x 69 um, 17.9 kohm) drops 0.25 V at 14 uA. At a gm R of 4 to 5, XL and XRL then give 7 and 6 uV, and XL
+stays saturated for OUT up to 0.35 V with 0.46 V left at ss and -40 C. XL's unit XLU (10/2 um) is a diode at 1 uA
+(VBL 0.51 V at tt, 0.30 V at ss, 0.73 V at ff), degenerated by XRLU (rppd 0.5 x 485 um in five legs of 97 um, 250
+kohm, 14 times XRL) from TM, so that XSWM cuts it in power-down. XCLU (cap_cmim 26 x 26 um, about 1 pF) across XRLU
+makes the unit's noise, times 14 in XL, fall above about 0.6 MHz, where the loop no longer suppresses it. XLN on
+XRLN, a copy of XSU on XRSU, pulls XLU's 1 uA. The output stage's power-down switch XSWL (thick oxide, 40/0.45 um)
+sits above XL, with its source on AVDD and a VSG of AVDD, and drops under 10 mV at 14 uA, which frees the 0.25 V for
+XRL. Below XL, with its gate at VSS, it took 0.5 to 0.8 V. In power-down XL's source floats, and its drain junction
+on OUT adds pA.
+
+**Compensation.** Rz (rppd 1 x 38 um) is about 9.9 kohm, about 2.8 / gm2, near (1 + C(OUT)/Cc) / gm2, so the
+left-half-plane zero sits near the output pole that XCO moved down. Rz gm2 is about 1.8 times higher at slow_cold
+than at fast_hot (rppd at wcs and cold, and gm2 near 1/UT), so a larger Rz that helps fast_hot flattens |T| near 1
+at slow_cold. In scratch runs at each corner's process and temperature at 1.2 V, 50 um with Cc at 12.2 pF gave 63
+deg at fast_hot but 48 deg in the hold loop at slow_cold. Rz's noise reaches OUT as about kT Rz gm2 / C(OUT), 23 uV
+at tt. Cc (cap_cmim 95 x 95 um, 13.5 pF) has its bottom plate on the low-impedance OUT. Its value comes from the AZ
+loop at the code ends (note 18), and it also lets less of the pair's noise through. XCO (cap_cmim 82 x 82 um, 10 pF)
+from OUT to VSS shortens the band over which the output stage's own noise is integrated. With the pin's 2 pF and the
+array, about 2.9 pF in all, XL, XN and Rz gave 78 uV at tt and 85 C, and with 4 pF here 50 uV. A larger XCO needs
+more gm2, that is current, or a larger Rz to keep the phase margin.
+
+**Power-down.** With PD high and PDB low, both at AVDD levels, the thick-oxide series PMOS switches cut the tail,
+the cascode mirror, the bias units and the output stage from AVDD, since thin-oxide ones leak tens of nA at
+fast_hot. VBP high from gemsa_bias cuts the rest. XPDN holds the output stage's gate at VSS and XPDO pulls OUT to
+VSS.
+
+### Bias
+
+The 1 uA reference that an outside source on AVDD pushes into IBIAS flows through a series switch into two stacked
+NMOS diodes. The lower diode XMD (2/4 um, the size of the buffer's NMOS units, in weak inversion) sets VBN, 0.31 V
+at tt and 0.24 to 0.37 V over corners. The buffer no longer uses VBN, since its sinks have their own degenerated
+unit (note 16). The upper diode XMDC (8/2 um) is wide so that the pin stays low, and its gate NB2 = VBN + VGS biases
+the cascode XMC. A copy of the lower diode, XMN, cascoded by a copy of the upper one, XMC, pulls 1 uA from the PMOS
+diode unit XMP. The cascode holds XMN's drain at VBN like the diode's, so the copy is exact despite the thin-oxide
+NMOS's low output resistance (note 10). XMP (10/2 um) runs at a gm/ID of about 20, in weak inversion with a vdsat of
+about 0.1 V. Its gate is VBP, and the buffer's PMOS tail, output-stage load and cascode bias branch are multiples of
+that unit. The bias draws 2 uA from AVDD at tt, the 1 uA reference and 1 uA in the VBP branch.
+
+The series switch XMS is a 2/1 um PMOS with its gate on PD, which sees a VSG of 0.5 to 0.7 V when active. A PMOS is
+used because the pin sits 0.5 to 0.7 V up, and an NMOS switch with its gate at 1.08 V starved the reference at
+slow_cold (note 9). L is 1 um because a 2/0.13 um switch let the outside source push about 7 nA in power-down at
+fast_hot. The outside source keeps 0.36 V across the switch at slow_cold with AVDD at 1.08 V. The VBP branch has its
+own switch, XMSW (2/1 um PMOS, a VSG of VBP, 0.6 to 1.0 V, when active). Without it, in power-down with VBP at AVDD,
+the off NMOS pair below still passed about 6 nA at fast_hot, since long thin-oxide NMOS leak at VGS = 0.
+
+In power-down (PD high and PDB low, both at AVDD levels) XMS opens IBIAS, so the outside source stops. XMPU pulls
+VBP to AVDD, which turns off the buffer's tail, output load and cascode bias, and XMPD pulls VBN to VSS, which turns
+off the VBP branch.
+
+### Power-down level shifter
+
+gemsa_pdls turns PD, the macro's pin at DVDD levels and high for power-down, into PDA (= PD) and PDBA (= not PD) at
+AVDD levels. These drive the power-down switches of the buffer and the bias, about 0.2 pF of gates and wire on PDA
+and less on PDBA. The shifter acts at once, without a clock, and draws no static current. AVDD and DVDD may each be
+anywhere from 1.08 to 1.32 V, so no AVDD gate may sit at a DVDD level.
+
+An input inverter on DVDD makes PDBD = not PD. PD and PDBD drive the NMOS pull-downs of a cross-coupled PMOS pair on
+AVDD, whose nodes X (not PD) and Y (PD) swing rail to rail at AVDD, and an output inverter on AVDD buffers each
+node. In either state every gate sits at a rail of its own supply, so only leakage flows. At slow_cold the
+pull-down, with its gate at DVDD as low as 1.08 V, must overcome the cross-coupled PMOS with its source at AVDD as
+high as 1.32 V. It is therefore 1/0.13 um against a 0.3/0.5 um PMOS, about 13:1 in W/L before the mobility ratio.
+The output inverters use thick-oxide devices, whose off devices hold AVDD for the whole sleep. Thick oxide cuts
+their leakage at fast_hot at no cost that matters, since PD's edges may take tens of ns.
+
+A transient with PD stepped through 100 ohm, 250 fF on PDA and 50 fF on PDBA gave the static currents below,
+settled, at fast_hot (ff, 85 C). They are leakage only.
+
+| AVDD, DVDD | from AVDD | from DVDD, active | from DVDD, power-down |
+|---|---|---|---|
+| 1.32 V, 1.08 V | 2.1 nA | 0.9 nA | 3.5 nA |
+| 1.08 V, 1.32 V | 1.9 nA | 1.3 nA | 4.3 nA |
+
+At slow_cold (ss, -40 C) with both supplies at 1.08 V, PDA follows PD by 7.4 ns on a rising edge and 3.7 ns on a
+falling one, and PDBA by 2.2 and 3.2 ns.
+
+### Macro and its sequencer
+
+gemsa_dac holds every analog block. The string's tap selector puts the upper tap of the selected unit on BUSA and
+its lower tap on BUSB, and the binary cap_cmim array, used flip-around on the auto-zeroed buffer, divides the
+voltage across that unit. The sequencer, on DVDD, drives every switch control. PD at DVDD levels is shifted to AVDD
+with no static current and powers the buffer and bias down at once, without a clock.
+
+VCM, the buffer's non-inverting input, is the VREFL pin itself. It is a low-impedance, quiet node at 0.10 V that
+gives the thick-oxide input pair its headroom. In layout it is a wire of its own from the pin, apart from the string
+current, and in the netlist it is the pin's net.
+
+The capacitors named Cw_* are estimated wire loads on the nets between blocks, not devices. They stand in for
+routing until the blocks are drawn, and are sized from the floorplan (the array about 200 x 200 um, the tap selector
+beside it, the buffer and switches at its edge) at about 0.1 fF/um of Metal2 to Metal4. The taps have none, since
+the array's extracted layout carries their wiring from the string to the array's edge beside the tap selector.
+
+gemsa_top adds the sequencer, which runs inside ngspice's d_cosim (rtl/gemsa_seq.sv through Verilator, built by
+`make` into build/gemsa_seq_cosim.so). The bridges stand for the logic's cells, not for analog blocks. adc_bridge
+reads the digital pins at half DVDD, and dac_bridge drives each control at DVDD levels with 1 ns edges through 1
+kohm, the output resistance of the logic's driver. Each control then meets its block's own input inverter. This
+replaces 51 kit buffers, which would cost more simulated time than the whole analog macro.
+
+The wrapper rtl/gemsa_seq_cosim.v packs the sequencer's ports into one input vector din[13:0] and two output vectors
+that read together as dout[50:0] = {dout_hi, dout_lo}. vlnggen takes the ports in the order of the model header that
+Verilator writes, sorted by width class (8-bit and narrower ports first) and in declared order within a class.
+Scalar ports would be reordered, but the two 32-bit-class vectors keep their declared order, and rtl/seq.mk checks
+it in the generated outputs.h. Each output vector has at most 32 bits because of the shim bug of note 4, in which a
+51-bit output probe put bit 32 on nodes 18 and 0 and bit 33 on node 1. In an `a` instance the first node of a
+bracketed list is the vector's most significant bit, for inputs and outputs alike, so gemsa_top lists din13 to din0
+and then dout50 to dout0.
+
+| bits | signal |
+|---|---|
+| din[0] | CLK |
+| din[1] | RST_N |
+| din[2] | PD |
+| din[3] | REFRESH |
+| din[13:4] | CODE[9:0] |
+| dout[31:0] | SEL[31:0] |
+| dout[36:32] | SA[4:0] |
+| dout[41:37] | SB[4:0] |
+| dout[42] | SBT |
+| dout[47:43] | SO[4:0] |
+| dout[48] | SOT |
+| dout[49] | AZ |
+| dout[50] | READY |
+
+### Sequencer
+
+The sequencer runs from the 10 MHz clock. Each sequence discharges the array with TOP and every plate on OUT,
+auto-zeroes the buffer with the plates on the buses, and ends on the update edge, when the plates close onto OUT
+again. A code change or a REFRESH edge starts a sequence with DIS, and a release from power-down or reset starts one
+with WAKE, which takes the place of DIS.
+
+| phase | cycles | switches closed | note |
+|---|---|---|---|
+| WAKE | 30 | AZ, all SO and SOT, SEL | after reset or PD release |
+| DIS | 5 | AZ, all SO and SOT, SEL | after a code change or a REFRESH |
+| GAP | 1 | AZ, SEL | plates leave OUT before they meet a bus |
+| AZ | 15 | AZ, SA and SB by code bits, SBT, SEL | |
+| OPEN_AZ | 1 | SA and SB, SBT, SEL | AZ opens first (bottom-plate sampling) |
+| OPEN_BUS | 1 | SEL | then the buses open |
+| HOLD | | all SO and SOT, SEL | closing SO is the update edge |
+
+The update edge comes 48 cycles after the reset synchroniser releases and 23 cycles after DIS starts. A code change
+waits up to one cycle for the first sampling edge, then two more edges until two samples agree and DIS starts. The
+update edge then follows 25 cycles after the first sampling edge, 2.5 to 2.6 us after the change. After a PD release
+it follows 49 cycles after the first clock edge, 4.9 to 5.0 us.
+
+PD high or RST_N low clears a two-flop synchroniser at once (asynchronous assert, synchronous release), and its
+output resets the state. In reset AZ and every SO and SOT are closed and SA, SB, SBT, SEL and READY are 0, so TOP,
+the plates and OUT rest together while the buffer pulls OUT to VSS. Nothing floats, even when PD is shorter than a
+clock period or the clock is stopped.
+
+CODE is asynchronous. Two flops sample it, and a value is accepted when two samples agree, so a word caught
+mid-change is never taken. The code register follows the accepted value through power-down, WAKE, DIS and GAP, and
+freezes from the first AZ cycle to the update edge. In HOLD a new value starts DIS at once. A change while frozen is
+seen when HOLD begins, so it starts a new sequence as soon as the current one ends. The CODE and REFRESH flops are
+reset by RST_N only, not by PD, so the code written during power-down is the one converted after it.
+
+The held output is charge frozen on TOP, which droops slowly with TOP's leakage, and writing the same code again
+does nothing. A rising edge of REFRESH, after its two-flop synchroniser, therefore starts a new sequence at the
+unchanged code. The edge is latched, so an edge during a sequence is taken when that sequence ends, like a code
+change. Holding REFRESH high does nothing more, since only an edge counts. An edge during power-down is dropped,
+because the wake-up converts anyway, and REFRESH already high when RST_N is released counts as one edge.
+
+READY falls when a sequence starts and rises 20 cycles (2 us) after the update edge if no change or REFRESH is
+pending. A change pending at the update edge starts DIS on the next cycle, so READY stays low. READY falls again
+when the hold has lasted HOLD_CYCLES cycles without a new update, while the output stays held until a REFRESH or a
+new code reruns the sequence. The longest hold with READY high is HOLD_CYCLES / f_CLK, by default 8192 cycles or
+819.2 us at 10 MHz. That lies inside the 1 ms over which TOP's leakage budget (1 pA on 8 pF) keeps the droop below
+0.5 LSB.
+
+The outputs are a decode of the state register, with the reset gating SEL. Each drives a block's input inverter
+through 1 kohm. The phase order with its whole-cycle gaps is what gives break-before-make between AZ, the bus
+switches and the output switches. One counter serves both the phases, up to 29, and the hold timer, up to
+HOLD_CYCLES.
+
+### Benches
+
+The whole-circuit benches share benches/fixture.sp, which puts the supplies, the references through the readout's 50
+ohm, the IBIAS source, the clock, the pin drivers and the 2 pF load around one gemsa_top. Every element there
+belongs to the bench, not to the macro. Each deck names its stimulus, a d_source vector file that `make` writes from
+benches/dacmeas.py, which also holds the measurement windows. The deck only simulates and writes the waveform, and
+dacmeas.py computes the figures as the bench's post.
+
+Each transient starts with uic from every node at 0 V with power-down asserted, as at power-up, and the first
+microsecond in power-down lets the supplies and bias come up before PD is released (note 14). Each deck sets
+xtrtol=7, ngspice's own default trtol, since with XSPICE devices present ngspice otherwise lowers it to 1. The
+largest step is 20 ns, and the tran line's 5 ns only sets the spacing of the written waveform.
+
+The IBIAS source is behavioural, 1 uA x tanh(V/50 mV) from AVDD. It carries 1 uA while the pin sits below AVDD and
+falls to zero as the opened pin rises to AVDD in power-down. Its 100 Mohm output resistance adds about 5 nA while
+the pin is in use and none once it is open, and gives the opened pin a DC path (note 14). AVDD's current, this
+source included, is the supply row's figure.
+
+The 10 MHz clock is a triangle, 50 ns up and 50 ns down, through 100 ohm. It crosses half DVDD, where the
+sequencer's bridge switches, 2.5 ns into each period, as a 5 ns edge did. A square clock's corners are breakpoints,
+after each of which ngspice restarts with a small step (note 19). Only CLK's bridge sees the pin, and the sequencer
+uses the rising edge alone. The bridge reports a crossing at the first time point past it, so an edge may come up to
+one 20 ns step late.
+
+PD is released at 1.037 us, off the clock's edges, and the first code's slot ends at 9.037 us, after the wake-up
+(5.0 us plus 0.2 us of synchroniser) and settling. Each later code has a 5 us slot (8 us in the settle bench), 2.5
+to 2.6 us to the update edge and 2 us more to READY, and the output is averaged over its last 0.15 us, ending 50 ns
+before the next change. READY must have been high for 0.2 us when a window opens. A missing, short or garbled
+waveform, or a window without READY, is an error (exit 1), never a figure.
+
+| bench | what it runs | figures | rows |
+|---|---|---|---|
+| function | twelve codes from 0 to 1023 | inl_max_lsb, offset_mv, gain_err_pct | function_tt, function_corners |
+| msb | codes 0 and 1023 and both codes of each of the 31 MSB boundaries | dnl_max_lsb, step_min_lsb | msb_dnl, msb_monotonic |
+| settle | 0 to 1023 to 0 into 2 pF | t_settle_us (the worse edge), t_settle_up_us, t_recover_us | settle |
+| wake | PD released with code 1023 waiting | t_wake_us | wake |
+| offset | wake-up and one update at code 512 | vos_mv | offset (40 seeds) |
+| supply | hold at code 512, then power-down | iavdd_ua, ipd_na | supply_active, supply_powerdown |
+| droop | code 512 held for 200 us | droop_lsb_per_ms, i_top_pa, droop_at_limit_lsb | droop, droop_at_hold_limit |
+| pdpulse | a 20 ns PD pulse between two clock edges, in hold at code 682 | out_before_mv, out_after_mv, change_lsb, t_back_us | none (a record) |
+| loop | auto-zero loops at M = 0, 16 and 31, hold loop, open-loop gain | pm_az_m0_deg, pm_az_m16_deg, pm_az_m31_deg, pm_hold_deg, pm_deg, gbw_mhz, a0_db_010, a0_db_0225, a0_db_035, op_check_mv | phase_margin |
+| noise | auto-zero phases at M = 0, 16 and 31, hold at code 512 | vn_frozen_m0_uv, vn_frozen_m16_uv, vn_frozen_m31_uv, vn_frozen_uv, vn_hold_uv, vn_uv, op_check_mv | noise (85 C) |
+| probe | 10 us, PD released with code 1023 waiting | probe_out_mv | none, `make probe` times it |
+| update | one code change, 0 to 1023, with the phase controls saved | none | none, `make plot` draws it |
+
+The transfer function is fitted through its end points, codes 0 and 1023. LSB' = (V(1023) - V(0)) / 1023 and INL(k)
+= (V(k) - V(0)) / LSB' - k, and at the 31 MSB boundaries DNL(32m) = (V(32m) - V(32m - 1)) / LSB' - 1 for m = 1 to
+31. Settling and wake-up are timed from an edge until the output stays within 0.5 LSB of its final value, the mean
+over the end of the slot, with the ideal LSB (VREFH - VREFL) / 1024. The settle bench times each slot from its
+update edge, the first SOT closing in the slot. DIS brings OUT to VCM, code 0's level, before every update, so the
+rise to 1023 is the full-scale step and the return to code 0 is only the recovery from the update's switching. The
+wake bench compares with the output 40 us after the release. At code 512 (L = 0) the ideal output is Bus B itself,
+so the offset is OUT - BUSB in hold. The supply figures are AVDD's mean current over 10 us of hold and over the 0.5
+us that end 50 us after power-down is asserted.
+
+In hold OUT moves by -I_TOP / Ctot as charge leaks onto the floating top plate, so I_TOP = -Ctot dOUT/dt. The droop
+deck writes the corner's Ctot as v(ctot_pf), the 32 units of 12.86 x 12.86 um at the corner's capacitance per area
+(the kit's cap corners scale it by 0.9 and 1.1) plus the model's 40 aF/um of edge. It is 8.00 pF at typical and 7.21
+pF at cap_bcs. The drift over the sequencer's hold limit is the rate times HOLD_CYCLES clock periods, with
+HOLD_CYCLES read from rtl/gemsa_seq.sv.
+
+The loop and noise benches use copies of gemsa_dac's leaf blocks (subcircuit dacphase in benches/dacphase.sp), wired
+as in gemsa_dac with the buffer's INN, TOP, the buses and the plates brought out and with gemsa_dac's wire-load
+estimates. Each control is held by a DC level, 1 kohm from DVDD or VSS. The references' 50 ohm, the IBIAS source,
+the control drivers and the 2 pF load are the bench's.
+
+The loop bench breaks each loop at the buffer's INN pin by Middlebrook's double injection, a 0 V source in series
+for voltage injection and a current source into the pin side for current injection. Two AC runs give T from 1/(1+T)
+= 1/(1+Tv) + 1/(1+Ti), while the loop stays closed for the operating point and every load stays in place. The phase
+margin is 180 deg + phase(T) where |T| first falls through 1, interpolated in log f. A loop with no unity-gain
+crossing prints an Error line and no pm_deg or gbw_mhz. The auto-zero loop (OUT through the AZ T-switch to TOP =
+INN) runs at M = 0, 16 and 31, with the plates as at codes 0, 512 and 1023. The hold loop (OUT through the SO
+switches, the bottom plates and 8 pF to TOP) runs at OUT = 0.10 and 0.35 V, and the worse is printed. pm_deg is the
+worst of the five loops and gbw_mhz their lowest unity-gain frequency.
+
+The hold loop has no DC path of its own. A bench-only DC source Vq, the charge that the array holds, and a
+bench-only 1 Gohm from OUT to TOP set its operating point at OUT = VREFL + Vq. We use 1 Gohm, not 1 Tohm, because
+TOP's fA-to-pA leakage through the open AZ switch moved OUT by about 5 mV at tt through 1 Tohm and would move it by
+volts at fast_hot. Through 1 Gohm it moves OUT by less than 1 mV, and the corner it makes with the 8 pF array, 20
+Hz, lies five decades below the crossover. op_check_mv is the worst |V(OUT) - expected| over the five loops'
+operating points, VCM in auto-zero and VCM + Vq in hold. It includes the buffer's own offset of a few 0.1 mV, which
+auto-zero removes in use. The open-loop gain uses one more buffer, with DC feedback through a huge L and a DC source
+that sets OUT, and AC drive at INN through a huge C. It is read at 0.1 Hz with OUT at 0.10, 0.225 and 0.35 V.
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise bench is an estimate
+from .noise. In the auto-zero phase at M = 0, 16 and 31 the charge that opening AZ freezes is the charge that the AZ
+switch has brought onto TOP's net, the only conductive path onto it. A bench-only, noiseless 1 ohm in dacphase
+between the switch block's TOP and the net reads that current, and the deck divides its noise by j 2 pi f Ctot, at
+the corner's Ctot, and integrates the square from 1 Hz to 100 GHz (note 27). The figure holds the kT/C of the
+switches and string on both plates, the buffer's own noise, and the charge on TOP's parasitic capacitance, the
+buffer's input among it. The tap path's impedance and the AZ loop's margin both change with M, so each code is
+integrated and the largest is taken. v(TOP, BUSB) would also count the bus switches' own thermal noise, unfiltered,
+up to 100 GHz (note 15). The hold copy at code 512 has
+SEL16 and every SO and SOT closed. Its only feedback is through Ctot, so a bench-only, noiseless 1 Gohm joins TOP to
+OUT through a source equal to the held charge's voltage, BUSB - VCM. At the operating point OUT - BUSB is then the
+buffer's raw offset, a few mV at most since .op has no auto-zero, while a hold loop out of its hold state sits 100
+mV or more away, so the bench fails above 20 mV. The hold noise at OUT is integrated from 10 Hz to 100 MHz, and
+vn_uv is the root-sum-square of vn_frozen_uv and vn_hold_uv.
+
+The update bench feeds doc/update_tt.png, which tools/plot_update.py draws. Its top panel shows OUT and TOP. Its
+bottom panel shows the controls AZ, SBT (the termination plate to Bus B, in the auto-zero phase), SA4 (the MSB
+capacitor to Bus A) and SOT (the bottom plates to OUT, whose closing is the update edge). The phases DIS (AZ closed,
+plates on OUT), AZ (plates on the buses) and UPD are marked from the controls' own edges.
+
+### gm/ID tables
+
+tools/gmid.py writes the gm/ID tables in circuit/gmid/ from which the buffer and the bias were sized. For each
+device, corner and channel length, ngspice sweeps |VGS| from 0 to 1.2 V at |VDS| = 0.5 V, VSB = 0 and W = 10 um in
+one finger, and reads the PSP model's own gm, gds, ids, vdss and cgg. The sweep is sampled at round gm/ID values on
+its strong-inversion side, where gm/ID falls with |VGS|, into ID/W, gm/gds, |VGS|, vdsat and Cgg/W. To size a device
+we pick gm/ID for the job and read W = ID / (ID/W), the intrinsic gain gm/gds, the headroom |VGS| and vdsat. PMOS
+figures are magnitudes.
+
+### Error model
+
+model/gemsa_model.py computes all 1024 output levels from the parameters of one corner and mismatch draw, then INL
+and DNL through the end points. model/bench.py takes those parameters from four short block runs on the same
+netlist as the benches, with the array extracted. The array alone (model/array.sp) gives the 33 tap voltages from
+an operating point and each plate's capacitance to TOP from a 1 MHz AC run with one plate driven at a time, and
+TOP's own capacitance with the plates at AC ground. The buffer alone as a follower with a level shift
+(model/buffer.sp) gives its input error e(OUT) from OUT = 0.10 to 0.36 V, from which the model takes the finite-gain
+term. One update at code 512 through the real switches (model/inject.sp) gives the level that opening AZ leaves,
+and the model keeps what the finite-gain term does not explain as the residue r, the same at every code. On the
+first draw, two .noise runs give the charge frozen at auto-zero (code 0) and the hold loop's noise at OUT, added
+as powers.
+
+The agree bench runs the msb bench's stimulus on the whole circuit (model/agree.sp), saves the tap voltages in hold
+and prints every array capacitor as the run drew it. The model then takes those taps and capacitors, the array's
+wiring capacitance to TOP from the extracted netlist, and the buffer at the same corner and seed, so that model and
+transistors see one mismatch draw. The bench prints the largest difference of the 31 MSB-boundary DNLs.
+
+### Sequencer flow
+
+flow/flow.sh runs rtl/gemsa_seq.sv through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform
+ihp-sg13g2) to a routed design with extracted parasitics, at the 10 MHz clock with a 5 % derate on early and late
+paths, timed at the slow (1.08 V) and fast (1.32 V) Liberty corners. The asynchronous inputs (CODE, PD, RST_N,
+REFRESH) carry a 10 ns maximum delay to their first flops, which keeps the skew between CODE bits far below the
+period that the two synchronising samples span; the switch controls must settle within 20 ns of the clock edge.
+The settings that differ from the platform's are in flow/config.mk with their reasons: fillers only, the cells'
+fanout limit on the clock tree, tracks on the cells' grid and 30 % of each layer held back in global routing.
+flow/flowmeas.py reads the router's violations, the antenna check and the worse corner's slacks.
 
 ## Design failures
 
@@ -179,7 +670,8 @@ Each design failure met while building the circuit, with its cause and its fix.
 20. **The loop bench took about 4.4 CPU-minutes a corner** once it carried five copies of the whole DAC with the real
     string, tap selector and extracted array (loop bench at tt, slow_cold and fast_hot: 796 s of user time). Its
     matrix is large and sparse. Fix: the deck solves with KLU, 168 s instead of 267 s at tt with every figure equal to
-    eight digits. (The noise bench keeps the default solver: KLU breaks .noise in this ngspice.)
+    eight digits. (The noise bench keeps the default solver: KLU breaks .noise in this ngspice.) Since note 28 every bench
+    solves with KLU, set once in the configurations.
 
 ### Unit array layout
 
@@ -194,7 +686,38 @@ Each design failure met while building the circuit, with its cause and its fix.
 24. **A linear gradient leaves one unit's share at the odd taps.** The string is folded so that a linear gradient
     across it cancels at the even taps; at the odd taps it leaves one unit's share, at most 0.40 LSB for a gradient
     of 0.01 % per um (computed from the placement, not simulated). The extracted msb bench at tt reads its largest
-    MSB-boundary DNL at boundary 32 (0.028 LSB), where Bus B is the VREFL pin itself.
+    MSB-boundary DNL at boundary 32 (0.028 LSB), where Bus B is the VREFL pin itself. The fold itself went with
+    note 26, whose long joints cost far more than the gradient it cancelled.
+
+26. **The string's wiring was part of the divider (review finding E1).** The first array folded the string about
+    its middle, so consecutive units sat up to 248 um apart, and each series joint was the tap's own Metal2 track,
+    0.5 um wide and k x 8 um long, carrying the string's 7.7 uA. The reference straps were 0.5 um lines of 24.9 and
+    46.5 ohm. Every bench simulated the array extracted with capacitance only, which hides all of it. Extracted with
+    wire resistance and solved alone (taps bench, tt, on the folded layout), the taps sat up to 5.96 LSB below an
+    even division of the reference pins, at tap 17, alternating between odd and even taps, while the MSB-boundary
+    steps stayed within 0.07 LSB. Fix: the two-row serpentine above, with short joints across neighbouring heads,
+    tap tracks that carry no string current and 2.5 um reference straps; the array is extracted with wire
+    resistance (parasitics = "rc") in both configurations. The taps bench now reads at most 0.0125 LSB at tt, 0.0115
+    at slow_cold and 0.0138 at fast_hot, all at tap 31, the 0.4 ohm of each reference strap (row string_taps, 0.1
+    LSB). With the RC netlist in the whole circuit the function bench at tt reads INL 0.062 LSB, against 0.051 on
+    the capacitance-only one. A planted layout fault, the turn drawn as a 0.2 um Metal2 line round the east dummies,
+    passes DRC and LVS and reads 0.18 to 0.22 LSB on the taps bench.
+27. **The frozen noise read the extracted wiring's own noise.** With the array extracted with wire resistance, the
+    noise bench's first measure of the frozen charge, V(TOP) - sum(Ci V(Bi)) / Ctot at the array's ports, read
+    126.4 uV at tt (123.2 to 126.4 over the three codes, against 41.5 to 42.1 on the capacitance-only netlist). The
+    extracted wiring's resistors, 0.001 to 46 ohm with fF at their nodes, make white noise at the ports up to THz,
+    which the integration to 100 GHz counted, while they move no charge onto TOP's net. Fix: the bench reads the
+    current that the AZ switch brings onto the net through a noiseless 1 ohm and integrates it as charge on Ctot. A
+    resistor it is, since a current-controlled source on that branch stopped the operating point of the RC netlist
+    at every stepping method. On the capacitance-only netlist at tt the new measure reads 45.7 uV where the old one
+    read 42.1: it also counts the charge on TOP's parasitic capacitance, the buffer's input among it, which the old
+    one left out. On the RC netlist it reads 45.7 uV too. A test in tests/test_dacmeas.py runs the deck's own lines
+    on a resistor charging 8 pF and finds kT/C, 24.86 uV at 85 C, within 1 %.
+28. **Wire resistance slowed every whole-circuit run.** The RC netlist adds about 520 resistors and 1,000
+    capacitors. The function bench at tt took 63.0 s against 43.7 s on the capacitance-only netlist, the msb bench
+    289 s (run beside each other on one machine). Fix: KLU for every bench, in the configurations' options: the
+    msb bench took 233 s beside the default solver's 289 s, with every figure equal to 1e-6 LSB, and the function
+    bench 55.6 s. The .noise decks set the default solver back.
 
 ### Error model
 
@@ -270,11 +793,10 @@ its make target; the runs' folders are under build/records/.
   different operating point of the switches: it belongs to the simulation, not to a device, and the bench cannot
   tell a leak below about 0.03 pA (0.02 LSB/ms) from none. The row's limit, 0.5 LSB/ms (0.88 pA), stands 30 times
   above that floor, and the planted clamp fault reads 0.869 LSB/ms. The datasheet gives the droop figures as an
-  upper bound. CI keeps the default solver, whose figures the documents carry, and the loop bench alone uses KLU
-  (note 20): a whole sign-off run of the KLU copy moved no rounded figure but msb_dnl at slow_cold (0.0192 to
-  0.0197 LSB) and wake at slow_cold (6.098 to 6.088 us), ran no faster than the machine's own change from run to run
-  (the msb sweeps 16 to 21 % faster, the flow, which runs no ngspice, 19 %), and lost the noise bench and the model's
-  noise deck, since ngspice 45 runs .noise only with Sparse 1.3.
+  upper bound. At that time CI kept the default solver and the loop bench alone used KLU (note 20): a whole sign-off
+  run of the KLU copy moved no rounded figure but msb_dnl at slow_cold (0.0192 to 0.0197 LSB) and wake at slow_cold
+  (6.098 to 6.088 us). With the array's wire resistance every bench now solves with KLU (note 28), and the .noise
+  decks set the default solver back, since ngspice 45 runs .noise only with Sparse 1.3.
 - **Shorter code slots rejected** (earlier run, before the present buffer). With 4 us slots (to cut the msb bench
   from 324 to 261 us) READY, which rises 2 us after the update edge, was still low in the measurement window
   (function bench, tt). The slots stay at 5 us, and each window now opens at least 0.2 us after READY rises.
