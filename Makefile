@@ -7,7 +7,7 @@ STIM   := build/stim/function.vec build/stim/msb.vec build/stim/settle.vec build
           build/stim/offset.vec build/stim/supply.vec build/stim/droop.vec \
           build/stim/pdpulse.vec
 
-.PHONY: all test pytest signoff gmid probe plot crossings mismatch pdpulse tapron halved model-corners clean check-kit
+.PHONY: all test pytest signoff gmid probe plot crossings mismatch pdpulse tapron residue halved model-corners clean check-kit
 
 all: check-kit seq-cosim $(STIM) layout
 
@@ -62,6 +62,9 @@ pdpulse: all
 
 tapron: all
 	signoff sim benches/records.toml tapron --corner slow_cold --out build/records/tapron
+
+residue: all
+	signoff sim benches/records.toml residue --corner tt,slow_cold,fast_hot -j $(JOBS) --out build/records/residue
 
 model-corners: all
 	signoff sim benches/records.toml model --corner tt,fast_hot,$(CROSSINGS) --samples 40 -j $(JOBS) \

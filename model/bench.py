@@ -86,19 +86,23 @@ def array_layout(netlist_text):
     """The unit array's capacitor instances on each plate and the fixed capacitance between TOP and each net.
 
     Returns ({plate: [instance, ...]}, {net: farads}). A capacitor whose top plate is not TOP (a dummy) is left
-    out; a fixed capacitor (the layout's wiring) counts between its two nets.
+    out; a fixed capacitor (the layout's wiring) counts between its two nets. With wire resistance extracted, a
+    net's inner pieces are named NET__*, and each counts as its net.
     """
-    units, wiring = {net: [] for net in PLATE_NETS}, {}
+    def net(word):
+        return word.lower().split("__")[0]
+
+    units, wiring = {name: [] for name in PLATE_NETS}, {}
     for line in subcircuit(netlist_text, "gemsa_array")[1:]:
         words = line.split()
         if words[0][0] in "xX" and "cap_cmim" in (word.lower() for word in words):
-            plus, minus = words[1].lower(), words[2].lower()
+            plus, minus = net(words[1]), net(words[2])
             if plus == "top" and minus in units:
                 units[minus].append(words[0].lower())
             elif "top" in (plus, minus):
                 raise RunError(f"array capacitor {words[0]} joins TOP to {minus if plus == 'top' else plus}")
         elif words[0][0] in "cC":
-            nets = {words[1].lower(), words[2].lower()}
+            nets = {net(words[1]), net(words[2])}
             if "top" in nets and len(nets) == 2:
                 (other,) = nets - {"top"}
                 wiring[other] = wiring.get(other, 0.0) + spice_number(words[3])

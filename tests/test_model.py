@@ -239,6 +239,18 @@ def test_array_layout_counts_units_and_wiring():
     assert wiring == {"b2": pytest.approx(1.5e-15), "b4": pytest.approx(0.5e-15), "vss": pytest.approx(20e-15)}
 
 
+def test_array_layout_takes_the_pieces_of_a_net_extracted_with_wire_resistance():
+    # The RC netlist names a net's inner pieces NET__*: each device terminal and wiring capacitor counts as its net.
+    text = array_netlist()
+    for name in ("top", "b2", "b4", "vss"):
+        text = text.replace(f" {name} ", f" {name.upper()}__label7xt{len(name)} ")
+    text = text.replace("C3 TOP__label7xt3 vss", "C3 TOP__label7xt3 VSS__label7xn1")
+    text = text.replace(".ends", "C5 TOP__label7xt3 TOP__label7xn9 4f\nRw1 TOP__label7xt3 TOP 0.5\n.ends")
+    units, wiring = bench.array_layout(text)
+    assert [len(units[net]) for net in ("bt", "b0", "b1", "b2", "b3", "b4")] == [1, 1, 2, 4, 8, 16]
+    assert wiring == {"b2": pytest.approx(1.5e-15), "b4": pytest.approx(0.5e-15), "vss": pytest.approx(20e-15)}
+
+
 def test_array_layout_rejects_wrong_counts_and_strange_joins():
     with pytest.raises(bench.RunError, match="units per plate"):
         bench.array_layout(array_netlist(plates=(1, 1, 2, 4, 8, 15)))

@@ -56,8 +56,12 @@ circuit/gemsa_array.sp.
 
 The unit array as drawn (doc/gemsa_array.png, drawn from the GDS by tools/plot_layout.py): above, an 8 x 8 grid of
 capacitor units whose outer ring and the four corners of its 6 x 6 core are dummies, each binary capacitor's units
-placed about the centre; below, the string of 32 rppd units folded about its middle, with a dummy at each end; substrate
-ties around both. 61,239 um2 (the array's sign-off run).
+placed about the centre; below, the string of 32 rppd units as a serpentine of two rows, each with a dummy at both
+ends, every series joint a short strap between neighbouring heads and each tap read on its own Metal3 track, which
+carries no string current; substrate ties around both. 61,239 um2 (the array's sign-off run). The array is extracted
+with wire resistance, since the string's DC current runs through its joints and reference straps: the string alone
+reads at most 0.014 LSB of wiring error at any tap (taps bench, every corner; 5.96 LSB on the earlier folded string,
+design note 26).
 
 ## Results
 
@@ -120,8 +124,9 @@ one update at tt, the buffer's loops, the model's INL and DNL and the MSB-bounda
 slow_cold), `make layout-plot` (doc/gemsa_array.png), `make gmid` (the gm/ID tables). Records outside CI, each in
 build/records/: `make crossings` (the shortest bench of each block at eight crossings of the supply, process and
 temperature ranges), `make mismatch` (the msb bench on three fixed draws at slow_cold), `make pdpulse` (a 20 ns PD
-pulse in hold), `make halved` (the msb bench at tt with every tolerance halved) and `make model-corners` (the error
-model at every corner and crossing, 40 draws each). One bench at one corner while
+pulse in hold), `make tapron` (the end taps' switch resistance at slow_cold, with and without a PMOS half), `make
+residue` (the auto-zero residue at M = 0, 16 and 31 at each corner), `make halved` (the msb bench at tt with every
+tolerance halved) and `make model-corners` (the error model at every corner and crossing, 40 draws each). One bench at one corner while
 working: `signoff sim signoff/gemsa.toml BENCH --corner tt`.
 
 ## Tools it needs

@@ -28,7 +28,9 @@ edge. The charge left on TOP sets OUT, free of the buffer's offset and of TOP's 
 ![Unit array layout](gemsa_array.png)
 
 The unit array as drawn, 61,239 um2 (doc/gemsa_array.png, drawn from the array's GDS by tools/plot_layout.py): the
-8 x 8 capacitor grid with its dummy ring above, the folded string below. The other blocks are not drawn.
+8 x 8 capacitor grid with its dummy ring above, the string below as a serpentine of two rows whose series joints are
+short straps between neighbouring heads. It is extracted with wire resistance: the string's wiring moves no tap by
+more than 0.014 LSB (taps bench, every corner). The other blocks are not drawn.
 
 ## Transfer function
 
