@@ -7,8 +7,8 @@ XT TD VBP AVDD AVDD sg13_lv_pmos w=180u l=2u ng=18 $ 18 units of 10/2: 18 uA at 
 XSWT TAIL PD TD AVDD sg13_hv_pmos w=80u l=0.45u ng=8 $ power-down switch below XT, thick oxide: 40-190 mV on, XT's drain floats off
 
 * Input pair, well on the common source
-XP1 F1 INP TAIL TAIL sg13_hv_pmos w=400u l=0.5u ng=40 $ thick oxide: no gate leakage onto TOP; 9 uA weak inversion; L 0.5 halves Cgg and its induced gate noise
-XP2 F2 INN TAIL TAIL sg13_hv_pmos w=400u l=0.5u ng=40 $ INN side, equal to XP1
+XP1 F1 INP TAIL TAIL sg13_hv_pmos w=200u l=0.5u ng=20 $ thick oxide: no gate leakage onto TOP; 9 uA weak inversion; small Cgs on TOP, whose charge AZ freezes too
+XP2 F2 INN TAIL TAIL sg13_hv_pmos w=200u l=0.5u ng=20 $ INN side, equal to XP1
 
 * Folding sinks, degenerated
 XS1 F1 VSN S1 VSS sg13_lv_nmos w=24u l=4u ng=12 $ 12 units of XSU: 9 uA from the pair + 3 uA cascode; L 4 um for low gds
@@ -50,7 +50,7 @@ XRLN SLN VSS VSS rppd w=0.5u l=97.5u b=2 $ copy of XRSU
 XSWL SL PD AVDD AVDD sg13_hv_pmos w=40u l=0.45u ng=4 $ power-down switch above XL: under 10 mV, frees 0.25 V for XRL
 
 * Compensation
-XRZ N1 NZ VSS rppd w=1u l=34u b=0 $ Rz 8.9 kohm, 2.7 / gm2: zero near the output pole; less Rz Cc, less noise, shorter slow tail
+XRZ N1 NZ VSS rppd w=1u l=30u b=0 $ Rz 7.9 kohm, 2.4 / gm2: zero near the output pole; shorter for its noise, fast_hot keeps 64 deg
 XCC NZ OUT cap_cmim w=103u l=103u $ Cc 15.9 pF: AZ loop slower, so less of the pair's noise is frozen; bottom plate on OUT
 XCO OUT VSS cap_cmim w=105u l=105u $ 16.5 pF: the output stage's noise band ends at gm2 / C(OUT); more slows the slew
 
