@@ -183,6 +183,6 @@ unless the row says otherwise; its figures are in the README's table of results.
        moves with the bus impedance.
      - minor
      - The residue measured at M = 0, 16 and 31 at each corner; holding it leaves out at most
-       0.063 LSB of INL and 0.0047 LSB of DNL (fast_hot), stated in the model's documentation and
+       0.094 LSB of INL and 0.0076 LSB of DNL (fast_hot), stated in the model's documentation and
        printed by the model bench. Three runs a draw would have cost 11 to 13 s a draw.
-     - residue record (``signoff sim benches/records.toml residue``, tt, slow_cold, fast_hot).
+     - residue record (``make residue``: tt, slow_cold, fast_hot, the present circuit).

@@ -92,8 +92,8 @@ def output(p, code):
     The buffer holds TOP at VCM - e(OUT): at VCM in auto-zero, at V(D) in hold. Ctop is all of TOP's capacitance
     with the plates at AC ground; r is the residue that opening the AZ switch leaves, measured at code 512 and held
     at every code. It moves a little with the bus impedance, which sets how the T-switch's charge splits: settled
-    at M = 0, 16 and 31 it was 145.9, 150.5 and 146.7 uV at tt, 95.6, 96.0 and 96.8 uV at slow_cold, and 213.9,
-    227.1 and 209.8 uV at fast_hot (L = 0, no mismatch). Holding it leaves out the INL and DNL in HELD_RESIDUE.
+    at M = 0, 16 and 31 it was 146.0, 147.6 and 144.3 uV at tt, 95.6, 88.1 and 96.0 uV at slow_cold, and 214.3,
+    231.2 and 203.1 uV at fast_hot (L = 0, no mismatch). Holding it leaves out the INL and DNL in HELD_RESIDUE.
     """
     if not 0 <= code < CODES:
         raise ModelError(f"code {code} is not a 10-bit code")
@@ -107,7 +107,7 @@ def output(p, code):
 
 # INL and DNL in LSB, worst over codes, that holding r at code 512 leaves out: held_residue_error() of the residues
 # in output(), linear in M between them (model/bench.py residue, once at each corner)
-HELD_RESIDUE = {"tt": (0.017, 0.0012), "slow_cold": (0.0012, 0.0002), "fast_hot": (0.063, 0.0047)}
+HELD_RESIDUE = {"tt": (0.010, 0.0009), "slow_cold": (0.032, 0.0022), "fast_hot": (0.094, 0.0076)}
 
 
 def residue(p, step, bus):

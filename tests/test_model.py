@@ -342,13 +342,13 @@ def test_inject_run_without_its_parameter_line_fails(tmp_path, monkeypatch):
 
 
 def test_residue_note_names_the_corner_or_the_worst():
-    assert "0.0012 LSB of INL" in bench.residue_note("slow_cold") and "at slow_cold" in bench.residue_note("slow_cold")
-    assert "0.063 LSB of INL" in bench.residue_note("ss_rc_bcs") and "fast_hot" in bench.residue_note("ss_rc_bcs")
+    assert "0.032 LSB of INL" in bench.residue_note("slow_cold") and "at slow_cold" in bench.residue_note("slow_cold")
+    assert "0.094 LSB of INL" in bench.residue_note("ss_rc_bcs") and "fast_hot" in bench.residue_note("ss_rc_bcs")
     assert "=" not in bench.residue_note("tt")
 
 
-@pytest.mark.parametrize("corner, residues", [("tt", (145.9, 150.45, 146.69)), ("slow_cold", (95.6, 95.975, 96.843)),
-                                              ("fast_hot", (213.9, 227.11, 209.84))])
+@pytest.mark.parametrize("corner, residues", [("tt", (146.0, 147.6, 144.34)), ("slow_cold", (95.6, 88.053, 95.98)),
+                                              ("fast_hot", (214.3, 231.2, 203.12))])
 def test_held_residue_bound_follows_from_the_recorded_residues(corner, residues):
     # the residue record's figures at M = 0, 16 and 31, in uV, as it printed them
     inl, dnl = model.held_residue_error([(m, r * 1e-6) for m, r in zip((0, 16, 31), residues)])

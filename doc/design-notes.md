@@ -155,54 +155,58 @@ The folded cascode keeps 0.23 to 0.58 V across the pair and gives stage 1 a gain
 load on the pair's drains instead, those drains sat at the output stage's VGS and the pair had only 0.13 V left at
 fast_hot, for a stage-1 gain of 24 and A(0.10 V) of 46 dB (note 8). Stage 2 is a thick-oxide NMOS common source in
 weak inversion, which keeps a gain of about 10 even at OUT = 0.10 V, with a degenerated PMOS current-source load.
-The compensation is a 13.5 pF Miller Cc (cap_cmim) with a nulling rppd Rz, and 10 pF from OUT to VSS sits inside the
-block.
+The compensation is a 15.9 pF Miller Cc (cap_cmim) with a nulling rppd Rz, and 16.5 pF from OUT to VSS sits inside
+the block. The sizes below are those after the margin work of note 30; per-device noise and voltage figures quoted
+from runs before it say so.
 
 Every current is mirrored from gemsa_bias's VBP unit, a 10/2 um PMOS at 1 uA. With gemsa_bias the supply bench reads
-47.3 uA at tt.
+44.3 uA at tt.
 
 | branch | current at tt |
 |---|---|
-| tail | 22 uA |
-| cascode branches | 2 x 2.8 uA |
+| tail | 18 uA |
+| cascode branches | 2 x 2.8 uA (nominal 3) |
 | cascode gate bias | 1 uA |
 | bias units of the sinks and the load | 2 x 1 uA |
-| output stage | 14 uA |
+| output stage | 15 uA |
 
 The noise row asks for 70 uV rms at 85 C (note 16). Above the loop's crossover Cc shorts the output stage into a
 diode, so the stage's own noise (XN, XL and Rz) is integrated up to gm2 / C(OUT). That part is about kT/C(OUT) times
-(1 + gmL/gm2 + Rz gm2). With only the pin's 2 pF it alone was 78 uV, and the 10 pF on OUT, the degenerated load and
-a Cc-scaled Rz bring it to 30 uV at tt and 85 C. Below the crossover the noise of the pair and of everything folded
-onto it counts. The sinks, the mirror and the load carry source resistors, so their noise approaches 4kT/R instead
-of 2qI at a gm above the pair's. Each bias unit that feeds a x14 mirror is filtered by a capacitor across its
-resistor.
+(1 + gmL/gm2 + Rz gm2). With only the pin's 2 pF it alone was 78 uV, and 10 pF on OUT, the degenerated load and a
+Cc-scaled Rz brought it to 30 uV at tt and 85 C (before note 30, which raised XCO to 16.5 pF). Below the crossover
+the noise of the pair and of everything folded onto it counts. The sinks, the mirror and the load carry source
+resistors, so their noise approaches 4kT/R instead of 2qI at a gm above the pair's. Each bias unit that feeds a x14
+mirror is filtered by a capacitor across its resistor.
 
-A rising step slews at about 14 uA / (Cc + C(OUT)), 0.5 V/us, since XL's 14 uA feeds Cc and the 10 pF, the 2 pF and
-the array. DIS brings OUT down to VCM before every update, so a falling code only recovers from the update's
+A rising step slews at about 15 uA / (Cc + C(OUT)), 0.4 V/us, since XL's 15 uA feeds Cc and the 16.5 pF, the 2 pF
+and the array. DIS brings OUT down to VCM before every update, so a falling code only recovers from the update's
 switching. The README gives the settle bench's figures.
 
-**Tail and pair.** The tail XT is 22 fingers of the bias's 10/2 um unit, 22 uA at a gm/ID of about 20, saturated
-from a VSD of about 0.1 V. It carries 22 rather than 18 uA because the pair's gm, and with it Cc at the same GBW,
-sets the pair's output noise. Its power-down switch XSWT (thick oxide, 80/0.45 um) sits below it with its gate at
-VSS, so its source, XT's drain, sits one VSG up. XT then keeps 0.19 V (ss at 1.08 V, twice vdsat) to 0.56 V (ff),
-and the switch takes 40 to 190 mV. Below XT and in thick oxide, the switch lets XT's drain float up to AVDD in
-power-down instead of leaking nA through its drain junction and gate. A 40/0.13 um thin-oxide switch above XT passed
-about 10 nA. The pair devices XP1 and XP2 are 400/1 um (40 fingers) at 11 uA each in weak inversion. Their VSG is
-0.61 V at tt, 0.74 V at ss and -40 C (where the tail sits at 0.84 V and XT keeps 0.19 V at 1.08 V) and 0.47 V at ff.
-GBW = gm1 / (2 pi Cc) needs the width. Cgg is about 0.75 pF, mostly to the well, which follows half the signal.
+**Tail and pair.** The tail XT is 18 fingers of the bias's 10/2 um unit, 18 uA at a gm/ID of about 20, saturated
+from a VSD of about 0.1 V. The pair's integrated noise follows Cc rather than its gm (GBW = gm1 / (2 pi Cc) sets the
+band), so 4 uA of the earlier 22 went to the output stage and to the supply's margin (note 30). Its power-down
+switch XSWT (thick oxide, 80/0.45 um) sits below it with its gate at VSS, so its source, XT's drain, sits one VSG
+up. XT then keeps 0.19 V (ss at 1.08 V, twice vdsat) to 0.56 V (ff), and the switch takes 40 to 190 mV. Below XT and
+in thick oxide, the switch lets XT's drain float up to AVDD in power-down instead of leaking nA through its drain
+junction and gate. A 40/0.13 um thin-oxide switch above XT passed about 10 nA. The pair devices XP1 and XP2 are
+200/0.5 um (20 fingers) at 9 uA each in weak inversion. With the earlier 400/1 um their VSG was 0.61 V at tt, 0.74 V
+at ss and -40 C (where the tail sat at 0.84 V and XT kept 0.19 V at 1.08 V) and 0.47 V at ff, and Cgg about 0.75 pF,
+mostly to the well. The smaller gate halves the pair's induced gate noise and the charge on TOP's share of Cgs,
+which opening AZ freezes with the array's (note 27). Its VSG at slow_cold was not read device by device; the loop,
+wake and settle benches pass there.
 
-**Folding sinks.** XS1 and XS2 are 14 units of XSU (28/4 um) at 14 uA, the pair's 11 uA plus about 3 uA for the
+**Folding sinks.** XS1 and XS2 are 12 units of XSU (24/4 um) at 12 uA, the pair's 9 uA plus about 3 uA for the
 cascode branch. Undegenerated, in weak inversion at a gm of about 0.35 mS above the pair's, they were the largest
 noise after the pair, 27 and 23 uV of the hold loop's 104 uV at tt and 85 C. L = 4 um keeps gds low, so most of the
-pair's signal current goes up the cascode. Their source resistors XRS1 and XRS2 (rppd 2 x 83 um, 10.8 kohm) drop
-0.15 V at 14 uA. With gm R of 3 to 5 the channel noise falls by (1 + gm R)^2 and the resistor's 4kT/R dominates, so
+pair's signal current goes up the cascode. Their source resistors XRS1 and XRS2 (rppd 2 x 96.8 um, 12.6 kohm) drop
+0.15 V at 12 uA. With gm R of 3 to 5 the channel noise falls by (1 + gm R)^2 and the resistor's 4kT/R dominates, so
 XS1 and XRS1 together give 14 uV. 0.15 V is what the fold node can give, since the sink keeps 0.10 V at ss and -40 C
 and weak inversion needs about 4 UT = 0.08 V.
 
 **Sinks' bias unit.** XSBP, one VBP unit, feeds 1 uA into the diode XSU (2/4 um), which is degenerated like the
 sinks. VSN sits at 0.48 V at tt, 0.56 V at ss and 0.41 V at ff. XSBP's source is on AVDD, not on TM, because XSWM's
 5 to 10 mV cut the unit, and the sinks with it, by 9 % and left about 1.4 uA in the cascode branches. XRSU (rppd 0.5
-x 292.5 um in three legs of 97.5 um) is 150 kohm, 14 times XRS1 at four times less width and 3.5 times the length,
+x 292.5 um in three legs of 97.5 um) is 150 kohm, 12 times XRS1 at four times less width and three times the length,
 and drops 0.15 V at 1 uA. XCSU (cap_cmim 36 x 36 um, about 2 pF) across it makes VSN's noise fall to the diode's
 1/gm share above about 0.5 MHz. The unit's noise is common-mode in the sinks, times 14, and the mirror cancels it at
 N1 only well below the mirror's pole. Without the cap XSBP alone gave 17 uV at tt. The cap charges to only 0.15 V,
@@ -227,30 +231,32 @@ times, so the systematic offset is 0.26 mV at fast_hot (0.59 mV with the earlier
 at slow_cold. XRM1 and XRM2 (rppd 0.5 x 58 um, 30 kohm) drop 85 mV at 2.8 uA. With 50 kohm XC2 kept only 0.08 V at
 ss and -40 C, and the offset there was 0.45 mV.
 
-**Output stage.** XN (thick oxide, 210/2 um in 21 fingers) runs at 14 uA and a gm/ID of about 20, a gm of about 0.28
-mS. Its low DIBL keeps the gain at about 14 at tt and 9 at ff with OUT at 0.10 V, and its VGS of about 0.6 V suits
-the folded output node. The load XL (140/2 um, 14 units of XLU) carries 14 uA, which must exceed what Cc draws while
-slewing up plus the load's share. Undegenerated, with a gm equal to XN's, it gave 49 uV of the hold loop's 104 uV.
-XRL (rppd 1 x 69 um, 17.9 kohm) drops 0.25 V at 14 uA. At a gm R of 4 to 5, XL and XRL then give 7 and 6 uV, and XL
-stays saturated for OUT up to 0.35 V with 0.46 V left at ss and -40 C. XL's unit XLU (10/2 um) is a diode at 1 uA
-(VBL 0.51 V at tt, 0.30 V at ss, 0.73 V at ff), degenerated by XRLU (rppd 0.5 x 485 um in five legs of 97 um, 250
-kohm, 14 times XRL) from TM, so that XSWM cuts it in power-down. XCLU (cap_cmim 26 x 26 um, about 1 pF) across XRLU
-makes the unit's noise, times 14 in XL, fall above about 0.6 MHz, where the loop no longer suppresses it. XLN on
-XRLN, a copy of XSU on XRSU, pulls XLU's 1 uA. The output stage's power-down switch XSWL (thick oxide, 40/0.45 um)
-sits above XL, with its source on AVDD and a VSG of AVDD, and drops under 10 mV at 14 uA, which frees the 0.25 V for
-XRL. Below XL, with its gate at VSS, it took 0.5 to 0.8 V. In power-down XL's source floats, and its drain junction
-on OUT adds pA.
+**Output stage.** XN (thick oxide, 110/1 um in 11 fingers) runs at 15 uA and a gm/ID of about 20, a gm of about 0.3
+mS. Its low DIBL keeps the gain near 10 with OUT at 0.10 V, and its VGS of about 0.6 V suits the folded output node.
+At 210/2 um it held N1 back after a slew and its induced gate noise was half its own noise: 110/1 um, a quarter of
+the gate area, cut the settle bench at slow_cold from 1.04 to 0.86 us (note 30). The load XL (150/2 um, 15 units of
+XLU) carries 15 uA, which must exceed what Cc draws while slewing up plus the load's share. Undegenerated, with a gm
+equal to XN's, it gave 49 uV of the hold loop's 104 uV. XRL (rppd 1 x 64.4 um, 16.7 kohm) drops 0.25 V at 15 uA. At
+a gm R of 4 to 5, XL and XRL then give 7 and 6 uV, and XL stays saturated for OUT up to 0.35 V with 0.46 V left at
+ss and -40 C. XL's unit XLU (10/2 um) is a diode at 1 uA (VBL 0.51 V at tt, 0.30 V at ss, 0.73 V at ff), degenerated
+by XRLU (rppd 0.5 x 485 um in five legs of 97 um, 250 kohm, 15 times XRL) from TM, so that XSWM cuts it in power-
+down. XCLU (cap_cmim 26 x 26 um, about 1 pF) across XRLU makes the unit's noise, times 15 in XL, fall above about
+0.6 MHz, where the loop no longer suppresses it. XLN on XRLN, a copy of XSU on XRSU, pulls XLU's 1 uA. The output
+stage's power-down switch XSWL (thick oxide, 40/0.45 um) sits above XL, with its source on AVDD and a VSG of AVDD,
+and drops under 10 mV at 14 uA, which frees the 0.25 V for XRL. Below XL, with its gate at VSS, it took 0.5 to 0.8
+V. In power-down XL's source floats, and its drain junction on OUT adds pA.
 
-**Compensation.** Rz (rppd 1 x 38 um) is about 9.9 kohm, about 2.8 / gm2, near (1 + C(OUT)/Cc) / gm2, so the
-left-half-plane zero sits near the output pole that XCO moved down. Rz gm2 is about 1.8 times higher at slow_cold
-than at fast_hot (rppd at wcs and cold, and gm2 near 1/UT), so a larger Rz that helps fast_hot flattens |T| near 1
-at slow_cold. In scratch runs at each corner's process and temperature at 1.2 V, 50 um with Cc at 12.2 pF gave 63
-deg at fast_hot but 48 deg in the hold loop at slow_cold. Rz's noise reaches OUT as about kT Rz gm2 / C(OUT), 23 uV
-at tt. Cc (cap_cmim 95 x 95 um, 13.5 pF) has its bottom plate on the low-impedance OUT. Its value comes from the AZ
-loop at the code ends (note 18), and it also lets less of the pair's noise through. XCO (cap_cmim 82 x 82 um, 10 pF)
-from OUT to VSS shortens the band over which the output stage's own noise is integrated. With the pin's 2 pF and the
-array, about 2.9 pF in all, XL, XN and Rz gave 78 uV at tt and 85 C, and with 4 pF here 50 uV. A larger XCO needs
-more gm2, that is current, or a larger Rz to keep the phase margin.
+**Compensation.** Rz (rppd 1 x 30 um) is about 7.9 kohm, about 2.4 / gm2, near (1 + C(OUT)/Cc) / gm2, so the left-
+half-plane zero sits near the output pole that XCO moved down. Rz gm2 is about 1.8 times higher at slow_cold than at
+fast_hot (rppd at wcs and cold, and gm2 near 1/UT), so a larger Rz that helps fast_hot flattens |T| near 1 at
+slow_cold. In scratch runs at each corner's process and temperature at 1.2 V, 50 um with Cc at 12.2 pF gave 63 deg
+at fast_hot but 48 deg in the hold loop at slow_cold. Rz's noise reaches OUT as about kT Rz gm2 / C(OUT), 23 uV at
+tt with the earlier 9.9 kohm on 10 pF. Cc (cap_cmim 103 x 103 um, 15.9 pF) has its bottom plate on the low-impedance
+OUT. Its value comes from the AZ loop at the code ends (note 18) and from the noise (note 30): it lets less of the
+pair's noise through. XCO (cap_cmim 105 x 105 um, 16.5 pF) from OUT to VSS shortens the band over which the output
+stage's own noise is integrated. With the pin's 2 pF and the array, about 2.9 pF in all, XL, XN and Rz gave 78 uV at
+tt and 85 C, and with 4 pF here 50 uV. A larger XCO needs more gm2, that is current, or a larger Rz to keep the
+phase margin.
 
 **Power-down.** With PD high and PDB low, both at AVDD levels, the thick-oxide series PMOS switches cut the tail,
 the cascode mirror, the bias units and the output stage from AVDD, since thin-oxide ones leak tens of nA at
@@ -591,6 +597,32 @@ Each design failure met while building the circuit, with its cause and its fix.
     current 5 uA; Rz kept at 24 um (longer made the hold loop's |T| flat near 1 and its margin fall to 30 deg).
 12. **Power-down current 111 nA at fast_hot** (thin-oxide switches, a mirror path, a long thin-oxide stack at
     VGS = 0). Fix: thick-oxide series switches under the current sources and PMOS switches in the bias: 2.5 nA.
+29. **The planted clamp fault slipped under the droop row.** With the buffer of note 30 the fault (the AZ T-switch's
+    clamp never closes) reads 0.233 LSB/ms on the droop bench at fast_hot, under the row's 0.5, where the earlier
+    buffer read 0.869. Its held output lands at 77.7 mV instead of 50.2 mV, so TOP sits 22 mV from MID instead of
+    49 mV and leaks less. The same fault moves the function bench at tt to INL 756 LSB (gain error -99.99 %). Fix:
+    the fault entry aims at function_tt; the buffer was not shaped to make the fault show.
+30. **Margin before the buffer is drawn.** The closing run of the specification left 3.7 % on noise (67.4 uV),
+    5.4 % on AVDD current (47.3 uA) and 12 % on phase margin (61.6 deg). The project's goals ask for 59.5 uV, 45 uA,
+    63.3 deg, 1.5 us of settling and 7.5 us of wake-up. Three recorded attempts, each a commit, with the worst
+    corner's figures (signoff sim, one bench at one corner; noise at 85 C, fast_hot its worst corner throughout):
+
+    | attempt | change | noise (uV) | PM (deg) | AVDD (uA) | settle (us) | wake (us) |
+    |---|---|---|---|---|---|---|
+    | before | the specification's buffer | 67.4 (70.4 under note 27's measure) | 61.6 | 47.3 | 1.108 | 6.10 |
+    | 1 | tail 22 to 18 units, sinks 14 to 12, output stage 14 to 15, XN 210/2 to 110/1 um, pair L 1 to 0.5 um, Cc 13.5 to 15.9 pF, XCO 10 to 16.5 pF, Rz 38 to 34 um | 58.65 (60.74 under note 27's measure) | 67.6 | 44.3 | 1.433 | 6.42 |
+    | 2 | pair 400 to 200 um (280 um read alike) | 59.93 | 69.0 (fast_hot) | 44.3 | 1.48 | |
+    | 3 | pair 200/0.5 um and Rz 34 to 30 um | 59.46 | 64.3 (fast_hot) | 44.3 | 1.452 | |
+
+    Attempt 1's figures came from the noise bench's first measure, before note 27; under the charge measure and the
+    RC-extracted array its noise read 60.74 uV, over the goal, which attempts 2 and 3 then addressed. Side runs with
+    attempt 2's 280 um pair: Rz 30 um alone gave 59.47 uV, 63.6 deg and 1.433 us; XCO 19 pF with the output stage at
+    16 units and the tail at 17 gave 59.54 uV and 1.75 us; Cc 17.5 pF with the same currents gave 59.78 uV and 1.54
+    us. The noise splits into the frozen part (44.0 uV; kT/C on the 8 pF alone is 24.9 uV at 85 C) and the hold
+    loop's (40.0 uV), and every lever that lowers it costs slew, so settling or phase margin. The closing run's
+    figures for attempt 3 are in the README. The goals hold on the schematic buffer with little to spare: a rough
+    allowance of 200 fF on N1 and NZ and 100 fF on each fold node (attempt 1, reduced decks) cost about 0.6 uV of
+    noise, 1.4 deg and 40 ns of settling, so the drawn buffer must keep those nodes short.
 
 ### Whole circuit and benches
 
@@ -731,9 +763,10 @@ Each design failure met while building the circuit, with its cause and its fix.
 
 ## Recorded runs outside CI
 
-Made with the present circuit (buffer Cc 13.5 pF) and the present benches (triangle clock, xtrtol 7, chgtol 1e-12),
-with the array extracted from its layout and every other block on the schematic, on 24 December 2026. Each names
-its make target; the runs' folders are under build/records/.
+Made with the buffer before note 30 (Cc 13.5 pF), the folded string and its capacitance-only extraction, and the
+present benches (triangle clock, xtrtol 7, chgtol 1e-12), with every other block on the schematic, on 24 December
+2026; they were not rerun with the serpentine string, its wire resistance or the buffer of note 30, except where an
+entry says so. Each names its make target; the runs' folders are under build/records/.
 
 - **R11, tolerances (`make halved`: msb bench, tt, nominal draw).** As configured (reltol 1e-4, abstol 1e-13, vntol
   1e-7, chgtol 1e-12, trtol 7): dnl_max_lsb 0.02784, step_min_lsb 0.97216 (407 s). With reltol, abstol, vntol and
