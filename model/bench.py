@@ -216,14 +216,14 @@ def buffer_run(folder):
     return points
 
 
-def inject_run(folder, msb=16, hold=1.5e-6):
+def inject_run(folder, msb=16, hold=3e-6):
     """OUT - BUS B after one update at code 32 MSB and HOLD seconds of hold (model/inject.sp), and TOP's step as AZ
     opens."""
     deck = (HERE / "inject.sp").read_text()
-    default = ".param msb=16 thold=1.5u\n"
+    default = ".param msb=16 thold=3u\n"
     if deck.count(default) != 1:
         raise RunError("model/inject.sp has no single .param line for the code and the hold")
-    name = "inject.sp" if (msb, hold) == (16, 1.5e-6) else f"inject_m{msb}.sp"
+    name = "inject.sp" if (msb, hold) == (16, 3e-6) else f"inject_m{msb}.sp"
     found = printed(simulate(folder, name, deck.replace(default, f".param msb={msb} thold={hold:.6g}\n")),
                     ["residue", "top_step", "drift", "busb_hold"])
     if abs(found["drift"]) > 20e-6:
@@ -281,8 +281,9 @@ def run_model(env):
     return figures
 
 
-# The model's own run reads OUT 1.5 us after the update edge, where a step to M = 31 still moved 30 uV in the last
-# 0.15 us at slow_cold. After 7.5 us of hold no code moved by 0.1 uV in that time at tt, slow_cold or fast_hot.
+# The model's own run reads OUT 3 us after the update edge. At 1.5 us the buffer's slow tail still moved OUT by up
+# to 25 uV in the last 0.15 us at slow_cold (design note 31); after 7.5 us of hold no code moved by 0.1 uV in that
+# time at tt, slow_cold or fast_hot.
 SETTLED_HOLD = 7.5e-6
 
 

@@ -25,7 +25,7 @@ RD D IN 1k
 
 * Code 32 M (L = 0), the sequencer's phases at 10 MHz: discharge to 0.5 us, gap, auto-zero from 0.6 us,
 * AZ opens at 2.1 us, the buses open at 2.2 us, the update edge at 2.3 us, then THOLD of hold
-.param msb=16 thold=1.5u
+.param msb=16 thold=3u
 .param tgap=0.5u taz=0.6u topen=2.1u tbus=2.2u tupd=2.3u
 .csparam tend={tupd+thold}
 XDAC avdd dvdd 0 vrefh vrefl ibias out pd

@@ -329,7 +329,7 @@ def test_held_residue_error_rejects_missing_or_garbled_points(points):
 
 def test_inject_deck_is_one_code_and_one_hold():
     deck = (ROOT / "model" / "inject.sp").read_text()
-    assert deck.count(".param msb=16 thold=1.5u\n") == 1
+    assert deck.count(".param msb=16 thold=3u\n") == 1
     for k in range(model.SEGMENTS):
         assert deck.count(f"XSEL{k} sel{k} 0 control start={{msb=={k}}}\n") == 1
 

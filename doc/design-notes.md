@@ -623,6 +623,11 @@ Each design failure met while building the circuit, with its cause and its fix.
     figures for attempt 3 are in the README. The goals hold on the schematic buffer with little to spare: a rough
     allowance of 200 fF on N1 and NZ and 100 fF on each fold node (attempt 1, reduced decks) cost about 0.6 uV of
     noise, 1.4 deg and 40 ns of settling, so the drawn buffer must keep those nodes short.
+31. **The model's residue run read the buffer's slow tail.** With the buffer of note 30, 4 of 40 model draws at
+    slow_cold stopped on the inject run's own check: OUT still moved 17 to 25 uV in the last 0.15 us of its 1.5 us
+    hold (model bench in a whole sign-off run). On the worst draw the residue read 107.2 uV at 1.5 us, 85.9 uV at
+    2.5 us (drift 1.0 uV) and 82.3 uV at 3.5 us (0.3 uV). A residue the same at every code moves no INL or DNL, but
+    the run must be settled to be a figure. Fix: the model's residue run holds for 3 us.
 
 ### Whole circuit and benches
 
