@@ -114,7 +114,7 @@ unless the row says otherwise; its figures are in the README's table of results.
      - serious
      - Miller Cc from 9.8 to 13.5 pF, which lowers the crossover below the pole (design note 18):
        61.6 deg at worst over the three corners and M = 0, 16 and 31, 56.3 deg at worst over the
-       crossings.
+       crossings; Cc 15.9 pF since design note 30, 64.3 deg at worst over the three corners.
      - loop bench with the real string and tap selector at M = 0, 16 and 31, pm_deg the worst, row
        phase_margin at every corner; noise bench's frozen part at its worst code.
    * - D2

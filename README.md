@@ -9,11 +9,12 @@ section 10.2). A SystemVerilog sequencer runs the discharge, auto-zero and updat
 power-down; in ngspice it runs inside d_cosim through Verilator.
 
 Status: the whole specification is built. The whole circuit, every analog block as transistors and the unit array
-(the 32 string units and the 32 capacitor units) extracted from its drawn layout, meets every row at every corner
-its row names; the error model meets its yield and agreement rows; the sequencer routes clean through the kit's
-OpenROAD flow with positive slack at the slow and fast corners; the four planted faults are caught. The array's own
-configuration signs off (DRC, LVS, extraction, MSB steps at every corner). signoff/pending, which CI prints, lists
-what is still open. The datasheet is doc/datasheet.md.
+(the 32 string units and the 32 capacitor units) extracted from its drawn layout with wire resistance, meets every row
+at every corner its row names; the error model meets its yield and agreement rows; the sequencer routes clean through
+the kit's OpenROAD flow with positive slack at the slow and fast corners; the five planted faults are caught. The
+array's own configuration signs off (DRC, LVS, extraction, the string's wiring and the MSB steps at every corner). The
+buffer meets the project's margin goals on its schematic, ahead of its layout. signoff/pending, which CI prints,
+lists what is still open. The datasheet is doc/datasheet.md.
 
 ## Block diagram
 
@@ -65,47 +66,64 @@ design note 26).
 
 ## Results
 
-Every figure below comes from the closing clean-clone CI run (`make test`, 24 December 2026), whose two sign-off
-runs ended SIGNOFF PASS (signoff/gemsa_array.toml) and SIGNOFF OPEN (signoff/gemsa.toml, every failure on the pending
-list).
-Source: "extracted array" means the unit array simulated from its extracted layout (capacitance only) with every other
-block as transistors on the schematic; "schematic" means no drawn block takes part. Worst corner first.
+Every figure below comes from the closing clean-clone CI run (`make test`, 25 December 2026), whose two sign-off
+runs ended SIGNOFF PASS. Source: "extracted array" means the unit array simulated from its layout extracted with wire
+resistance and capacitance, with every other block as transistors on the schematic. Worst corner first.
 
 | row | limit | figure | corners, other figures | bench | source | status |
 |---|---|---|---|---|---|---|
-| function_tt: end-point INL over the written codes | <= 1 LSB | 0.049 LSB | tt | function | extracted array | met |
-| function_corners | <= 1 LSB | 0.076 LSB (fast_hot) | slow_cold 0.055, tt 0.049 | function | extracted array | met |
-| msb_dnl: largest MSB-boundary DNL | <= 0.5 LSB | 0.0278 LSB (tt, boundary 32) | slow_cold 0.0192, fast_hot 0.0095 | msb | extracted array | met |
-| msb_monotonic: smallest MSB-boundary step | >= 0 LSB | 0.972 LSB (tt) | slow_cold 0.981, fast_hot 0.994 | msb | extracted array | met |
-| msb_dnl_extracted (the array's own configuration) | <= 0.5 LSB | 0.0278 LSB (tt) | slow_cold 0.0192, fast_hot 0.0095 | msb | extracted array | met |
-| settle: full-scale rise to 0.5 LSB, 2 pF | <= 2 us | 1.108 us (slow_cold) | tt 1.068, fast_hot 1.018; recovery at a falling code 0.55 to 0.77 | settle | extracted array | met |
-| offset after auto-zero, mean +/- 3 sigma, 40 seeds, 1.08 V | +/-0.5 mV | 0.113 mV (tt) | slow_cold 0.088 | offset | extracted array | met |
-| wake: PD release to 0.5 LSB | <= 10 us | 6.10 us (slow_cold) | tt 6.04, fast_hot 5.99 | wake | extracted array | met |
-| phase_margin, worst of the AZ loop at M = 0, 16, 31 and the hold loop | >= 55 deg | 61.6 deg (slow_cold, M = 0) | fast_hot 61.7, tt 63.9 (all at M = 0); hold loop 75.0 to 85.7; GBW 1.82 to 2.53 MHz; A(0.10 V) 78.8 to 86.9 dB | loop | extracted array | met |
-| supply_active, AVDD, tt | <= 50 uA | 47.3 uA | tt (48.7 at fast_hot, no row) | supply | extracted array | met |
-| supply_powerdown, AVDD, fast_hot | <= 100 nA | 8.9 nA | fast_hot (0.29 at tt, no row) | supply | extracted array | met |
-| noise at 85 C, rms, with kT/C (.noise estimate) | <= 70 uV | 67.4 uV (fast_hot) | tt 64.0, slow_cold 61.1; frozen 39.2 to 44.9 (worst at M = 0), hold loop 46.8 to 50.2 | noise | extracted array | met |
-| droop at code 512 (project's own) | <= 0.5 LSB/ms | 0.016 LSB/ms (i_top 0.028 pA on 7.21 pF), an upper bound at the simulation's floor (design notes) | fast_hot | droop | extracted array | met |
-| droop over the hold limit, 819.2 us (project's own) | <= 0.5 LSB | 0.013 LSB, an upper bound | fast_hot | droop | extracted array | met |
+| function_tt: end-point INL over the written codes | <= 1 LSB | 0.069 LSB | tt | function | extracted array | met |
+| function_corners | <= 1 LSB | 0.091 LSB (fast_hot) | tt 0.069, slow_cold 0.061 | function | extracted array | met |
+| msb_dnl: largest MSB-boundary DNL | <= 0.5 LSB | 0.056 LSB (slow_cold, boundary 32) | tt 0.050, fast_hot 0.029 | msb | extracted array | met |
+| msb_monotonic: smallest MSB-boundary step | >= 0 LSB | 0.944 LSB (slow_cold) | tt 0.950, fast_hot 0.971 | msb | extracted array | met |
+| msb_dnl_extracted (the array's own configuration) | <= 0.5 LSB | 0.056 LSB (slow_cold) | tt 0.050, fast_hot 0.029 | msb | extracted array | met |
+| string_taps: the string alone, largest tap error from its wiring (project's own) | <= 0.1 LSB | 0.014 LSB (fast_hot, tap 31) | tt 0.013, slow_cold 0.012 | taps | extracted array | met |
+| settle: full-scale rise to 0.5 LSB, 2 pF | <= 2 us | 1.452 us (slow_cold) | tt 1.328, fast_hot 1.173; recovery at a falling code 0.55 to 0.77 | settle | extracted array | met |
+| offset after auto-zero, mean +/- 3 sigma, 40 seeds, 1.08 V | +/-0.5 mV | 0.107 mV (tt) | slow_cold 0.083 | offset | extracted array | met |
+| wake: PD release to 0.5 LSB | <= 10 us | 6.42 us (slow_cold) | tt 6.31, fast_hot 6.16 | wake | extracted array | met |
+| phase_margin, worst of the AZ loop at M = 0, 16, 31 and the hold loop | >= 55 deg | 64.3 deg (fast_hot, M = 0) | tt 67.8, slow_cold 69.2; hold loop 81.6 to 98.0; GBW 1.28 to 1.61 MHz; A(0.10 V) 74.7 to 82.2 dB | loop | extracted array | met |
+| supply_active, AVDD, tt | <= 50 uA | 44.3 uA | tt (45.7 at fast_hot, no row) | supply | extracted array | met |
+| supply_powerdown, AVDD, fast_hot | <= 100 nA | 9.0 nA | fast_hot (0.29 at tt, no row) | supply | extracted array | met |
+| noise at 85 C, rms, with kT/C (.noise estimate) | <= 70 uV | 59.5 uV (fast_hot) | tt 56.3, slow_cold 54.2; frozen 39.6 to 44.0 (worst at M = 0), hold loop 37.1 to 40.0 | noise | extracted array | met |
+| droop at code 512 (project's own) | <= 0.5 LSB/ms | 0.0034 LSB/ms (i_top 0.006 pA), an upper bound at the simulation's floor (design notes) | fast_hot | droop | extracted array | met |
+| droop over the hold limit, 819.2 us (project's own) | <= 0.5 LSB | 0.0028 LSB, an upper bound | fast_hot | droop | extracted array | met |
 | logic_bench, logic_reset (sequencer in Icarus) | 0 | 0 and 0 | RTL | logic | RTL | met |
-| array DRC (kit's KLayout deck), LVS, extraction | 0 markers; match | 0; match (64 devices) | | | layout | met |
+| array DRC (kit's KLayout deck), LVS, extraction with wire resistance | 0 markers; match | 0; match (64 devices) | | | layout | met |
 | latch_up_ties (LU.b, project's own script) | 0 areas | 0 | | rules | layout | met |
 | wide_metal_space (project's own script) | 0 gaps | 0 | | rules | layout | met |
-| model_yield: draws with \|DNL\| <= 0.5 LSB and \|INL\| <= 1 LSB, 40 seeds | >= 0.95 | 1.00 (40 of 40; worst INL 0.362 LSB, DNL 0.031 LSB) | slow_cold | model | model | met |
+| model_yield: draws with \|DNL\| <= 0.5 LSB and \|INL\| <= 1 LSB, 40 seeds | >= 0.95 | 1.00 (40 of 40; worst INL 0.335 LSB, DNL 0.033 LSB) | slow_cold | model | model | met |
 | model_yield_inl_half (stretch: \|INL\| <= 0.5 LSB) | >= 0.95 | 1.00 (40 of 40) | slow_cold | model | model | met |
-| model_agreement: largest MSB-boundary DNL difference, 3 draws | <= 0.15 LSB | 0.035 LSB (boundary 32) | slow_cold | model and extracted array | agree | met |
+| model_agreement: largest MSB-boundary DNL difference, 3 draws | <= 0.15 LSB | 0.059 LSB (boundary 32) | slow_cold | model and extracted array | agree | met |
 | flow_violations, after routing | 0 | 0 | slow and fast Liberty | routed sequencer | flow | met |
 | flow_setup, flow_hold, 5 % derate | >= 0 ns | setup 8.669 ns (slow), hold 0.123 ns (fast) | fast 9.485 setup, slow 0.297 hold | routed sequencer | flow | met |
 
+The project's margin goals on the schematic buffer, before it is drawn (signoff/gemsa.toml, [[goal]]; same run,
+worst corner; design note 30 has the three attempts that reached them):
+
+| goal | bound | figure | before this buffer |
+|---|---|---|---|
+| noise | <= 59.5 uV | 59.46 uV (fast_hot) | 70.4 uV under the present measure (67.4 under the earlier one) |
+| phase margin | >= 63.3 deg | 64.3 deg (fast_hot) | 61.6 deg |
+| AVDD current, tt | <= 45 uA | 44.3 uA | 47.3 uA |
+| settling | <= 1.5 us | 1.452 us (slow_cold) | 1.108 us |
+| wake-up | <= 7.5 us | 6.42 us (slow_cold) | 6.10 us |
+
+The goals hold with little to spare, and the buffer's layout adds capacitance at its highest-impedance nodes, so the
+drawn buffer must keep N1, NZ and the fold nodes short. The noise bench takes the frozen part as the charge that the
+auto-zero switch brings onto TOP (design note 27), which also counts the charge on TOP's parasitic capacitance; the
+earlier measure at the plates' ports read 42.1 uV where this one reads 45.7 uV on the same circuit at tt.
+
 The offset row's figure is the bench's OUT - BUSB at code 512 (the buffer's residual after auto-zero, before trim);
-the function bench's own offset at code 0 is 0.44 to 0.63 mV and its gain error -0.28 to -0.34 % (same run). The
+the function bench's own offset at code 0 is 0.44 to 0.63 mV and its gain error -0.27 to -0.34 % (same run). The
 signoff command labels the whole-circuit rows "met on the schematic" because four of the five analog blocks are
-undrawn; its own table of values names the array's rows "layout". The four planted faults are caught:
-the AZ clamp that never closes fails the droop row (0.869 LSB/ms at fast_hot), VREFH strapped to the wrong string
-unit fails LVS, a one-flop CODE synchroniser fails the logic bench (55 failures), and a string unit drawn at the
-wrong width, in the schematic and the layout alike, fails the model's yield row (0 of 40 draws, INL 3.07 to 3.50
-LSB). Records made outside CI (crossings of the supply, process and temperature ranges, three mismatch draws of the
-msb bench, a 20 ns PD pulse, the halved-tolerance run, the model at every corner) are in doc/design-notes.md.
+undrawn; its own table of values names the array's rows "layout". The five planted faults are caught: the AZ clamp
+that never closes fails function_tt (INL 756 LSB; design note 29), VREFH strapped to the wrong string unit fails LVS,
+the string's turn drawn as a 0.2 um Metal2 line round the east dummies fails string_taps (0.18 to 0.22 LSB), a
+one-flop CODE synchroniser fails the logic bench (55 failures), and a string unit drawn at the wrong width, in the
+schematic and the layout alike, fails the model's yield row. Records made outside CI (crossings of the supply,
+process and temperature ranges, three mismatch draws of the msb bench, a 20 ns PD pulse, the halved-tolerance run,
+the model at every corner) are in doc/design-notes.md; they were made with the earlier buffer and string and were
+not rerun, except the residue record (`make residue`).
 
 ## Commands
 
