@@ -68,13 +68,19 @@ def test_one_binary_weight_high_gives_the_dnl_worked_by_hand():
     assert dnl[32] == pytest.approx((1 / 32.16) / ((31 + 31.16 / 32.16) / 1023) - 1, abs=1e-6)
 
 
+def linear_gain_model(k, share):
+    """The ideal converter with e(OUT) = k OUT and Ctop = share x Ctot."""
+    p = model.ideal()
+    p.error = [(0.0, 0.0), (1.0, k)]
+    p.ctop = share * p.ctot
+    return p
+
+
 @pytest.mark.parametrize("share", [1.0, 2.0])
 def test_finite_gain_term_has_its_sign(share):
     # e(OUT) = k OUT: V = V0 + s (e(VCM) - e(V)) solves to V = (V0 + s k VCM) / (1 + s k), s = Ctop / Ctot.
     k = 1e-3
-    p = model.ideal()
-    p.error = [(0.0, 0.0), (1.0, k)]
-    p.ctop = share * p.ctot
+    p = linear_gain_model(k, share)
     base = model.charge_output(p, 700)
     assert model.output(p, 700) == pytest.approx((base + share * k * p.vcm) / (1 + share * k), abs=1e-12)
     assert model.output(p, 700) < base
@@ -283,9 +289,7 @@ def test_bench_without_the_sign_off_environment_fails(tmp_path, run):
 def test_residue_takes_out_the_gain_term_with_its_sign(share):
     # e(OUT) = k OUT: r = step - s (k VCM - k BUSB) = 100 uV + s k (0.30 - 0.10)
     k = 1e-4
-    p = model.ideal()
-    p.error = [(0.0, 0.0), (1.0, k)]
-    p.ctop = share * p.ctot
+    p = linear_gain_model(k, share)
     assert model.residue(p, 100e-6, 0.30) == pytest.approx(100e-6 + share * k * 0.2, abs=1e-12)
     # the model given the residue of an update at L = 0 puts that update's level back, to within the gain term's
     # move over the step itself
