@@ -125,8 +125,10 @@ unless the row says otherwise; its figures are in the README's table of results.
        cycle in hold (design note 19): one msb sweep alone at tt 407 s, against 741 s with 5 ns clock
        edges and 1286 s before any change, on one machine; 183 s on the machine of the closing CI
        run (60.3 CPU-minutes for ``make test`` with set-up; 84.5 on another machine the day before);
-       the loop bench solves with KLU (design note 20). On a machine as slow as the 407 s one, the
-       whole run would exceed 90 CPU-minutes (README, simulation cost).
+       the loop bench solves with KLU (design note 20). With the array's wire resistance every bench
+       solves with KLU (design note 28): 78.3 CPU-minutes for ``make test`` in the closing run. On a
+       machine as slow as the 407 s one, the whole run would exceed 90 CPU-minutes (README,
+       simulation cost).
      - ``make test`` CPU time recorded in the README; msb sweep alone timed; R11 rerun with the
        present settings (``make halved``).
    * - D3

@@ -79,7 +79,7 @@ resistance and capacitance, with every other block as transistors on the schemat
 | msb_dnl_extracted (the array's own configuration) | <= 0.5 LSB | 0.056 LSB (slow_cold) | tt 0.050, fast_hot 0.029 | msb | extracted array | met |
 | string_taps: the string alone, largest tap error from its wiring (project's own) | <= 0.1 LSB | 0.014 LSB (fast_hot, tap 31) | tt 0.013, slow_cold 0.012 | taps | extracted array | met |
 | settle: full-scale rise to 0.5 LSB, 2 pF | <= 2 us | 1.452 us (slow_cold) | tt 1.328, fast_hot 1.173; recovery at a falling code 0.55 to 0.77 | settle | extracted array | met |
-| offset after auto-zero, mean +/- 3 sigma, 40 seeds, 1.08 V | +/-0.5 mV | 0.107 mV (tt) | slow_cold 0.083 | offset | extracted array | met |
+| offset after auto-zero, mean +/- 3 sigma, 40 seeds, 1.08 V | +/-0.5 mV | 0.107 mV (tt) | slow_cold 0.079 | offset | extracted array | met |
 | wake: PD release to 0.5 LSB | <= 10 us | 6.42 us (slow_cold) | tt 6.31, fast_hot 6.16 | wake | extracted array | met |
 | phase_margin, worst of the AZ loop at M = 0, 16, 31 and the hold loop | >= 55 deg | 64.3 deg (fast_hot, M = 0) | tt 67.8, slow_cold 69.2; hold loop 81.6 to 98.0; GBW 1.28 to 1.61 MHz; A(0.10 V) 74.7 to 82.2 dB | loop | extracted array | met |
 | supply_active, AVDD, tt | <= 50 uA | 44.3 uA | tt (45.7 at fast_hot, no row) | supply | extracted array | met |
@@ -117,13 +117,13 @@ The offset row's figure is the bench's OUT - BUSB at code 512 (the buffer's resi
 the function bench's own offset at code 0 is 0.44 to 0.63 mV and its gain error -0.27 to -0.34 % (same run). The
 signoff command labels the whole-circuit rows "met on the schematic" because four of the five analog blocks are
 undrawn; its own table of values names the array's rows "layout". The five planted faults are caught: the AZ clamp
-that never closes fails function_tt (INL 756 LSB; design note 29), VREFH strapped to the wrong string unit fails LVS,
-the string's turn drawn as a 0.2 um Metal2 line round the east dummies fails string_taps (0.18 to 0.22 LSB), a
-one-flop CODE synchroniser fails the logic bench (55 failures), and a string unit drawn at the wrong width, in the
-schematic and the layout alike, fails the model's yield row. Records made outside CI (crossings of the supply,
-process and temperature ranges, three mismatch draws of the msb bench, a 20 ns PD pulse, the halved-tolerance run,
-the model at every corner) are in doc/design-notes.md; they were made with the earlier buffer and string and were
-not rerun, except the residue record (`make residue`).
+that never closes fails function_tt (INL 647 LSB; design note 29), VREFH strapped to the wrong string unit fails LVS,
+the string's turn drawn as a 0.2 um Metal2 line round the east dummies fails string_taps (0.18 to 0.22 LSB), a one-
+flop CODE synchroniser fails the logic bench (55 failures), and a string unit drawn at the wrong width, in the
+schematic and the layout alike, fails the model's yield row (0 of 40 draws, INL 3.03 to 3.35 LSB). Records made
+outside CI (crossings of the supply, process and temperature ranges, three mismatch draws of the msb bench, a 20 ns PD
+pulse, the halved-tolerance run, the model at every corner) are in doc/design-notes.md; they were made with the
+earlier buffer and string and were not rerun, except the residue record (`make residue`).
 
 ## Commands
 
@@ -137,15 +137,15 @@ every corner:
 
     make test
 
-Other targets: `make probe` (10 us of the whole circuit at tt, timed), `make plot` (the datasheet's plots in doc/:
-one update at tt, the buffer's loops, the model's INL and DNL and the MSB-boundary steps against the model at
-slow_cold), `make layout-plot` (doc/gemsa_array.png), `make gmid` (the gm/ID tables). Records outside CI, each in
-build/records/: `make crossings` (the shortest bench of each block at eight crossings of the supply, process and
-temperature ranges), `make mismatch` (the msb bench on three fixed draws at slow_cold), `make pdpulse` (a 20 ns PD
-pulse in hold), `make tapron` (the end taps' switch resistance at slow_cold, with and without a PMOS half), `make
-residue` (the auto-zero residue at M = 0, 16 and 31 at each corner), `make halved` (the msb bench at tt with every
-tolerance halved) and `make model-corners` (the error model at every corner and crossing, 40 draws each). One bench at one corner while
-working: `signoff sim signoff/gemsa.toml BENCH --corner tt`.
+Other targets: `make probe` (10 us of the whole circuit at tt, timed), `make plot` (the datasheet's plots in doc/: one
+update at tt, the buffer's loops, the model's INL and DNL and the MSB-boundary steps against the model at slow_cold),
+`make layout-plot` (doc/gemsa_array.png), `make gmid` (the gm/ID tables). Records outside CI, each in build/records/:
+`make crossings` (the shortest bench of each block at eight crossings of the supply, process and temperature ranges),
+`make mismatch` (the msb bench on three fixed draws at slow_cold), `make pdpulse` (a 20 ns PD pulse in hold), `make
+tapron` (the end taps' switch resistance at slow_cold, with and without a PMOS half), `make residue` (the auto-zero
+residue at M = 0, 16 and 31 at each corner), `make halved` (the msb bench at tt with every tolerance halved) and `make
+model-corners` (the error model at every corner and crossing, 40 draws each). One bench at one corner while working:
+`signoff sim signoff/gemsa.toml BENCH --corner tt`.
 
 ## Tools it needs
 
@@ -168,40 +168,36 @@ kit is missing.
 ## Simulation cost and CI time
 
 The closing CI run (.ci/run on a clean clone with an empty HOME, on an 8-core machine, `make test` at its default of
-at most four simulations at once) used 60.3 CPU-minutes of user time (3,619 s, plus 56 s of system time) from set-up
-to the verdict, set-up, build and pytest included, and took 19 minutes 3 s of wall time. A clean-clone run of the same
-circuit and benches on another 8-core machine of this kind, the day before, used 84.5 CPU-minutes (5,070 s, plus 64 s
-of system time) in 26 minutes 35 s, with every figure the same: the cost follows the machine's speed. Both are within
-the 90 CPU-minute budget, the second with 6 % to spare. One msb sweep alone at tt (`signoff sim signoff/gemsa.toml msb
---corner tt`) took 183 s (183 s user) on the machine of the closing run; four of them at once took 176 to 178 s each
-and two at once 178 and 181 s, so on that machine runs beside each other did not slow each other down, but one
-machine's speed moves from run to run: a later sign-off run there (a scratch copy) took 66 s for the flow bench, which
-runs no ngspice, against 82 s in the closing run. Earlier machines of this kind took 143 s and 407 s for the same
-sweep (design note 19); the earlier whole runs took 42.8 CPU-minutes on the first and 85.0 on the second, with fewer
-benches. Scaled to a machine as slow as the second, the closing run would take about 94 CPU-minutes by the whole runs'
-ratio (85.0 against 54.8 for the first machine's run scaled to this one by 183/143) and about 134 by the msb sweeps'
-ratio (407/183): over the budget either way. That was not run. Most of the cost is fixed by the specification's
-counts: nine whole-circuit sweeps of 324 us (the msb bench at three corners in each of the two configurations, and the
-agree bench's three draws) and 80 offset runs.
+at most four simulations at once) used 78.3 CPU-minutes of user time (4,695 s, plus 68 s of system time) from set-up
+to the verdict, set-up, build and pytest included, and took 25 minutes 40 s of wall time. That is within the 90
+CPU-minute budget with 13 % to spare. The run before this change, with the array extracted with capacitance only, used
+60.3 CPU-minutes on a machine of this kind; wire resistance adds about 520 resistors and 1,000 capacitors to every
+whole-circuit run, which KLU (design note 28) only partly pays back. The cost follows the machine's speed: earlier
+machines of this kind ran one msb sweep in 143 s and 407 s where the machine of that run took 183 s (design note 19),
+and the same circuit and benches cost 60.3 and 84.5 CPU-minutes on two machines a day apart. On a machine as slow as
+the slowest of those, this run would exceed the budget, about 121 CPU-minutes by the whole runs' ratio and 174 by the
+msb sweeps'. That was not run. Most of the cost is fixed by the specification's counts: nine whole-circuit sweeps of
+324 us (the msb bench at three corners in each of the two configurations, and the agree bench's three draws) and 80
+offset runs.
 
 Each bench's cost in the closing run, wall seconds per run from the run folders' file times (run.sp, or the command's
-log opened, to the log closed); each run is one thread, so its wall time is close to its CPU time (the msb sweeps
-above: 176 to 183 s user against 177 to 183 s wall):
+log opened, to the log closed); each run is one thread, so its wall time is close to its CPU time:
 
 | bench | simulated | runs | seconds a run | seconds per simulated us |
 |---|---|---|---|---|
-| msb | 324.1 us | 3 corners, twice (signoff/gemsa.toml and signoff/gemsa_array.toml) | 182 to 199 | 0.56 to 0.61 |
-| agree (the msb sweep with a mismatch draw, and the model's block runs) | 324.1 us | 3 draws at slow_cold | 200 to 201 | - |
-| function | 64.1 us | 3 | 36 to 39 | 0.56 to 0.60 |
-| offset | 9.1 us | 2 corners x 40 draws | 5.3 mean (4.3 to 6.5) | 0.58 |
-| model (block runs and 1024 codes) | - | 40 draws at slow_cold, and 40 more with the planted string fault | 5.9 mean (4.1 to 29.7) | - |
-| droop | 221.1 us | fast_hot, and once more with the planted clamp fault | 87 and 82 | 0.40 and 0.37 |
-| supply | 70.1 us | tt, fast_hot | 28 and 29 | 0.40 and 0.42 |
-| wake | 41.1 us | 3 | 15 to 19 | 0.36 to 0.45 |
-| settle | 25.1 us | 3 | 12 to 15 | 0.49 to 0.61 |
-| loop (.op, .ac; five loops, each a copy of the whole DAC) | - | 3 | 81 to 116 | - |
-| noise (.noise) | - | 3 | 59 to 74 | - |
-| flow (the sequencer through OpenROAD) | - | 1 | 83 | - |
+| msb | 324.1 us | 3 corners, twice (signoff/gemsa.toml and signoff/gemsa_array.toml) | 213 to 254 | 0.66 to 0.78 |
+| agree (the msb sweep with a mismatch draw, and the model's block runs) | 324.1 us | 3 draws at slow_cold | 248 to 259 | - |
+| function | 64.1 us | 3, and once more with the planted clamp fault (51 s) | 41 to 46 | 0.64 to 0.72 |
+| offset | 9.1 us | 2 corners x 40 draws | 6.7 mean (5 to 11) | 0.74 |
+| model (block runs and 1024 codes) | - | 40 draws at slow_cold, and 40 more with the planted string fault (320 s in all) | 7.4 mean (5 to 47) | - |
+| droop | 221.1 us | fast_hot | 108 | 0.49 |
+| supply | 70.1 us | tt, fast_hot | 34 and 39 | 0.49 and 0.56 |
+| wake | 41.1 us | 3 | 19 to 28 | 0.46 to 0.68 |
+| settle | 25.1 us | 3 | 16 to 17 | 0.64 to 0.68 |
+| loop (.op, .ac; five loops, each a copy of the whole DAC) | - | 3 | 103 to 168 | - |
+| noise (.noise) | - | 3 | 118 to 144 | - |
+| taps (the string alone, DC) | - | 3, and 3 more with the planted joint fault | under 1 | - |
+| flow (the sequencer through OpenROAD) | - | 1 | 76 | - |
 
 Review finding D2 asked for at most 10 minutes for one msb sweep alone; on the slowest machine above it took 1286 s
 before the changes to the steps, tolerances and bench clock of design note 19. The halved-tolerance check of those

@@ -600,7 +600,8 @@ Each design failure met while building the circuit, with its cause and its fix.
 29. **The planted clamp fault slipped under the droop row.** With the buffer of note 30 the fault (the AZ T-switch's
     clamp never closes) reads 0.233 LSB/ms on the droop bench at fast_hot, under the row's 0.5, where the earlier
     buffer read 0.869. Its held output lands at 77.7 mV instead of 50.2 mV, so TOP sits 22 mV from MID instead of
-    49 mV and leaks less. The same fault moves the function bench at tt to INL 756 LSB (gain error -99.99 %). Fix:
+    49 mV and leaks less. The same fault moves the function bench at tt to INL 756 LSB (gain error -99.99 %; 647 LSB
+    with the final pair of note 30, in the CI run). Fix:
     the fault entry aims at function_tt; the buffer was not shaped to make the fault show.
 30. **Margin before the buffer is drawn.** The closing run of the specification left 3.7 % on noise (67.4 uV),
     5.4 % on AVDD current (47.3 uA) and 12 % on phase margin (61.6 deg). The project's goals ask for 59.5 uV, 45 uA,
@@ -704,11 +705,11 @@ Each design failure met while building the circuit, with its cause and its fix.
     each other the runs slow each other down (msb bench at tt 532 s in that run, 414 s alone; an offset draw about
     15 s against 10.6 s). Fix: `make test` runs at most four simulations at once. The closing run's figures are in
     the README.
-20. **The loop bench took about 4.4 CPU-minutes a corner** once it carried five copies of the whole DAC with the real
-    string, tap selector and extracted array (loop bench at tt, slow_cold and fast_hot: 796 s of user time). Its
-    matrix is large and sparse. Fix: the deck solves with KLU, 168 s instead of 267 s at tt with every figure equal to
-    eight digits. (The noise bench keeps the default solver: KLU breaks .noise in this ngspice.) Since note 28 every bench
-    solves with KLU, set once in the configurations.
+20. **The loop bench took about 4.4 CPU-minutes a corner** once it carried five copies of the whole DAC with the
+    real string, tap selector and extracted array (loop bench at tt, slow_cold and fast_hot: 796 s of user time).
+    Its matrix is large and sparse. Fix: the deck solves with KLU, 168 s instead of 267 s at tt with every figure
+    equal to eight digits. (The noise bench keeps the default solver: KLU breaks .noise in this ngspice.) Since note
+    28 every bench solves with KLU, set once in the configurations.
 
 ### Unit array layout
 
