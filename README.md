@@ -170,7 +170,9 @@ kit is missing.
 The closing CI run (.ci/run on a clean clone with an empty HOME, on an 8-core machine, `make test` at its default of
 at most four simulations at once) used 78.3 CPU-minutes of user time (4,695 s, plus 68 s of system time) from set-up
 to the verdict, set-up, build and pytest included, and took 25 minutes 40 s of wall time. That is within the 90
-CPU-minute budget with 13 % to spare. The run before this change, with the array extracted with capacitance only, used
+CPU-minute budget with 13 % to spare. A last clean-clone run on the commit that carries these documents, with no
+change to a circuit, bench or configuration, gave the same verdicts and figures at 81.1 CPU-minutes (4,865 s user) in
+26 minutes 19 s. The run before this change, with the array extracted with capacitance only, used
 60.3 CPU-minutes on a machine of this kind; wire resistance adds about 520 resistors and 1,000 capacitors to every
 whole-circuit run, which KLU (design note 28) only partly pays back. The cost follows the machine's speed: earlier
 machines of this kind ran one msb sweep in 143 s and 407 s where the machine of that run took 183 s (design note 19),
