@@ -11,7 +11,7 @@ VIA = 0.19
 
 # String as a serpentine of two rows, so that every series joint is a short strap between neighbouring heads.
 # Units 0 to 15 run east along the upper row, the turn drops to the lower row, and units 16 to 31 run back west.
-# Both references therefore leave at the west end, and a linear gradient along the rows cancels at tap 32.
+# Both references leave at the west end; a gradient along the rows bows the taps a quarter as much as one row.
 UNITS = 32
 ROW_UNITS = 16
 RESISTOR_PITCH = 8.0
