@@ -1,6 +1,8 @@
 """Writes the array's two device cells from the kit's PCells (KLayout, library SG13_dev) to one GDS."""
 import os
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
 
@@ -16,7 +18,15 @@ def main(path):
         sys.exit(f"Error: KLAYOUT_PATH must be {kit}")
     sys.path.append(os.path.join(kit, "python"))
     sys.path.append(os.path.join(kit, "python", "pycell4klayout-api", "source", "python"))
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    # The kit's library writes each preprocessed PCell module to <tmp>/<name>_pre.py and deletes it after the
+    # import; two builds at once (the sign-off's fault copies) delete each other's file. A private folder serves.
+    private = tempfile.mkdtemp(prefix="gemsa-pcells-")
+    tempfile.tempdir = private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    finally:
+        tempfile.tempdir = None
+        shutil.rmtree(private, ignore_errors=True)
 
     layout = db.Layout()
     layout.technology_name = "sg13g2"
