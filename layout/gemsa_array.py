@@ -3,11 +3,13 @@ import sys
 
 import gdstk
 
-ACTIV, CONT, PSD = (1, 0), (6, 0), (14, 0)
-METAL1, VIA1, METAL2, VIA2, METAL3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
-VIA3, METAL4, VIA4, METAL5 = (49, 0), (50, 0), (66, 0), (67, 0)
-TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
-VIA = 0.19
+from draw import METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPVIA1, VIA, VIA1, VIA2, VIA3, VIA4
+from draw import port, rect, substrate_tie, vias
+
+DEVICES = {
+    "gemsa_rppd": ("rppd", {"w": "6u", "l": "23u", "b": "0"}),
+    "gemsa_cmim": ("cmim", {"w": "12.86u", "l": "12.86u"}),
+}
 
 # String as a serpentine of two rows, so that every series joint is a short strap between neighbouring heads.
 # Units 0 to 15 run east along the upper row, the turn drops to the lower row, and units 16 to 31 run back west.
@@ -82,43 +84,6 @@ def capacitor(i, j):
     if {i, j} & {1, 4}:
         return "B3"
     return {(2, 2): "B1", (3, 3): "B1", (2, 3): "B0", (3, 2): "BT"}[(i, j)]
-
-
-def rect(cell, layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)), layer=layer[0], datatype=layer[1]))
-
-
-def vias(cell, layer, x0, y0, x1, y1, pitch=0.5, size=VIA):
-    """Fills a box with vias at the given pitch, centred in it."""
-    columns = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
-    rows = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
-    left = (x0 + x1 - (columns - 1) * pitch - size) / 2
-    bottom = (y0 + y1 - (rows - 1) * pitch - size) / 2
-    for c in range(columns):
-        for r in range(rows):
-            rect(cell, layer, left + c * pitch, bottom + r * pitch, left + c * pitch + size, bottom + r * pitch + size)
-
-
-def port(cell, layer, name, x0, y0, x1, y1):
-    rect(cell, layer, x0, y0, x1, y1)
-    rect(cell, (layer[0], 2), x0, y0, x1, y1)
-    cell.add(gdstk.Label(name, ((x0 + x1) / 2, (y0 + y1) / 2), layer=layer[0], texttype=25))
-
-
-def substrate_tie(cell, x0, y0, x1, y1, keep_out=0.0):
-    """A ptap strip on VSS: pSD over Activ, a row of contacts, Metal1 over all."""
-    rect(cell, PSD, x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
-    rect(cell, ACTIV, x0, y0, x1, y1)
-    rect(cell, METAL1, x0 - 0.05, y0 - 0.05, x1 + 0.05, y1 + 0.05)
-    horizontal = x1 - x0 > y1 - y0
-    length = (x1 - x0 if horizontal else y1 - y0) - 2 * keep_out
-    count = int((length - 0.16) / 0.5) + 1
-    for n in range(count):
-        at = (x0 if horizontal else y0) + keep_out + (length - (count - 1) * 0.5 - 0.16) / 2 + n * 0.5
-        if horizontal:
-            rect(cell, CONT, at, (y0 + y1) / 2 - 0.08, at + 0.16, (y0 + y1) / 2 + 0.08)
-        else:
-            rect(cell, CONT, (x0 + x1) / 2 - 0.08, at, (x0 + x1) / 2 + 0.08, at + 0.16)
 
 
 def strap(cell, x0, y0, x1, y1):
@@ -282,8 +247,8 @@ def ring(top):
     port(top, METAL1, "VSS", RING - half, RING - half, RING + half, RING + half + 2.0)
 
 
-def main(units_path, out_path):
-    units = gdstk.read_gds(units_path)
+def main(devices_path, out_path):
+    units = gdstk.read_gds(devices_path)
     cells = {cell.name: cell for cell in units.cells}
     rppd, cmim = cells["gemsa_rppd"], cells["gemsa_cmim"]
     top = gdstk.Cell("gemsa_array")

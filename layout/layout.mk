@@ -1,20 +1,23 @@
-# Unit array layout, the kit's PCells from KLayout and the array around them from gdstk
+# Block layouts: the kit's PCells from KLayout (layout/pcells.py reads each script's DEVICES table), the block
+# around them from gdstk
 
 PYTHON     ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 LAYOUT_DIR := build/layout
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+BLOCKS     := gemsa_array
 
 .PHONY: layout layout-plot
+.SECONDARY: $(BLOCKS:%=$(LAYOUT_DIR)/%_devices.gds)
 
-layout: $(LAYOUT_DIR)/gemsa_array.gds
+layout: $(BLOCKS:%=$(LAYOUT_DIR)/%.gds)
 
-$(LAYOUT_DIR)/gemsa_units.gds: layout/pcells.py
+$(LAYOUT_DIR)/%_devices.gds: layout/%.py layout/pcells.py
 	@mkdir -p $(LAYOUT_DIR)
-	KLAYOUT_PATH=$(KIT_KLAYOUT) $(PYTHON_EXE) layout/pcells.py $@
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(PYTHON_EXE) layout/pcells.py $< $@
 
-$(LAYOUT_DIR)/gemsa_array.gds: layout/gemsa_array.py $(LAYOUT_DIR)/gemsa_units.gds
-	$(PYTHON) layout/gemsa_array.py $(LAYOUT_DIR)/gemsa_units.gds $@
+$(LAYOUT_DIR)/%.gds: layout/%.py layout/draw.py $(LAYOUT_DIR)/%_devices.gds
+	$(PYTHON) $< $(LAYOUT_DIR)/$*_devices.gds $@
 
-layout-plot: $(LAYOUT_DIR)/gemsa_array.gds
-	$(PYTHON_EXE) tools/plot_layout.py $< doc/gemsa_array.png
+layout-plot: $(BLOCKS:%=$(LAYOUT_DIR)/%.gds)
+	for block in $(BLOCKS); do $(PYTHON_EXE) tools/plot_layout.py $(LAYOUT_DIR)/$$block.gds doc/$$block.png || exit 1; done

@@ -1,4 +1,9 @@
-"""Writes the array's two device cells from the kit's PCells (KLayout, library SG13_dev) to one GDS."""
+"""Writes a block's device cells from the kit's PCells (KLayout, library SG13_dev) to one GDS.
+
+The block's layout script names them in a DEVICES table, {cell name: (PCell, parameters)}, read here without
+importing the script (gdstk is not in the kit's Python).
+"""
+import ast
 import os
 import shutil
 import sys
@@ -6,13 +11,22 @@ import tempfile
 
 import klayout.db as db
 
-UNITS = {
-    "gemsa_rppd": ("rppd", {"w": "6u", "l": "23u", "b": "0"}),
-    "gemsa_cmim": ("cmim", {"w": "12.86u", "l": "12.86u"}),
-}
+
+def devices(script):
+    """The DEVICES table of a layout script."""
+    with open(script) as source:
+        tree = ast.parse(source.read(), script)
+    for node in tree.body:
+        if isinstance(node, ast.Assign) and any(getattr(t, "id", None) == "DEVICES" for t in node.targets):
+            table = ast.literal_eval(node.value)
+            if not table:
+                break
+            return table
+    sys.exit(f"Error: {script} has no DEVICES table")
 
 
-def main(path):
+def main(script, path):
+    table = devices(script)
     kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
     if os.path.realpath(os.environ.get("KLAYOUT_PATH", "")) != os.path.realpath(kit):
         sys.exit(f"Error: KLAYOUT_PATH must be {kit}")
@@ -30,7 +44,7 @@ def main(path):
 
     layout = db.Layout()
     layout.technology_name = "sg13g2"
-    for name, (pcell, parameters) in UNITS.items():
+    for name, (pcell, parameters) in table.items():
         variant = layout.create_cell(pcell, "SG13_dev", parameters)
         if variant is None or variant.bbox().empty():
             sys.exit(f"Error: the kit's {pcell} PCell drew nothing for {parameters}")
@@ -42,4 +56,6 @@ def main(path):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1])
+    if len(sys.argv) != 3:
+        sys.exit("usage: pcells.py LAYOUT_SCRIPT OUT.gds")
+    main(*sys.argv[1:3])
