@@ -33,51 +33,48 @@ VDVDD dvdd 0 {dvdd}
 * Ctot in pF at this corner's capacitance per area, as in the droop bench
 VCTOT ctot_pf 0 {32*(cap_carea*12.86*12.86 + 40e-18*4*12.86)*1e12}
 
-* References of each copy
-VRL0 rl0 0 dc {vrefl} ac 1
-VRH0 rh0 0 {vrefh}
-VRL16 rl16 0 dc {vrefl} ac 1
-VRH16 rh16 0 {vrefh}
-VRL31 rl31 0 dc {vrefl} ac 1
-VRH31 rh31 0 {vrefh}
+* One loop at a time, chosen by phase (0 auto-zero at MSB code msb_az, 1 hold), each run after alterparam and
+* reset: the copies share no node, and one at a time solves a quarter of the matrix.
+.param phase=0 msb_az=0 upper_az=0
+.if (phase == 0)
+VRL rl 0 dc {vrefl} ac 1
+VRH rh 0 {vrefh}
+XAZ rl rh avdd dvdd 0 azphase msb={msb_az} upper={upper_az}
+.else
 VRLH rlh 0 dc {vrefl} ac 1
 VRHH rhh 0 {vrefh}
-
-XAZ0 rl0 rh0 avdd dvdd 0 azphase msb=0 upper=0
-XAZ16 rl16 rh16 avdd dvdd 0 azphase msb=16 upper=0
-XAZ31 rl31 rh31 avdd dvdd 0 azphase msb=31 upper=1
 XH out_h busb_h vrefl_h rlh rhh avdd dvdd 0 holdphase msb=16
+.endif
 
 .control
 set num_threads=1
-op
-let op_check_mv = (v(out_h) - v(busb_h)) * 1000
-print op_check_mv
-* OUT - BUSB is the buffer's raw offset, a few mV, in the hold state and 100 mV or more out of it.
-if abs(op_check_mv) > 20
-  echo "Error: the hold loop's operating point is not the hold state (OUT - BUSB above 20 mV)"
-end
 
 * Auto-zero loops, 1 Hz to 100 GHz. The current that AZ brings onto TOP, over j 2 pi f Ctot, is the frozen charge
 * as an output voltage, and integ sums its square over the sweep (each sweep's spectra are the plot noise1, noise3
 * or noise5). A vector lives in its analysis's plot, so each figure goes on as a variable.
+op
 let ctot = v(ctot_pf) * 1e-12
 set ctot = "$&ctot"
-noise v(xaz0.xd.topsw, xaz0.top) VRL0 dec 20 1 100g
+noise v(xaz.xd.topsw, xaz.top) VRL dec 20 1 100g
 setplot noise1
 let frozen = onoise_spectrum / (2 * pi * frequency * $ctot)
 let power = integ(frozen * frozen)
 let vn_frozen_m0_uv = sqrt(power[length(power) - 1]) * 1e6
 print vn_frozen_m0_uv
 set vn_m0 = "$&vn_frozen_m0_uv"
-noise v(xaz16.xd.topsw, xaz16.top) VRL16 dec 20 1 100g
+alterparam msb_az=16
+reset
+noise v(xaz.xd.topsw, xaz.top) VRL dec 20 1 100g
 setplot noise3
 let frozen = onoise_spectrum / (2 * pi * frequency * $ctot)
 let power = integ(frozen * frozen)
 let vn_frozen_m16_uv = sqrt(power[length(power) - 1]) * 1e6
 print vn_frozen_m16_uv
 set vn_m16 = "$&vn_frozen_m16_uv"
-noise v(xaz31.xd.topsw, xaz31.top) VRL31 dec 20 1 100g
+alterparam msb_az=31
+alterparam upper_az=1
+reset
+noise v(xaz.xd.topsw, xaz.top) VRL dec 20 1 100g
 setplot noise5
 let frozen = onoise_spectrum / (2 * pi * frequency * $ctot)
 let power = integ(frozen * frozen)
@@ -93,6 +90,15 @@ print vn_frozen_uv
 set vn_frozen = "$&vn_frozen_uv"
 
 * Hold loop, 10 Hz to 100 MHz
+alterparam phase=1
+reset
+op
+let op_check_mv = (v(out_h) - v(busb_h)) * 1000
+print op_check_mv
+* OUT - BUSB is the buffer's raw offset, a few mV, in the hold state and 100 mV or more out of it.
+if abs(op_check_mv) > 20
+  echo "Error: the hold loop's operating point is not the hold state (OUT - BUSB above 20 mV)"
+end
 noise v(out_h) VRLH dec 20 10 100meg
 let vn_hold_uv = onoise_total * 1e6
 let vn_uv = sqrt($vn_frozen^2 + vn_hold_uv^2)
