@@ -23,25 +23,22 @@ XD INN TOP OUT VREFL BUSB BT B0 B1 B2 B3 B4 RL RH AVDD DVDD VSS dacphase msb={ms
 VAVDD AVDD 0 {vdd}
 VDVDD DVDD 0 {dvdd}
 
-* Auto-zero loops at M = 0, 16 and 31, broken at INN
-XAZ0 INN0 TOP0 OUT0 AVDD DVDD 0 dacloop msb=0 upper=0 hold=0
-VI0 INN0 TOP0 dc 0 ac 1
-II0 0 INN0 dc 0 ac 0
-XAZ16 INN16 TOP16 OUT16 AVDD DVDD 0 dacloop msb=16 upper=0 hold=0
-VI16 INN16 TOP16 dc 0 ac 1
-II16 0 INN16 dc 0 ac 0
-XAZ31 INN31 TOP31 OUT31 AVDD DVDD 0 dacloop msb=31 upper=1 hold=0
-VI31 INN31 TOP31 dc 0 ac 1
-II31 0 INN31 dc 0 ac 0
-
-* Hold loop at M = 16, broken at INN
+* One loop at a time, chosen by kind (0 auto-zero at MSB code msb_az, 1 hold at M = 16, 2 the open loop), each run
+* after alterparam and reset: the loops share no node, and one at a time solves a fifth of the matrix.
+.param kind=0 msb_az=0 upper_az=0
+.if (kind == 0)
+* Auto-zero loop, broken at INN
+XAZ INNA TOPA OUTA AVDD DVDD 0 dacloop msb={msb_az} upper={upper_az} hold=0
+VIA INNA TOPA dc 0 ac 1
+IIA 0 INNA dc 0 ac 0
+.elseif (kind == 1)
+* Hold loop, broken at INN; Vq for the array's charge through 1 Gohm to TOP, a bench-only DC path
 XH INNH TOPH OUTH AVDD DVDD 0 dacloop msb=16 upper=0 hold=1
 VIH INNH TOPH dc 0 ac 1
 IIH 0 INNH dc 0 ac 0
-* Bench-only DC path, Vq for the array's charge through 1 Gohm to TOP
 VQH OUTH OQH dc {vq}
 RQH OQH TOPH 1G
-
+.else
 * Open-loop gain
 VRLO RLO 0 {vrefl}
 RRLO RLO VCMO 50
@@ -56,69 +53,104 @@ LBO FBO INNO 1e9
 CBO INNO ACO 1
 VACO ACO 0 dc 0 ac 1
 CLO OUTO 0 2.03p
+.endif
 
 .control
 set num_threads=1
 let nerr = 0
 
-* Hold and open loop at OUT = 0.10 V
+* Auto-zero loops at M = 0, 16 and 31, OUT at VREFL: voltage then current injection
 op
-set pop1 = $curplot
-let opc_0 = abs(v(out0) - v(xaz0.vrefl))
-let opc_16 = abs(v(out16) - v(xaz16.vrefl))
-let opc_31 = abs(v(out31) - v(xaz31.vrefl))
-let opc_h1 = abs(v(outh) - v(xh.vrefl))
+set pop_0 = $curplot
+let opc = abs(v(outa) - v(xaz.vrefl))
 ac dec 20 0.1 1g
-set pac1 = $curplot
-let tv_0 = -v(top0)/v(inn0)
-let tv_16 = -v(top16)/v(inn16)
-let tv_31 = -v(top31)/v(inn31)
-let tv_h1 = -v(toph)/v(innh)
-let a0_1 = mag(v(outo)/v(inno))
-alter vi0 ac = 0
-alter ii0 ac = 1
-alter vi16 ac = 0
-alter ii16 ac = 1
-alter vi31 ac = 0
-alter ii31 ac = 1
+let tv = -v(topa)/v(inna)
+set pv_0 = $curplot
+alter via ac = 0
+alter iia ac = 1
+ac dec 20 0.1 1g
+let t_0 = 1/(1/(1+{$pv_0}.tv) + 1/(1+i(via)/(1-i(via)))) - 1
+set pt_0 = $curplot
+
+alterparam msb_az=16
+reset
+op
+set pop_16 = $curplot
+let opc = abs(v(outa) - v(xaz.vrefl))
+ac dec 20 0.1 1g
+let tv = -v(topa)/v(inna)
+set pv_16 = $curplot
+alter via ac = 0
+alter iia ac = 1
+ac dec 20 0.1 1g
+let t_16 = 1/(1/(1+{$pv_16}.tv) + 1/(1+i(via)/(1-i(via)))) - 1
+set pt_16 = $curplot
+
+alterparam msb_az=31
+alterparam upper_az=1
+reset
+op
+set pop_31 = $curplot
+let opc = abs(v(outa) - v(xaz.vrefl))
+ac dec 20 0.1 1g
+let tv = -v(topa)/v(inna)
+set pv_31 = $curplot
+alter via ac = 0
+alter iia ac = 1
+ac dec 20 0.1 1g
+let t_31 = 1/(1/(1+{$pv_31}.tv) + 1/(1+i(via)/(1-i(via)))) - 1
+set pt_31 = $curplot
+
+* Hold loop at OUT = 0.10 V, then at 0.35 V
+alterparam kind=1
+reset
+op
+set pop_h1 = $curplot
+let opc = abs(v(outh) - v(xh.vrefl))
+ac dec 20 0.1 1g
+let tv = -v(toph)/v(innh)
+set pv_h1 = $curplot
 alter vih ac = 0
 alter iih ac = 1
 ac dec 20 0.1 1g
-set pac2 = $curplot
-let t_0 = 1/(1/(1+{$pac1}.tv_0) + 1/(1+i(vi0)/(1-i(vi0)))) - 1
-let t_16 = 1/(1/(1+{$pac1}.tv_16) + 1/(1+i(vi16)/(1-i(vi16)))) - 1
-let t_31 = 1/(1/(1+{$pac1}.tv_31) + 1/(1+i(vi31)/(1-i(vi31)))) - 1
-let t_h1 = 1/(1/(1+{$pac1}.tv_h1) + 1/(1+i(vih)/(1-i(vih)))) - 1
-
-* Hold at OUT = 0.35 V, open loop at 0.225 V
+let t_h1 = 1/(1/(1+{$pv_h1}.tv) + 1/(1+i(vih)/(1-i(vih)))) - 1
+set pt_h1 = $curplot
 alter vqh dc = 0.25
-alter vsho dc = 0.125
 alter vih ac = 1
 alter iih ac = 0
 op
-set pop2 = $curplot
-let opc_h2 = abs(v(outh) - v(xh.vrefl) - 0.25)
+set pop_h2 = $curplot
+let opc = abs(v(outh) - v(xh.vrefl) - 0.25)
 ac dec 20 0.1 1g
-set pac3 = $curplot
-let tv_h2 = -v(toph)/v(innh)
-let a0_2 = mag(v(outo)/v(inno))
+let tv = -v(toph)/v(innh)
+set pv_h2 = $curplot
 alter vih ac = 0
 alter iih ac = 1
 ac dec 20 0.1 1g
-set pac4 = $curplot
-let t_h2 = 1/(1/(1+{$pac3}.tv_h2) + 1/(1+i(vih)/(1-i(vih)))) - 1
+let t_h2 = 1/(1/(1+{$pv_h2}.tv) + 1/(1+i(vih)/(1-i(vih)))) - 1
+set pt_h2 = $curplot
 
-* Open loop at OUT = 0.35 V
+* Open loop at OUT = 0.10, 0.225 and 0.35 V
+alterparam kind=2
+reset
+ac dec 20 0.1 1g
+let a0 = mag(v(outo)/v(inno))
+set pa_1 = $curplot
+alter vsho dc = 0.125
+ac dec 20 0.1 1g
+let a0 = mag(v(outo)/v(inno))
+set pa_2 = $curplot
 alter vsho dc = 0.25
 ac dec 20 0.1 1g
-let a0_3 = mag(v(outo)/v(inno))
+let a0 = mag(v(outo)/v(inno))
+set pa_3 = $curplot
 
 * Unity-gain crossings and phase margins
-let t_0 = {$pac2}.t_0
-let t_16 = {$pac2}.t_16
-let t_31 = {$pac2}.t_31
-let t_h1 = {$pac2}.t_h1
-let t_h2 = {$pac4}.t_h2
+let t_0 = {$pt_0}.t_0
+let t_16 = {$pt_16}.t_16
+let t_31 = {$pt_31}.t_31
+let t_h1 = {$pt_h1}.t_h1
+let t_h2 = {$pt_h2}.t_h2
 let fr = real(frequency)
 let ugf = vector(5)*0 - 1
 let pmv = vector(5)*0 - 1000
@@ -184,9 +216,9 @@ end
 
 * Open-loop DC gain at 0.1 Hz
 let a0v = vector(3)
-let a0v[0] = {$pac1}.a0_1[0]
-let a0v[1] = {$pac3}.a0_2[0]
-let a0v[2] = a0_3[0]
+let a0v[0] = {$pa_1}.a0[0]
+let a0v[1] = {$pa_2}.a0[0]
+let a0v[2] = {$pa_3}.a0[0]
 if a0v[0] > 1 & a0v[1] > 1 & a0v[2] > 1
   let a0_db_010 = 20*log10(a0v[0])
   let a0_db_0225 = 20*log10(a0v[1])
@@ -200,11 +232,11 @@ end
 
 * Operating-point check
 let opc = vector(5)
-let opc[0] = {$pop1}.opc_0
-let opc[1] = {$pop1}.opc_16
-let opc[2] = {$pop1}.opc_31
-let opc[3] = {$pop1}.opc_h1
-let opc[4] = {$pop2}.opc_h2
+let opc[0] = {$pop_0}.opc
+let opc[1] = {$pop_16}.opc
+let opc[2] = {$pop_31}.opc
+let opc[3] = {$pop_h1}.opc
+let opc[4] = {$pop_h2}.opc
 let op_check_mv = 1000*vecmax(opc)
 print op_check_mv
 .endc
