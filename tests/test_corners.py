@@ -1,0 +1,19 @@
+"""The drawn blocks' corners file against the locked corners of the specification."""
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def corners(path):
+    with open(path, "rb") as handle:
+        table = tomllib.load(handle)
+    return table.get("kind"), table.get("kit"), table.get("corner", [])
+
+
+def test_corners_file_equals_the_locked_corners():
+    kind, kit, shared = corners(ROOT / "signoff" / "corners.toml")
+    locked_kind, locked_kit, locked = corners(ROOT / "signoff" / "gemsa_array.limits.toml")
+    assert (kind, kit) == (locked_kind, locked_kit)
+    assert len(locked) == 3
+    assert shared == locked
