@@ -710,6 +710,14 @@ Each design failure met while building the circuit, with its cause and its fix.
     Its matrix is large and sparse. Fix: the deck solves with KLU, 168 s instead of 267 s at tt with every figure
     equal to eight digits. (The noise bench keeps the default solver: KLU breaks .noise in this ngspice.) Since note
     28 every bench solves with KLU, set once in the configurations.
+32. **Copies in one matrix cost more than the copies alone.** Drawing the buffer adds a configuration whose row is
+    the loop bench at every corner, and `make test` stood at 81 CPU-minutes of its 90. The loop bench held five
+    copies of the DAC, the noise bench four, each in one matrix, and each sweep solved all of them although one
+    loop was driven. Fix: each deck holds one loop at a time, chosen by a parameter under `.if`, and steps through
+    the loops with alterparam and reset. At tt (`signoff sim`, one run alone) the loop bench took 30 s against 118 s
+    of user time on the schematic array, with every printed figure equal and loop.dat within 0.002 dB and degrees;
+    the noise bench took 23 s against 136 s on the RC-extracted array, with every printed figure equal (the hold
+    operating point's check moved from -0.0254 to -0.0263 mV, a different path to the same solution).
 
 ### Unit array layout
 
@@ -740,6 +748,11 @@ Each design failure met while building the circuit, with its cause and its fix.
     LSB). With the RC netlist in the whole circuit the function bench at tt reads INL 0.062 LSB, against 0.051 on
     the capacitance-only one. A planted layout fault, the turn drawn as a 0.2 um Metal2 line round the east dummies,
     passes DRC and LVS and reads 0.18 to 0.22 LSB on the taps bench.
+33. **Two layout builds at once failed.** The kit's PCell library writes each preprocessed PCell module to the
+    system's temporary folder under a fixed name and deletes it after the import. The sign-off builds its fault
+    copies side by side, and one build deleted the other's file (FileNotFoundError on /tmp/bondpad_code_pre.py):
+    the string-width fault's build failed in a CI run, and one of two local runs of the array's faults failed the
+    same way. Fix: layout/pcells.py gives the library a private temporary folder; two fault runs after it passed.
 27. **The frozen noise read the extracted wiring's own noise.** With the array extracted with wire resistance, the
     noise bench's first measure of the frozen charge, V(TOP) - sum(Ci V(Bi)) / Ctot at the array's ports, read
     126.4 uV at tt (123.2 to 126.4 over the three codes, against 41.5 to 42.1 on the capacitance-only netlist). The
