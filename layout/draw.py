@@ -43,3 +43,20 @@ def substrate_tie(cell, x0, y0, x1, y1, keep_out=0.0):
             rect(cell, CONT, at, (y0 + y1) / 2 - 0.08, at + 0.16, (y0 + y1) / 2 + 0.08)
         else:
             rect(cell, CONT, (x0 + x1) / 2 - 0.08, at, (x0 + x1) / 2 + 0.08, at + 0.16)
+
+
+def well_tie(cell, x0, y0, x1, y1, keep_out=0.0):
+    """An ntap strip on the well's supply: Activ with no pSD, NWell 0.31 um around it, contacts and Metal1 as in
+    substrate_tie."""
+    rect(cell, NWELL, x0 - 0.31, y0 - 0.31, x1 + 0.31, y1 + 0.31)
+    rect(cell, ACTIV, x0, y0, x1, y1)
+    rect(cell, METAL1, x0 - 0.05, y0 - 0.05, x1 + 0.05, y1 + 0.05)
+    horizontal = x1 - x0 > y1 - y0
+    length = (x1 - x0 if horizontal else y1 - y0) - 2 * keep_out
+    count = int((length - 0.16) / 0.5) + 1
+    for n in range(count):
+        at = (x0 if horizontal else y0) + keep_out + (length - (count - 1) * 0.5 - 0.16) / 2 + n * 0.5
+        if horizontal:
+            rect(cell, CONT, at, (y0 + y1) / 2 - 0.08, at + 0.16, (y0 + y1) / 2 + 0.08)
+        else:
+            rect(cell, CONT, (x0 + x1) / 2 - 0.08, at, (x0 + x1) / 2 + 0.08, at + 0.16)
