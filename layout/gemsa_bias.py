@@ -6,10 +6,8 @@ import gdstk
 from draw import CONT, GATPOLY, METAL1, METAL2, NWELL, VIA, VIA1
 from draw import port, rect, substrate_tie, vias, well_tie
 
-# Each device's fingers are wired by the strapping below, so one cell may hold two devices: the mirror cell's four
-# 1 um fingers are XMD, XMN, XMN, XMD (drains VBN, NM, VBN on its columns 0, 2, 4; sources VSS on 1 and 3).
 DEVICES = {
-    "gemsa_bias_mirror": ("nmos", {"w": "4u", "l": "4u", "ng": "4"}),
+    "gemsa_bias_mirror": ("nmos", {"w": "1u", "l": "4u", "ng": "1"}),
     "gemsa_bias_mirror_dummy": ("nmos", {"w": "1u", "l": "4u", "ng": "1"}),
     "gemsa_bias_cascode": ("nmos", {"w": "4u", "l": "2u", "ng": "2"}),
     "gemsa_bias_cascode_dummy": ("nmos", {"w": "2u", "l": "2u", "ng": "1"}),
@@ -23,19 +21,20 @@ DEVICES = {
 COLUMN = 0.15
 GAP = 0.38
 
-WIDTH = 31.5
+WIDTH = 32.5
 HALF = 0.15
 
 # Rows, by the bottom of their Activ. The mirror and cascode rows share one centre line, so that the NM strap drops
-# straight from the cascodes' rail to the mirror's middle column.
-Y_MIRROR = 2.6
-Y_CASCODE = 5.3
-Y_PMOS = 11.6
-Y_BOTTOM_TIE = 0.8
-Y_MIDDLE_TIE = 9.3
-Y_WELL_TIE = 15.1
+# straight from the cascodes' rail to the mirror's.
+Y_MIRROR = 2.15
+Y_CASCODE = 4.85
+Y_PMOS = 11.15
+Y_BOTTOM_TIE = 0.4
+Y_MIDDLE_TIE = 8.85
+Y_WELL_TIE = 14.65
 X_CENTRE = 16.46
 ROW_GAP = 0.5
+MIRROR_GAP = 0.4
 
 # Gate contacts 0.32 to 0.48 um beyond the Activ edge, under a Metal1 bar from 0.25 to 0.65 um
 PAD_END = 0.55
@@ -44,7 +43,7 @@ BAR = (0.25, 0.65)
 # Metal2 rails over the rows, by their centre
 Y_NM = Y_CASCODE + 0.35
 Y_NC = Y_CASCODE + 1.65
-Y_D2 = Y_MIRROR + 0.5
+Y_NM_MIRROR = Y_MIRROR + 0.5
 Y_PMOS_VIA = Y_PMOS + 0.35
 Y_IBIAS = Y_PMOS + 1.35
 
@@ -98,18 +97,18 @@ def column_via(cell, x, y):
 
 
 def mirror_row(top, cells):
-    """Dummy, XMD XMN XMN XMD, dummy. Gates on top, on the VBN bar that the diode's end columns reach."""
+    """Dummy, XMD, XMN, XMN, XMD, dummy: six alike single-finger units, each on its own Activ, sources west. Gates
+    on top, on the VBN bar that XMD's drains reach; XMN's drains join on a Metal2 rail."""
     l = 4.0
-    dummy = width(l, 1)
-    total = 2 * dummy + width(l, 4) + 2 * ROW_GAP
-    x = X_CENTRE - total / 2
-    x_mirror = x + dummy + ROW_GAP
-    for at, name in ((x, "gemsa_bias_mirror_dummy"), (x_mirror, "gemsa_bias_mirror"),
-                     (x_mirror + width(l, 4) + ROW_GAP, "gemsa_bias_mirror_dummy")):
+    unit = width(l, 1)
+    x = X_CENTRE - (6 * unit + 5 * MIRROR_GAP) / 2
+    units = [x + k * (unit + MIRROR_GAP) for k in range(6)]
+    for k, at in enumerate(units):
+        name = "gemsa_bias_mirror_dummy" if k in (0, 5) else "gemsa_bias_mirror"
         top.add(gdstk.Reference(cells[name], (at, Y_MIRROR)))
 
     # Dummies: gates through pads below, and both columns, to the bottom tie
-    for at in (x, x_mirror + width(l, 4) + ROW_GAP):
+    for at in (units[0], units[5]):
         gate_pads(top, at, Y_MIRROR, l, 1, -1)
         left, right = columns(at, l, 1)
         rect(top, METAL1, left - 0.08, Y_BOTTOM_TIE, right + 0.08, Y_MIRROR - BAR[0])
@@ -117,14 +116,17 @@ def mirror_row(top, cells):
             extend(top, column, Y_MIRROR - BAR[0], Y_MIRROR)
 
     top_edge = Y_MIRROR + 1.0
-    gate_pads(top, x_mirror, top_edge, l, 4, 1)
-    drain_d, source_1, drain_n, source_2, drain_d2 = columns(x_mirror, l, 4)
-    for column in (drain_d, drain_d2):
-        extend(top, column, top_edge, top_edge + BAR[0])
-    for column in (source_1, source_2):
-        extend(top, column, Y_BOTTOM_TIE, Y_MIRROR)
-    column_via(top, drain_n, Y_D2)
-    return drain_n
+    nm = []
+    for k in range(1, 5):
+        gate_pads(top, units[k], top_edge, l, 1, 1)
+        source, drain = columns(units[k], l, 1)
+        extend(top, source, Y_BOTTOM_TIE, Y_MIRROR)
+        if k in (1, 4):
+            extend(top, drain, top_edge, top_edge + BAR[0])
+        else:
+            column_via(top, drain, Y_NM_MIRROR)
+            nm.append(drain)
+    rect(top, METAL2, nm[0] - HALF, Y_NM_MIRROR - HALF, nm[1] + HALF, Y_NM_MIRROR + HALF)
 
 
 def cascode_row(top, cells):
@@ -151,7 +153,7 @@ def cascode_row(top, cells):
 
     # Each dummy pair's Metal1 joined on Metal2 across the VBN bar, so that both ties are one VSS net in metal
     for at in dummies:
-        middle = (sum(columns(at, l, 1)) / 2)
+        middle = sum(columns(at, l, 1)) / 2
         rect(top, METAL2, middle - HALF, Y_BOTTOM_TIE + 0.4, middle + HALF, top_edge + 1.45)
         vias(top, VIA1, middle - HALF, Y_BOTTOM_TIE + 0.45, middle + HALF, Y_BOTTOM_TIE + 1.35)
         vias(top, VIA1, middle - HALF, top_edge + 0.5, middle + HALF, top_edge + 1.4)
@@ -175,12 +177,12 @@ def cascode_row(top, cells):
             nc.append(drain)
     rect(top, METAL2, min(nm) - HALF, Y_NM - HALF, max(nm) + HALF, Y_NM + HALF)
     rect(top, METAL2, min(nc) - HALF, Y_NC - HALF, max(nc) + HALF, Y_NC + HALF)
-    return dummies[0], units[0], units[3] + unit
+    return dummies[0]
 
 
 def clamp_n(top, cells, x_dummy):
     """XMPD beside the west cascode dummy: drain down to the VBN bar, source to the dummy's VSS column, gate up to
-    the PD bar. Returns the gate's x."""
+    the PD bar."""
     top.add(gdstk.Reference(cells["gemsa_bias_clamp_n"], (X_CLAMP_N, Y_CASCODE)))
     drain, source = columns(X_CLAMP_N, 0.13, 1)
     extend(top, drain, Y_MIRROR + 1.0 + BAR[0], Y_CASCODE)
@@ -189,10 +191,9 @@ def clamp_n(top, cells, x_dummy):
     gate_pads(top, X_CLAMP_N, top_edge, 0.13, 1, 1)
     gate = (drain + source) / 2
     rect(top, METAL1, gate - 0.15, top_edge + BAR[0], gate + 0.15, Y_PMOS - BAR[0])
-    return gate
 
 
-def pmos_row(top, cells, x_gate_pd):
+def pmos_row(top, cells):
     """XMS, XMSW, XMP and XMPU in one well. Gates below: PD on XMS and XMSW, VBP on XMP (its drains join the bar),
     PDB on XMPU. VBP joins on a Metal2 rail to the east edge; AVDD sources reach up to the well tie."""
     x_switch = X_SWITCH_NC - COLUMN
@@ -248,10 +249,9 @@ def main(devices_path, out_path):
     cells = {cell.name: cell for cell in library_in.cells}
     top = gdstk.Cell("gemsa_bias")
 
-    d2 = mirror_row(top, cells)
-    x_dummy, x_bar, _ = cascode_row(top, cells)
-    x_gate_pd = clamp_n(top, cells, x_dummy)
-    nb2, nc = pmos_row(top, cells, x_gate_pd)
+    mirror_row(top, cells)
+    clamp_n(top, cells, cascode_row(top, cells))
+    nb2, nc = pmos_row(top, cells)
 
     # VBN bar: the mirror's gates and diode columns, XMDC's sources and XMPD's drain, out to the east edge
     y_bar = Y_MIRROR + 1.0
@@ -260,7 +260,7 @@ def main(devices_path, out_path):
     port(top, METAL1, "VBN", WIDTH - 1.0, y_bar + BAR[0], WIDTH, y_bar + BAR[1] + 0.2)
 
     # NM straight down the centre line; NB2 and NC up to the switches
-    rect(top, METAL2, d2 - HALF, Y_D2 - HALF, d2 + HALF, Y_NM + HALF)
+    rect(top, METAL2, X_CENTRE - HALF, Y_NM_MIRROR - HALF, X_CENTRE + HALF, Y_NM + HALF)
     y_nb2 = Y_CASCODE + 2.0 + (BAR[0] + BAR[1]) / 2
     rect(top, VIA1, nb2 - VIA / 2, y_nb2 - VIA / 2, nb2 + VIA / 2, y_nb2 + VIA / 2)
     rect(top, METAL2, nb2 - HALF, y_nb2 - HALF, nb2 + HALF, Y_PMOS_VIA + HALF)
