@@ -7,14 +7,14 @@ from draw import CONT, GATPOLY, METAL1, METAL2, NWELL, VIA, VIA1
 from draw import port, rect, substrate_tie, vias, well_tie
 
 DEVICES = {
-    "gemsa_bias_mirror": ("nmos", {"w": "1u", "l": "4u", "ng": "1"}),
+    "gemsa_bias_mirror": ("nmos", {"w": "1u", "l": "4u", "ng": "1"}),  # half of XMD or XMN
     "gemsa_bias_mirror_dummy": ("nmos", {"w": "1u", "l": "4u", "ng": "1"}),
-    "gemsa_bias_cascode": ("nmos", {"w": "4u", "l": "2u", "ng": "2"}),
+    "gemsa_bias_cascode": ("nmos", {"w": "4u", "l": "2u", "ng": "2"}),  # half of XMDC or XMC
     "gemsa_bias_cascode_dummy": ("nmos", {"w": "2u", "l": "2u", "ng": "1"}),
-    "gemsa_bias_clamp_n": ("nmos", {"w": "1u", "l": "0.13u", "ng": "1"}),
-    "gemsa_bias_switch": ("pmos", {"w": "2u", "l": "1u", "ng": "1"}),
-    "gemsa_bias_unit": ("pmos", {"w": "10u", "l": "2u", "ng": "4"}),
-    "gemsa_bias_clamp_p": ("pmos", {"w": "1u", "l": "0.13u", "ng": "1"}),
+    "gemsa_bias_clamp_n": ("nmos", {"w": "1u", "l": "0.13u", "ng": "1"}),  # XMPD
+    "gemsa_bias_switch": ("pmos", {"w": "2u", "l": "1u", "ng": "1"}),  # XMS, XMSW
+    "gemsa_bias_unit": ("pmos", {"w": "10u", "l": "2u", "ng": "4"}),  # XMP
+    "gemsa_bias_clamp_p": ("pmos", {"w": "1u", "l": "0.13u", "ng": "1"}),  # XMPU
 }
 
 # The kit's MOS cell: Activ from (0, 0), a contact column 0.16 um wide every l + 0.38 um, gates between them
