@@ -29,10 +29,8 @@ def port(cell, layer, name, x0, y0, x1, y1):
     cell.add(gdstk.Label(name, ((x0 + x1) / 2, (y0 + y1) / 2), layer=layer[0], texttype=25))
 
 
-def substrate_tie(cell, x0, y0, x1, y1, keep_out=0.0):
-    """A ptap strip on VSS: pSD over Activ, a row of contacts, Metal1 over all."""
-    rect(cell, PSD, x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
-    rect(cell, ACTIV, x0, y0, x1, y1)
+def contact_row(cell, x0, y0, x1, y1, keep_out=0.0):
+    """Metal1 over a tie's Activ strip, with one row of contacts along it at a 0.5 um pitch, centred."""
     rect(cell, METAL1, x0 - 0.05, y0 - 0.05, x1 + 0.05, y1 + 0.05)
     horizontal = x1 - x0 > y1 - y0
     length = (x1 - x0 if horizontal else y1 - y0) - 2 * keep_out
@@ -43,6 +41,13 @@ def substrate_tie(cell, x0, y0, x1, y1, keep_out=0.0):
             rect(cell, CONT, at, (y0 + y1) / 2 - 0.08, at + 0.16, (y0 + y1) / 2 + 0.08)
         else:
             rect(cell, CONT, (x0 + x1) / 2 - 0.08, at, (x0 + x1) / 2 + 0.08, at + 0.16)
+
+
+def substrate_tie(cell, x0, y0, x1, y1, keep_out=0.0):
+    """A ptap strip on VSS: pSD over Activ, a row of contacts, Metal1 over all."""
+    rect(cell, PSD, x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
+    rect(cell, ACTIV, x0, y0, x1, y1)
+    contact_row(cell, x0, y0, x1, y1, keep_out)
 
 
 def well_tie(cell, x0, y0, x1, y1, keep_out=0.0):
@@ -50,13 +55,4 @@ def well_tie(cell, x0, y0, x1, y1, keep_out=0.0):
     substrate_tie."""
     rect(cell, NWELL, x0 - 0.31, y0 - 0.31, x1 + 0.31, y1 + 0.31)
     rect(cell, ACTIV, x0, y0, x1, y1)
-    rect(cell, METAL1, x0 - 0.05, y0 - 0.05, x1 + 0.05, y1 + 0.05)
-    horizontal = x1 - x0 > y1 - y0
-    length = (x1 - x0 if horizontal else y1 - y0) - 2 * keep_out
-    count = int((length - 0.16) / 0.5) + 1
-    for n in range(count):
-        at = (x0 if horizontal else y0) + keep_out + (length - (count - 1) * 0.5 - 0.16) / 2 + n * 0.5
-        if horizontal:
-            rect(cell, CONT, at, (y0 + y1) / 2 - 0.08, at + 0.16, (y0 + y1) / 2 + 0.08)
-        else:
-            rect(cell, CONT, (x0 + x1) / 2 - 0.08, at, (x0 + x1) / 2 + 0.08, at + 0.16)
+    contact_row(cell, x0, y0, x1, y1, keep_out)
