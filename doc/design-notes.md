@@ -770,6 +770,16 @@ Each design failure met while building the circuit, with its cause and its fix.
     msb bench took 233 s beside the default solver's 289 s, with every figure equal to 1e-6 LSB, and the function
     bench 55.6 s. The .noise decks set the default solver back.
 
+### Buffer and bias layout
+
+34. **The bias's two substrate ties met only through the substrate.** The first bias layout had a tie strip under
+    the mirror row and one between the cascodes and the PMOS well, joined by no metal; LVS (Magic and netgen through
+    the sign-off) did not take the substrate as a wire between them. Fix: Metal2 straps through the dummy pairs
+    join the ties.
+35. **Contacts half a grid step off.** The tie helpers centre their row of contacts in the strip, so a strip whose
+    length is off the 10 nm grid puts every contact 5 nm off; the kit's DRC flagged 232 shapes. Fix: the middle
+    tie of the bias starts and ends on the 10 nm grid.
+
 ### Error model
 
 25. **The model bench read values that were not printed.** Its first reader of ngspice's `name = value` lines
