@@ -13,7 +13,7 @@ DEVICES = {
     "gemsa_bias_cascode_dummy": ("nmos", {"w": "2u", "l": "2u", "ng": "1"}),
     "gemsa_bias_clamp_n": ("nmos", {"w": "1u", "l": "0.13u", "ng": "1"}),  # XMPD
     "gemsa_bias_switch": ("pmos", {"w": "2u", "l": "1u", "ng": "1"}),  # XMS, XMSW
-    "gemsa_bias_unit": ("pmos", {"w": "10u", "l": "2u", "ng": "4"}),  # XMP
+    "gemsa_bias_unit": ("pmos", {"w": "10u", "l": "2u", "ng": "1"}),  # XMP, one 10 um finger as the buffer's VBP units
     "gemsa_bias_clamp_p": ("pmos", {"w": "1u", "l": "0.13u", "ng": "1"}),  # XMPU
 }
 
@@ -31,7 +31,7 @@ Y_CASCODE = 4.85
 Y_PMOS = 11.15
 Y_BOTTOM_TIE = 0.4
 Y_MIDDLE_TIE = 8.85
-Y_WELL_TIE = 14.65
+Y_WELL_TIE = 22.15
 X_CENTRE = 16.46
 ROW_GAP = 0.5
 MIRROR_GAP = 0.4
@@ -194,17 +194,17 @@ def clamp_n(top, cells, x_dummy):
 
 
 def pmos_row(top, cells):
-    """XMS, XMSW, XMP and XMPU in one well. Gates below: PD on XMS and XMSW, VBP on XMP (its drains join the bar),
+    """XMS, XMSW, XMP and XMPU in one well. Gates below: PD on XMS and XMSW, VBP on XMP (its drain joins the bar),
     PDB on XMPU. VBP joins on a Metal2 rail to the east edge; AVDD sources reach up to the well tie."""
     x_switch = X_SWITCH_NC - COLUMN
     x_series = x_switch - width(1.0, 1) - PMOS_GAP
     x_unit = x_switch + width(1.0, 1) + PMOS_GAP
-    x_clamp = x_unit + width(2.0, 4) + PMOS_GAP
+    x_clamp = x_unit + width(2.0, 1) + PMOS_GAP
     for at, name in ((x_series, "gemsa_bias_switch"), (x_switch, "gemsa_bias_switch"), (x_unit, "gemsa_bias_unit"),
                      (x_clamp, "gemsa_bias_clamp_p")):
         top.add(gdstk.Reference(cells[name], (at, Y_PMOS)))
 
-    for at, l, ng in ((x_series, 1.0, 1), (x_switch, 1.0, 1), (x_unit, 2.0, 4), (x_clamp, 0.13, 1)):
+    for at, l, ng in ((x_series, 1.0, 1), (x_switch, 1.0, 1), (x_unit, 2.0, 1), (x_clamp, 0.13, 1)):
         gate_pads(top, at, Y_PMOS, l, ng, -1)
 
     # PD bar out to the west edge, past XMPD's gate strap
@@ -216,16 +216,16 @@ def pmos_row(top, cells):
     column_via(top, nb2, Y_PMOS_VIA)
     column_via(top, nc, Y_PMOS_VIA)
 
-    unit = columns(x_unit, 2.0, 4)
+    unit = columns(x_unit, 2.0, 1)
     gate_bar(top, unit[0] - 0.08, unit[-1] + 0.08, Y_PMOS, -1)
     for k, column in enumerate(unit):
         if k % 2:
-            extend(top, column, Y_PMOS + 2.5, Y_WELL_TIE)
+            extend(top, column, Y_PMOS + 10.0, Y_WELL_TIE)
         else:
             extend(top, column, Y_PMOS - BAR[0], Y_PMOS)
     vbp_clamp, avdd_clamp = columns(x_clamp, 0.13, 1)
     extend(top, avdd_clamp, Y_PMOS + 1.0, Y_WELL_TIE)
-    for column in (vbp_switch, unit[0], unit[2], unit[4], vbp_clamp):
+    for column in (vbp_switch, unit[0], vbp_clamp):
         column_via(top, column, Y_PMOS_VIA)
     rect(top, METAL2, vbp_switch - HALF, Y_PMOS_VIA - HALF, WIDTH, Y_PMOS_VIA + HALF)
     port(top, METAL2, "VBP", WIDTH - 1.0, Y_PMOS_VIA - HALF, WIDTH, Y_PMOS_VIA + HALF)
