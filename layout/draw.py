@@ -5,6 +5,9 @@ ACTIV, GATPOLY, CONT, NSD, PSD, NWELL = (1, 0), (5, 0), (6, 0), (7, 0), (14, 0),
 METAL1, VIA1, METAL2, VIA2, METAL3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
 VIA3, METAL4, VIA4, METAL5 = (49, 0), (50, 0), (66, 0), (67, 0)
 TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
+THICK_OXIDE, MIM = (44, 0), (36, 0)
+METALS = [METAL1, METAL2, METAL3, METAL4, METAL5]
+VIAS = [VIA1, VIA2, VIA3, VIA4]
 VIA = 0.19
 
 
@@ -43,3 +46,29 @@ def substrate_tie(cell, x0, y0, x1, y1, keep_out=0.0):
             rect(cell, CONT, at, (y0 + y1) / 2 - 0.08, at + 0.16, (y0 + y1) / 2 + 0.08)
         else:
             rect(cell, CONT, (x0 + x1) / 2 - 0.08, at, (x0 + x1) / 2 + 0.08, at + 0.16)
+
+
+def well_tie(cell, x0, y0, x1, y1):
+    """An n-well tie strip: Activ with no pSD, a row of contacts along it, Metal1 over all. The caller draws the
+    well around it."""
+    rect(cell, ACTIV, x0, y0, x1, y1)
+    rect(cell, METAL1, x0, y0, x1, y1)
+    horizontal = x1 - x0 > y1 - y0
+    length = x1 - x0 if horizontal else y1 - y0
+    count = int((length - 0.3) / 0.5) + 1
+    for n in range(count):
+        at = (x0 if horizontal else y0) + (length - (count - 1) * 0.5 - 0.16) / 2 + n * 0.5
+        if horizontal:
+            rect(cell, CONT, at, (y0 + y1) / 2 - 0.08, at + 0.16, (y0 + y1) / 2 + 0.08)
+        else:
+            rect(cell, CONT, (x0 + x1) / 2 - 0.08, at, (x0 + x1) / 2 + 0.08, at + 0.16)
+
+
+def via_stack(cell, x, y, lower, upper, size=0.6):
+    """A square pad on every metal from lower to upper (indices into METALS) with one via between each pair,
+    centred on (x, y)."""
+    half = size / 2
+    for level in range(lower, upper + 1):
+        rect(cell, METALS[level], x - half, y - half, x + half, y + half)
+    for level in range(lower, upper):
+        rect(cell, VIAS[level], x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)

@@ -5,7 +5,7 @@ PYTHON     ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 LAYOUT_DIR := build/layout
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-BLOCKS     := gemsa_array
+BLOCKS     := gemsa_array gemsa_buf
 
 .PHONY: layout layout-plot
 .SECONDARY: $(BLOCKS:%=$(LAYOUT_DIR)/%_devices.gds)
