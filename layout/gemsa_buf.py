@@ -16,7 +16,7 @@ DEVICES = {
     "buf_switch_load": ("pmosHV", {"w": "40u", "l": "0.45u", "ng": "4"}),
     "buf_sink": ("nmos", {"w": "4u", "l": "4u", "ng": "2"}),
     "buf_sink_unit": ("nmos", {"w": "2u", "l": "4u", "ng": "1"}),
-    "buf_cascode": ("nmos", {"w": "12u", "l": "1u", "ng": "4"}),
+    "buf_cascode": ("nmos", {"w": "12u", "l": "1u", "ng": "1"}),
     "buf_cascode_bias": ("nmos", {"w": "0.8u", "l": "6u", "ng": "1"}),
     "buf_tail": ("pmos", {"w": "90u", "l": "2u", "ng": "9"}),
     "buf_unit": ("pmos", {"w": "10u", "l": "2u", "ng": "1"}),
@@ -294,13 +294,14 @@ def sink_rows(top, cells, ch):
     drop(top, ch[3], "SLN", high["unit"]["s"], high["unit"]["x"] + 0.5)
     drop(top, ch[2], "VBL", high["unit"]["d"], high["unit"]["x"] + 4.2)
 
-    # Cascodes, sources down to the fold nodes, drains and gates up
+    # Cascodes, one finger each as drawn in the schematic (four 3 um fingers cost 2 dB of gain), beside the end of
+    # the rows above; sources down to the fold nodes, drains and gates up and back down to the tracks across them
     join(top, high["cascode1"], high["cascode2"], "g")
     for name, source, drain in (("cascode1", "F1", "N1"), ("cascode2", "F2", "G2")):
         device = high[name]
-        drop(top, ch[2], source, device["s"], device["x"] + 3.5)
-        drop(top, ch[3], drain, device["d"], device["x"] + 2.0)
-    drop(top, ch[3], "VCN", high["cascode2"]["g"], high["cascode2"]["x"] + 5.0)
+        drop(top, ch[2], source, device["s"], device["x"] + 0.8)
+        drop(top, ch[3], drain, device["d"], device["x"] + 0.4)
+    drop(top, ch[3], "VCN", high["cascode2"]["g"], high["cascode2"]["x"] - 0.4)
     bias = high["bias"]
     link(top, bias["x"] + 6.1, bias["d"], bias["g"])
     drop(top, ch[3], "VCN", bias["g"], bias["x"] + 3.0)
