@@ -1,5 +1,4 @@
-"""GEMSA buffer: the folded-cascode Miller buffer in five transistor rows beside a bank of rppd resistors, all under
-the output capacitor, with the compensation capacitor alongside."""
+"""GEMSA buffer: five transistor rows and an rppd bank under the output capacitor, Cc beside them."""
 import math
 import sys
 
@@ -32,8 +31,8 @@ DEVICES = {
     "buf_load_degeneration": ("rppd", {"w": "1u", "l": "64.4u", "b": "0"}),
     "buf_load_unit_degeneration": ("rppd", {"w": "0.5u", "l": "97u", "b": "4"}),
     "buf_zero": ("rppd", {"w": "1u", "l": "30u", "b": "0"}),
-    # Cc and the output capacitor in two halves each, since one MIM may hold at most 5625 um2 (MIM.g); the other
-    # two reshaped to the strip left of the output capacitor. LVS compares MIM area.
+    # Cc and the output capacitor in two halves each, since one MIM may hold at most 5625 um2 (MIM.g). The filter
+    # capacitors are reshaped to a strip above the output capacitor. LVS compares MIM area.
     "buf_compensation": ("cmim", {"w": "99.34u", "l": "53.4u"}),
     "buf_output": ("cmim", {"w": "130.3u", "l": "42.31u"}),
     "buf_sink_filter": ("cmim", {"w": "61.77u", "l": "20.98u"}),
@@ -96,9 +95,9 @@ def drop(cell, channel, net, bar, x=None):
     channel.reach(net, x)
 
 
-def riser(cell, net, x, *channels):
-    """A Metal4 line joining the net's tracks in several channels."""
-    ys = [channel.y[net] for channel in channels]
+def riser(cell, net, x, *channels, up_to=None):
+    """A Metal4 line joining the net's tracks in several channels, or one track to a point above."""
+    ys = [channel.y[net] for channel in channels] + ([up_to] if up_to else [])
     for channel in channels:
         via(cell, VIA3, x, channel.y[net])
         channel.reach(net, x)
@@ -163,16 +162,15 @@ def resistor(top, cell, x, y):
             (snap(x + (upper[0] + upper[2]) / 2), snap(y + upper[3] + 0.15)))
 
 
-# Floorplan: the resistor bank on the left, five transistor rows on the right with a channel of Metal3 tracks
-# below each, the output capacitor's two halves over both, the two filter capacitors in a strip above them, and Cc
-# beside the region. Every Metal4 riser joins one net's tracks in several channels.
+# Bank on the left, rows on the right with a channel of Metal3 tracks below each, Metal4 risers between channels.
+# The output capacitor's halves cover both, the filter capacitors a strip above them, and Cc stands beside.
 X_BANK, Y_BANK = 1.0, 8.6
 X_T = 34.5
 Y_ROW = {1: 9.0, 2: 27.2, 3: 35.8, 4: 48.4, 5: 67.5}
 WIDTH_REGION = 131.5
 HEIGHT = 109.2
 X_CC = WIDTH_REGION + 4.0
-Y_STRIP = 60.0 - 0.5
+Y_STRIP = 59.5
 
 
 def channels():
@@ -234,7 +232,7 @@ def pair_row(top, cells, ch):
     drop(top, ch[0], "INP", pair["a2"]["g"], pair["a2"]["x"] + 4.5)
     drop(top, ch[0], "INN", pair["b1"]["g"], pair["b1"]["x"] + 4.5)
 
-    # Switches, sources up and drains down, in their own well; XSWT's drain on the pair's TAIL bar
+    # Power-down switches, XSWT's drain on the TAIL bar
     x = right + 0.62 + 1.8 + 0.62
     switches = {}
     for name, cell in (("tail", "buf_switch_tail"), ("mirror", "buf_switch_mirror"), ("load", "buf_switch_load")):
@@ -270,9 +268,9 @@ def sink_rows(top, cells, ch):
     high = row(top, cells, Y_ROW[3], upper[:9], flip=False, gate="s")
     high.update(row(top, cells, Y_ROW[3], upper[9:], True, "d", high["dummy_right"]["x"] + 4.68))
 
-    # Substrate tie along the channel between the rows, the dummies' drains on it
+    # Substrate tie between the rows. Its length is 0.46 um over a multiple of the contact pitch, so that the end
+    # contacts keep their enclosure in draw.substrate_tie.
     y_tie = (ch[2].y["F2"] + ch[2].y["VSN"]) / 2
-    # Its length is 0.46 um more than a multiple of the contact pitch, so that the end contacts keep their enclosure
     length = 0.46 + 0.5 * math.ceil((high["bias"]["x"] + 6.68 - X_T - 0.46) / 0.5)
     substrate_tie(top, X_T, y_tie - 0.2, X_T + length, y_tie + 0.2)
     via_stack(top, X_T + 1.0, y_tie, 0, 4)
@@ -294,8 +292,7 @@ def sink_rows(top, cells, ch):
     drop(top, ch[3], "SLN", high["unit"]["s"], high["unit"]["x"] + 0.5)
     drop(top, ch[2], "VBL", high["unit"]["d"], high["unit"]["x"] + 4.2)
 
-    # Cascodes, one finger each as drawn in the schematic (four 3 um fingers cost 2 dB of gain), beside the end of
-    # the rows above; sources down to the fold nodes, drains and gates up and back down to the tracks across them
+    # Cascodes in one 12 um finger each, as in the schematic. Four 3 um fingers cost 2 dB of open-loop gain.
     join(top, high["cascode1"], high["cascode2"], "g")
     for name, source, drain in (("cascode1", "F1", "N1"), ("cascode2", "F2", "G2")):
         device = high[name]
@@ -328,7 +325,7 @@ def bias_rows(top, cells, ch):
     well_tie(top, X_T, Y_STRIP, right_low, Y_STRIP + 0.5)
     strip = (X_T, Y_STRIP, right_low, Y_STRIP + 0.5)
 
-    # AVDD sources and dummies onto the tie
+    # AVDD sources onto the tie
     for name in ("dummy_left", "tail_a", "sinks", "tail_b", "dummy_right", "mirror_dummy_left", "mirror_dummy_right"):
         bar = low[name]["s"]
         box(top, METAL1, bar[0], bar[3] - 0.1, bar[2], Y_STRIP + 0.1)
@@ -340,7 +337,7 @@ def bias_rows(top, cells, ch):
         dummy(top, low[name])
     drop(top, ch[4], "AVDD", strip, low["dummy_right"]["x"] + 3.28)
 
-    # Lower row: drains and gates down, XCBP's source up on TM
+    # Lower row
     join(top, low["tail_a"], low["tail_b"], "g")
     drop(top, ch[3], "VBP", low["tail_a"]["g"], low["sinks"]["x"] - 0.4)
     for name in ("tail_a", "tail_b"):
@@ -355,7 +352,7 @@ def bias_rows(top, cells, ch):
     drop(top, ch[4], "SM1", low["mirror1"]["s"], low["mirror1"]["x"] + 0.47)
     drop(top, ch[4], "SM2", low["mirror2"]["s"], low["mirror2"]["x"] + 0.47)
 
-    # Upper row: sources down, drains and gates up
+    # Upper row
     join(top, high["load_a"], high["load_b"], "g")
     link(top, high["unit"]["x"] + 2.1, high["unit"]["d"], high["unit"]["g"])
     drop(top, ch[5], "VBL", high["unit"]["g"], high["unit"]["x"] + 1.0)
@@ -425,15 +422,14 @@ def risers(top, ch):
     for net, x, chosen in (("S1", 29.6, (0, 1, 3)), ("S2", 30.3, (0, 1, 3)), ("SC", 31.0, (0, 2)), ("SLN", 31.7, (0, 3)),
                            ("TM", 32.4, (0, 4)), ("PD", 33.1, (0, 4)), ("F1", X_T + 10.0, (1, 2)),
                            ("F2", X_T + 11.0, (1, 2)), ("VSN", X_T + 37.4, (1, 2, 3)), ("VBL", X_T + 40.5, (2, 5)),
-                           ("TD", X_T + 54.5, (1, 3)), ("AVDD", X_T + 62.5, (1, 4)), ("N1", X_T + 71.0, (3, 4)),
-                           ("SU", 1.6, (0, 1))):
+                           ("TD", X_T + 54.5, (1, 3)), ("AVDD", X_T + 62.5, (1, 4)), ("N1", X_T + 71.0, (3, 4))):
         riser(top, net, x, *(ch[n] for n in chosen))
 
 
-# Capacitor plates. The output capacitor's halves span the region; the filter capacitors share the strip above
-# them, each top plate brought down through TopVia1 onto a Metal5 island beside it.
+# A top plate reaches the metal below through TopVia1 onto a Metal5 island beside its MIM.
 Y_CO = 0.6
 CO_LENGTH = 42.31
+CC_LENGTH = 53.4
 Y_FILTER = 87.62
 
 
@@ -452,25 +448,24 @@ def capacitors(top, cells, ch):
     for x in (20.0, WIDTH_REGION - 40.0):
         box(top, TOPMETAL1, x, Y_CO + CO_LENGTH - 0.86, x + 3.0, Y_CO + CO_LENGTH + 1.2 + 0.86)
 
-    # Filter capacitors in the strip, XCSU's bottom plate on the VSS plate below
+    # Filter capacitors, XCSU's bottom plate on the VSS plate
     sink_filter, load_filter = cells["buf_sink_filter"], cells["buf_load_filter"]
     top.add(gdstk.Reference(sink_filter, (3.6, Y_FILTER)))
     top.add(gdstk.Reference(load_filter, (67.27, Y_FILTER + 0.7)))
     island(top, 1.6, 97.0)
     box(top, TOPMETAL1, 0.97, 97.4, 4.5, 99.2)
-    riser_to(top, "SU", 1.6, ch[0], 97.0)
+    riser(top, "SU", 1.6, ch[0], ch[1], up_to=97.0)
     island(top, 102.7, 97.0)
     box(top, TOPMETAL1, 99.5, 97.4, 103.33, 99.2)
-    riser_to(top, "TM", 102.7, ch[4], 97.0)
-    riser_to(top, "SLU", 70.0, ch[4], 90.0)
+    riser(top, "TM", 102.7, ch[4], up_to=97.0)
+    riser(top, "SLU", 70.0, ch[4], up_to=90.0)
     via(top, VIA4, 70.0, 90.0)
     box(top, METAL4, 69.7, 89.7, 70.3, 90.3)
 
-    # Cc beside the region, its halves' top plates (NZ) joined, its bottom plate (OUT) grown left to a landing
-    # that the output capacitor's top plate reaches through TopVia1
-    for y in (0.6, 0.6 + 53.4 + 1.2):
+    # Cc, its bottom plate grown left to a landing for the output capacitor's top plate
+    for y in (Y_CO, Y_CO + CC_LENGTH + 1.2):
         top.add(gdstk.Reference(compensation, (X_CC, y)))
-    box(top, TOPMETAL1, X_CC + 40.0, 0.6 + 53.4 - 0.86, X_CC + 43.0, 55.2 + 0.86)
+    box(top, TOPMETAL1, X_CC + 40.0, Y_CO + CC_LENGTH - 0.86, X_CC + 43.0, Y_CO + CC_LENGTH + 1.2 + 0.86)
     box(top, METAL5, X_CC - 2.8, 78.9, X_CC - 0.6, 84.8)
     box(top, TOPMETAL1, WIDTH_REGION - 2.0, 81.5, WIDTH_REGION + 2.72, 84.5)
     for y in (82.2, 83.4):
@@ -478,22 +473,13 @@ def capacitors(top, cells, ch):
     ch[5].reach("OUT", WIDTH_REGION + 2.3)
     via_stack(top, WIDTH_REGION + 2.3, ch[5].y["OUT"], 2, 4)
 
-    # Rz in the gap between the two capacitors: N1 from below, NZ onto an island under Cc's top plate
+    # Rz between the capacitors, NZ on an island under Cc's top plate
     lower, upper = resistor(top, cells["buf_zero"], WIDTH_REGION + 1.5, ch[3].y["N1"] + 0.58)
     ch[3].reach("N1", lower[0])
     via_stack(top, lower[0], ch[3].y["N1"], 0, 2)
     via_stack(top, upper[0], upper[1], 0, 3)
-    box(top, METAL5, upper[0] - 0.6, upper[1] - 0.45, upper[0] + 0.6, upper[1] + 1.65)
-    via(top, VIA4, upper[0], upper[1])
-    box(top, TOPVIA1, upper[0] - 0.21, upper[1] + 1.03, upper[0] + 0.21, upper[1] + 1.45)
+    island(top, upper[0], upper[1])
     box(top, TOPMETAL1, WIDTH_REGION + 1.37, upper[1] + 0.35, X_CC + 1.0, upper[1] + 2.15)
-
-
-def riser_to(top, net, x, channel, y):
-    """A Metal4 line from the net's track up to a point above the rows."""
-    via(top, VIA3, x, channel.y[net])
-    channel.reach(net, x)
-    box(top, METAL4, x - HALF, channel.y[net] - HALF, x + HALF, y + 0.3)
 
 
 def ports(top, cells, ch):
