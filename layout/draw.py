@@ -5,6 +5,9 @@ ACTIV, GATPOLY, CONT, NSD, PSD, NWELL = (1, 0), (5, 0), (6, 0), (7, 0), (14, 0),
 METAL1, VIA1, METAL2, VIA2, METAL3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
 VIA3, METAL4, VIA4, METAL5 = (49, 0), (50, 0), (66, 0), (67, 0)
 TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
+THICK_OXIDE, MIM = (44, 0), (36, 0)
+METALS = [METAL1, METAL2, METAL3, METAL4, METAL5]
+VIAS = [VIA1, VIA2, VIA3, VIA4]
 VIA = 0.19
 
 
@@ -29,12 +32,13 @@ def port(cell, layer, name, x0, y0, x1, y1):
     cell.add(gdstk.Label(name, ((x0 + x1) / 2, (y0 + y1) / 2), layer=layer[0], texttype=25))
 
 
-def contact_row(cell, x0, y0, x1, y1, keep_out=0.0):
-    """Metal1 over a tie's Activ strip, with one row of contacts along it at a 0.5 um pitch, centred."""
-    rect(cell, METAL1, x0 - 0.05, y0 - 0.05, x1 + 0.05, y1 + 0.05)
+def contact_row(cell, x0, y0, x1, y1, keep_out=0.0, overhang=0.05, margin=0.16):
+    """Metal1 over a tie's Activ strip, overhang beyond it, and one row of contacts along it at a 0.5 um pitch,
+    centred, as many as fit in the length less keep_out at both ends and margin."""
+    rect(cell, METAL1, x0 - overhang, y0 - overhang, x1 + overhang, y1 + overhang)
     horizontal = x1 - x0 > y1 - y0
     length = (x1 - x0 if horizontal else y1 - y0) - 2 * keep_out
-    count = int((length - 0.16) / 0.5) + 1
+    count = int((length - margin) / 0.5) + 1
     for n in range(count):
         at = (x0 if horizontal else y0) + keep_out + (length - (count - 1) * 0.5 - 0.16) / 2 + n * 0.5
         if horizontal:
@@ -56,3 +60,20 @@ def well_tie(cell, x0, y0, x1, y1, keep_out=0.0):
     rect(cell, NWELL, x0 - 0.31, y0 - 0.31, x1 + 0.31, y1 + 0.31)
     rect(cell, ACTIV, x0, y0, x1, y1)
     contact_row(cell, x0, y0, x1, y1, keep_out)
+
+
+def well_contacts(cell, x0, y0, x1, y1):
+    """An ntap strip inside a well that the caller draws: Activ with no pSD, Metal1 flush with it, and contacts
+    0.07 um further from the ends than substrate_tie's (Cnt.c at any length)."""
+    rect(cell, ACTIV, x0, y0, x1, y1)
+    contact_row(cell, x0, y0, x1, y1, overhang=0.0, margin=0.3)
+
+
+def via_stack(cell, x, y, lower, upper, size=0.6):
+    """A square pad on every metal from lower to upper (indices into METALS) with one via between each pair,
+    centred on (x, y)."""
+    half = size / 2
+    for level in range(lower, upper + 1):
+        rect(cell, METALS[level], x - half, y - half, x + half, y + half)
+    for level in range(lower, upper):
+        rect(cell, VIAS[level], x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
