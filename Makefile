@@ -29,6 +29,8 @@ pytest:
 
 signoff:
 	signoff run signoff/gemsa_array.toml -j $(JOBS)
+	signoff run signoff/gemsa_buf.toml -j $(JOBS)
+	signoff run signoff/gemsa_bias.toml -j $(JOBS)
 	signoff run signoff/gemsa.toml -j $(JOBS)
 
 gmid: check-kit

@@ -2,6 +2,8 @@
 import tomllib
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 
 
@@ -17,3 +19,9 @@ def test_corners_file_equals_the_locked_corners():
     assert (kind, kit) == (locked_kind, locked_kit)
     assert len(locked) == 3
     assert shared == locked
+
+
+@pytest.mark.parametrize("name", ["gemsa_buf", "gemsa_bias"])
+def test_block_configurations_include_the_corners_file(name):
+    with open(ROOT / "signoff" / f"{name}.toml", "rb") as handle:
+        assert tomllib.load(handle).get("include") == "signoff/corners.toml"
