@@ -168,6 +168,7 @@ X_BANK, Y_BANK = 1.0, 8.6
 X_T = 34.5
 Y_ROW = {1: 9.0, 2: 27.2, 3: 35.8, 4: 48.4, 5: 67.5}
 WIDTH_REGION = 131.5
+AVDD_PLATE = 7.0
 HEIGHT = 109.2
 X_CC = WIDTH_REGION + 4.0
 Y_STRIP = 59.5
@@ -337,6 +338,14 @@ def bias_rows(top, cells, ch):
         dummy(top, low[name])
     drop(top, ch[4], "AVDD", strip, low["dummy_right"]["x"] + 3.28)
 
+    # The strip up to the AVDD plate every few um: the VBP units copy the bias's XMP at gm/ID 20, so each mV
+    # of AVDD wiring drop costs 2 % of their current
+    for name in ("tail_a", "tail_b"):
+        for offset in (3.0, 9.0, 15.0):
+            via_stack(top, low[name]["x"] + offset, Y_STRIP + 0.25, 0, 2)
+    for name in ("dummy_left", "sinks", "dummy_right"):
+        via_stack(top, low[name]["x"] + 1.2, Y_STRIP + 0.25, 0, 2)
+
     # Lower row
     join(top, low["tail_a"], low["tail_b"], "g")
     drop(top, ch[3], "VBP", low["tail_a"]["g"], low["sinks"]["x"] - 0.4)
@@ -422,8 +431,14 @@ def risers(top, ch):
     for net, x, chosen in (("S1", 29.6, (0, 1, 3)), ("S2", 30.3, (0, 1, 3)), ("SC", 31.0, (0, 2)), ("SLN", 31.7, (0, 3)),
                            ("TM", 32.4, (0, 4)), ("PD", 33.1, (0, 4)), ("F1", X_T + 10.0, (1, 2)),
                            ("F2", X_T + 11.0, (1, 2)), ("VSN", X_T + 37.4, (1, 2, 3)), ("VBL", X_T + 40.5, (2, 5)),
-                           ("TD", X_T + 54.5, (1, 3)), ("AVDD", X_T + 62.5, (1, 4)), ("N1", X_T + 71.0, (3, 4))):
+                           ("TD", X_T + 54.5, (1, 3)), ("N1", X_T + 71.0, (3, 4))):
         riser(top, net, x, *(ch[n] for n in chosen))
+
+    # AVDD for the switch row, 1.5 um wide with three vias at each end
+    x = X_T + 62.5
+    for offset in (-0.5, 0.0, 0.5):
+        riser(top, "AVDD", x + offset, ch[1], ch[4])
+    box(top, METAL4, x - 0.75, ch[1].y["AVDD"] - HALF, x + 0.75, ch[4].y["AVDD"] + HALF)
 
 
 # A top plate reaches the metal below through TopVia1 onto a Metal5 island beside its MIM.
@@ -494,6 +509,10 @@ def ports(top, cells, ch):
     for net, channel in (("AVDD", ch[4]), ("VBP", ch[3])):
         channel.reach(net, 0.25)
         port(top, METAL3, net, 0.0, channel.y[net] - HALF, 1.0, channel.y[net] + HALF)
+
+    # AVDD plate under its track, from the port over the bank and the rows, under 10 um wide for the 0.24 um space
+    y = ch[4].y["AVDD"]
+    box(top, METAL3, 0.0, y - AVDD_PLATE, ch[4].span["AVDD"][1] + 0.25, y + HALF)
     port(top, METAL5, "VSS", 0.0, 20.0, 0.6, 22.0)
     right = X_CC + bounds(cells["buf_compensation"], MIM)[0][2] + 0.6
     port(top, METAL5, "OUT", right - 0.6, 30.0, right, 32.0)
