@@ -779,6 +779,21 @@ Each design failure met while building the circuit, with its cause and its fix.
 35. **Contacts half a grid step off.** The tie helpers centre their row of contacts in the strip, so a strip whose
     length is off the 10 nm grid puts every contact 5 nm off; the kit's DRC flagged 232 shapes. Fix: the middle
     tie of the bias starts and ends on the 10 nm grid.
+36. **Cascodes drawn in narrower fingers lost open-loop gain.** The first buffer layout drew XC1 and XC2 as four
+    3 um fingers each, where the schematic has one 12 um finger. Extracted, A(0.10 V) at tt read 79.1 dB against the
+    schematic's 81.9 dB; the schematic with the same four fingers read 79.7 dB, so the finger width, not the wiring,
+    cost it. Fix: each cascode one 12 um finger, as in the schematic (81.7 dB extracted). Every device keeps the
+    schematic's finger width; the bias's XMP is one 10 um finger like the buffer's VBP units.
+37. **The buffer's AVDD wiring starved its current sources.** With the buffer extracted with wire resistance, the
+    whole circuit's AVDD current at tt fell from 44.26 to 42.93 uA (supply bench), the phase margin at fast_hot
+    from 64.3 to 63.06 deg, under its 63.3 deg goal, and settling at slow_cold rose to 1.4975 us. An operating
+    point of the bias and buffer alone showed why: AVDD at the VBP units' sources sat 1.45 mV below the pin, through
+    0.3 um Metal3 and Metal4 tracks carrying all 42 uA, and every unit that copies the bias's XMP at gm/ID 20 lost
+    about 3 % of its current. The same loop run with the AVDD wire resistors shorted read 63.57 deg. Fix, in the
+    layout: a 7 um Metal3 AVDD plate from the pin over the rows, the VBP row's tie strip stacked up to it every
+    6 um, and a 1.5 um riser for the switch row. Extracted at the goals' worst corners (one bench at one corner):
+    44.05 uA at tt, 63.54 deg at fast_hot, 1.4675 us at slow_cold, 58.83 uV at fast_hot. The top level must feed
+    AVDD to the bias and the buffer on as wide a strap, since VBP is a voltage shared between them.
 
 ### Error model
 
