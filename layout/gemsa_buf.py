@@ -348,27 +348,23 @@ def bias_rows(top, cells, ch):
 
     # Lower row
     join(top, low["tail_a"], low["tail_b"], "g")
-    drop(top, ch[3], "VBP", low["tail_a"]["g"], low["sinks"]["x"] - 0.4)
-    for name in ("tail_a", "tail_b"):
-        drop(top, ch[3], "TD", low[name]["d"], low[name]["x"] + 12.0)
-    drop(top, ch[3], "VSN", low["sinks"]["d"], low["sinks"]["x"] + 2.2)
-    drop(top, ch[3], "VCN", low["cascodes"]["d"], low["cascodes"]["x"] + 2.2)
-    drop(top, ch[4], "TM", low["cascodes"]["s"], low["cascodes"]["x"] + 0.47)
     join(top, low["mirror1"], low["mirror2"], "g")
     link(top, low["mirror2"]["x"] + 2.1, low["mirror2"]["d"], low["mirror2"]["g"])
-    drop(top, ch[3], "G2", low["mirror1"]["g"], low["mirror1"]["x"] + 0.6)
-    drop(top, ch[3], "N1", low["mirror1"]["d"], low["mirror1"]["x"] + 2.2)
-    drop(top, ch[4], "SM1", low["mirror1"]["s"], low["mirror1"]["x"] + 0.47)
-    drop(top, ch[4], "SM2", low["mirror2"]["s"], low["mirror2"]["x"] + 0.47)
+    for channel, net, name, bar, offset in ((3, "VBP", "tail_a", "g", None), (3, "TD", "tail_a", "d", 12.0),
+                                             (3, "TD", "tail_b", "d", 12.0), (3, "VSN", "sinks", "d", 2.2),
+                                             (3, "VCN", "cascodes", "d", 2.2), (4, "TM", "cascodes", "s", 0.47),
+                                             (3, "G2", "mirror1", "g", 0.6), (3, "N1", "mirror1", "d", 2.2),
+                                             (4, "SM1", "mirror1", "s", 0.47), (4, "SM2", "mirror2", "s", 0.47)):
+        x = low["sinks"]["x"] - 0.4 if offset is None else low[name]["x"] + offset
+        drop(top, ch[channel], net, low[name][bar], x)
 
     # Upper row
     join(top, high["load_a"], high["load_b"], "g")
     link(top, high["unit"]["x"] + 2.1, high["unit"]["d"], high["unit"]["g"])
-    drop(top, ch[5], "VBL", high["unit"]["g"], high["unit"]["x"] + 1.0)
-    drop(top, ch[4], "SLU", high["unit"]["s"], high["unit"]["x"] + 0.47)
-    for name in ("load_a", "load_b"):
-        drop(top, ch[4], "SLR", high[name]["s"], high[name]["x"] + 7.2)
-        drop(top, ch[5], "OUT", high[name]["d"], high[name]["x"] + 9.6)
+    for channel, net, name, bar, offset in ((5, "VBL", "unit", "g", 1.0), (4, "SLU", "unit", "s", 0.47),
+                                             (4, "SLR", "load_a", "s", 7.2), (5, "OUT", "load_a", "d", 9.6),
+                                             (4, "SLR", "load_b", "s", 7.2), (5, "OUT", "load_b", "d", 9.6)):
+        drop(top, ch[channel], net, high[name][bar], high[name]["x"] + offset)
     return low, high, right_high
 
 
