@@ -7,7 +7,8 @@ STIM   := build/stim/function.vec build/stim/msb.vec build/stim/settle.vec build
           build/stim/offset.vec build/stim/supply.vec build/stim/droop.vec \
           build/stim/pdpulse.vec
 
-.PHONY: all test pytest signoff gmid probe plot crossings mismatch pdpulse tapron residue halved model-corners clean check-kit
+.PHONY: all test pytest signoff gmid probe plot crossings mismatch pdpulse tapron residue halved model-corners \
+        buffer-schematic clean check-kit
 
 all: check-kit seq-cosim $(STIM) layout
 
@@ -83,6 +84,19 @@ halved: all
 	  sed -i 's/^set xtrtol=7$$/set xtrtol=3/' benches/msb.sp && \
 	  grep -q 'reltol=5e-5' signoff/gemsa.toml && grep -q '^set xtrtol=3$$' benches/msb.sp && \
 	  $(MAKE) all && signoff sim signoff/gemsa.toml msb --corner tt --out ../run
+
+# The buffer's goal benches with the buffer on its schematic, every other block as in the sign-off, for the README's
+# schematic-against-extracted table
+SCHEMATIC_BUFFER := build/records/schematic_buffer
+
+buffer-schematic: all
+	rm -rf $(SCHEMATIC_BUFFER) && mkdir -p $(SCHEMATIC_BUFFER)/project
+	git archive HEAD | tar -x -C $(SCHEMATIC_BUFFER)/project
+	cd $(SCHEMATIC_BUFFER)/project && \
+	  sed -i '/^name = "gemsa_buf"$$/,/^$$/{/^name/!{/^$$/!d}}' signoff/gemsa.toml && \
+	  ! grep -q 'gemsa_buf.gds' signoff/gemsa.toml && \
+	  $(MAKE) all && signoff sim signoff/gemsa.toml loop noise supply settle wake --corner tt,slow_cold,fast_hot \
+	    -j $(JOBS) --out ../run
 
 clean:
 	rm -rf build spec
