@@ -25,8 +25,8 @@ unless the row says otherwise; its figures are in the README's table of results.
        in hold, its TOP-side device thick oxide (design note 17); no dummy on TOP; maximum hold time
        in the datasheet.
      - droop bench at fast_hot, rows droop and droop_at_hold_limit, i_top_pa printed; wake row at
-       every corner; planted fault fault_circuit_switch (the clamp never closes) caught by the
-       droop row.
+       every corner; planted fault az_clamp_never_closes (the clamp never closes), caught by the
+       droop row until the buffer of design note 30 and by function_tt since (design note 29).
    * - R2
      - Noise at 85 C: kT/C on both plates, VCM noise and the buffer's noise sum to 72 to 95 uV
        against 70 uV.
