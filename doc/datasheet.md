@@ -30,7 +30,23 @@ edge. The charge left on TOP sets OUT, free of the buffer's offset and of TOP's 
 The unit array as drawn, 61,239 um2 (doc/gemsa_array.png, drawn from the array's GDS by tools/plot_layout.py): the
 8 x 8 capacitor grid with its dummy ring above, the string below as a serpentine of two rows whose series joints are
 short straps between neighbouring heads. It is extracted with wire resistance: the string's wiring moves no tap by
-more than 0.014 LSB (taps bench, every corner). The other blocks are not drawn.
+more than 0.014 LSB (taps bench, every corner).
+
+![Buffer layout](gemsa_buf.png)
+
+The buffer as drawn, 235.4 x 109.2 um, 25,710 um2 (doc/gemsa_buf.png): the rppd bank on the left, five transistor
+rows beside it under the output capacitor's two halves, the filter capacitors above and Cc's two halves on the
+right. The input pair is common-centroid in its own n-well on TAIL, with dummies at both ends. It is extracted with
+wire resistance, since the degeneration resistors' straps carry the sinks' current.
+
+![Bias layout](gemsa_bias.png)
+
+The bias as drawn, 32.5 x 23.1 um, 749 um2 (doc/gemsa_bias.png): the diodes and their copies interdigitated between
+dummies, the switches and the VBP unit in an n-well above. It is extracted with capacitance.
+
+The tap selector, the LSB switches, the level shifter and the macro's top level are not drawn yet. VBP is a voltage
+shared by the bias and the buffer, whose VBP units copy the bias's XMP in weak inversion: each mV of AVDD difference
+between the two blocks moves the buffer's currents by about 2 %, so the top level feeds AVDD to both on a wide strap.
 
 ## Transfer function
 

@@ -794,6 +794,25 @@ Each design failure met while building the circuit, with its cause and its fix.
     6 um, and a 1.5 um riser for the switch row. Extracted at the goals' worst corners (one bench at one corner):
     44.05 uA at tt, 63.54 deg at fast_hot, 1.4675 us at slow_cold, 58.83 uV at fast_hot. The top level must feed
     AVDD to the bias and the buffer on as wide a strap, since VBP is a voltage shared between them.
+38. **The extracted buffer made every whole-circuit run half as long again.** The first clean-clone CI run with the
+    buffer and the bias drawn, the buffer extracted with wire resistance in every whole-circuit row, used 94.3
+    CPU-minutes (5,657 s of user time), over the 90 allowed. The msb bench took 348 s a corner against 221 s in the
+    array's configuration, where the buffer is still its schematic, and an offset draw 8.8 s against 6.7 s. Magic
+    extracts each gate finger as a device, so the buffer's 35 schematic devices become 147 MOS instances beside the
+    rest of the circuit's 340 or so; on the function bench at tt (`rusage all`, three runs side by side) the matrix
+    load took 33.1 s with the schematic buffer, 49.9 s extracted with capacitance and 52.9 s with wire resistance,
+    and the factorisation 3.7, 4.9 and 9.4 s (39.9, 59.3 and 67.8 s of user time in all). Fix: in the whole-circuit
+    configuration the buffer is extracted with capacitance only, and its own configuration keeps the wire
+    resistance, with its phase-margin row at every corner and the phase-margin goal. With capacitance only, against
+    wire resistance (one bench at its goal's worst corner): function INL at tt 0.0984 against 0.0987 LSB, phase
+    margin at fast_hot 63.91 against 63.54 deg, noise 58.81 against 58.83 uV, settling at slow_cold 1.461 against
+    1.468 us, AVDD current at tt 44.26 against 44.05 uA. No accuracy figure moves; the margins move by under 0.6 %,
+    which the buffer's own configuration still bounds.
+39. **The planted string fault cost 7 CPU-minutes.** The string-width fault was aimed at the model's yield row,
+    which reruns its 40 draws for the fault (414 s in that run). Fix: a project row on the model with no mismatch
+    draw, its INL at every corner within the specification's 1 LSB (0.021 LSB at tt), one block-level run a
+    corner. With the fault it reads 3.165 LSB at slow_cold (`signoff sim` on a patched copy); the fault still moves
+    a figure of the model, and the yield row still runs its 40 draws without it.
 
 ### Error model
 
