@@ -114,7 +114,9 @@ unless the row says otherwise; its figures are in the README's table of results.
      - serious
      - Miller Cc from 9.8 to 13.5 pF, which lowers the crossover below the pole (design note 18):
        61.6 deg at worst over the three corners and M = 0, 16 and 31, 56.3 deg at worst over the
-       crossings; Cc 15.9 pF since design note 30, 64.3 deg at worst over the three corners.
+       crossings; Cc 15.9 pF since design note 30, 64.3 deg at worst over the three corners; with the
+       buffer drawn, 63.9 deg in the whole circuit and 63.7 deg in the buffer's own configuration,
+       which extracts its wire resistance too (design note 37).
      - loop bench with the real string and tap selector at M = 0, 16 and 31, pm_deg the worst, row
        phase_margin at every corner; noise bench's frozen part at its worst code.
    * - D2
@@ -126,9 +128,11 @@ unless the row says otherwise; its figures are in the README's table of results.
        edges and 1286 s before any change, on one machine; 183 s on the machine of the closing CI
        run (60.3 CPU-minutes for ``make test`` with set-up; 84.5 on another machine the day before);
        the loop bench solves with KLU (design note 20). With the array's wire resistance every bench
-       solves with KLU (design note 28): 78.3 CPU-minutes for ``make test`` in the closing run. On a
-       machine as slow as the 407 s one, the whole run would exceed 90 CPU-minutes (README,
-       simulation cost).
+       solves with KLU (design note 28): 78.3 CPU-minutes for ``make test`` in that change's closing
+       run. The loop and noise benches solve one loop at a time (design note 32); the drawn buffer
+       is extracted with capacitance only in the whole circuit (design note 38): 82.6 CPU-minutes in
+       the closing run with the buffer and the bias drawn. On a machine as slow as the 407 s one,
+       the whole run would exceed 90 CPU-minutes (README, simulation cost).
      - ``make test`` CPU time recorded in the README; msb sweep alone timed; R11 rerun with the
        present settings (``make halved``).
    * - D3

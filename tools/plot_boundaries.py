@@ -42,7 +42,7 @@ def main(runs, corner, png):
     axis.set_ylabel("DNL (LSB)")
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7, ncol=2)
-    axis.set_title(f"MSB-boundary DNL at {corner}, whole circuit against the model (agree bench, array extracted)",
+    axis.set_title(f"MSB-boundary DNL at {corner}, circuit against model (agree bench, drawn blocks extracted)",
                    fontsize=9)
     fig.tight_layout()
     fig.savefig(png, dpi=80)

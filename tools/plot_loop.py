@@ -61,7 +61,7 @@ def main(dat, png):
     phase.set_ylabel("phase (deg)")
     phase.set_xlabel("frequency (Hz)")
     phase.grid(alpha=0.3)
-    gain.set_title("GEMSA buffer loops at slow_cold (loop bench, array extracted)", fontsize=10)
+    gain.set_title("GEMSA buffer loops at slow_cold (loop bench, drawn blocks extracted)", fontsize=10)
     fig.tight_layout()
     fig.savefig(png, dpi=80)
     return 0

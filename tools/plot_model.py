@@ -71,7 +71,7 @@ def main(runs, corner, png):
         axis.grid(alpha=0.3)
         axis.legend(loc="upper right", fontsize=8)
     axes[1].set_xlabel("code")
-    axes[0].set_title(f"GEMSA error model at {corner}, {len(found)} mismatch draws (model bench, array extracted)",
+    axes[0].set_title(f"GEMSA error model at {corner}, {len(found)} mismatch draws (model bench, drawn blocks extracted)",
                       fontsize=10)
     fig.tight_layout()
     fig.savefig(png, dpi=80)

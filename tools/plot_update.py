@@ -38,7 +38,7 @@ def main(wave, png):
     top.plot(t, [v * 1e3 for v in col["v(xdut.xdac.top)"]], label="TOP")
     top.set_ylabel("mV")
     top.legend(loc="center left")
-    top.set_title("GEMSA, one update 0 -> 1023 at tt (update bench, array extracted)", fontsize=10)
+    top.set_title("GEMSA, one update 0 -> 1023 at tt (update bench, drawn blocks extracted)", fontsize=10)
     for offset, name in enumerate(["v(xdut.az)", "v(xdut.sbt)", "v(xdut.sa4)", "v(xdut.sot)"]):
         bottom.plot(t, [offset * 1.5 + v / high for v in col[name]], label=name[7:-1].upper())
     bottom.set_yticks([0.5 + 1.5 * k for k in range(4)], ["AZ", "SBT", "SA4", "SOT"])

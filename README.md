@@ -95,96 +95,118 @@ capacitance.
 
 ## Results
 
-Every figure below comes from the closing clean-clone CI run (`make test`, 25 December 2026), whose two sign-off
-runs ended SIGNOFF PASS. Source: "extracted array" means the unit array simulated from its layout extracted with wire
-resistance and capacitance, with every other block as transistors on the schematic. Worst corner first.
+Every figure below comes from the closing clean-clone CI run (`make test` on commit 51e397a, 25 December 2026), whose
+four sign-off runs ended SIGNOFF PASS, unless the row names another run. Sources: "extracted" means the whole circuit
+with the unit array extracted with wire resistance and capacitance, the buffer and the bias with capacitance, and the
+tap selector, the LSB switches and the level shifter as transistors on their schematics (signoff/gemsa.toml). A
+block's own configuration (signoff/gemsa_array.toml, gemsa_buf.toml, gemsa_bias.toml) runs that block extracted, the
+buffer with wire resistance too, and the rest of the circuit on its schematics. Worst corner first.
 
 | row | limit | figure | corners, other figures | bench | source | status |
 |---|---|---|---|---|---|---|
-| function_tt: end-point INL over the written codes | <= 1 LSB | 0.069 LSB | tt | function | extracted array | met |
-| function_corners | <= 1 LSB | 0.091 LSB (fast_hot) | tt 0.069, slow_cold 0.061 | function | extracted array | met |
-| msb_dnl: largest MSB-boundary DNL | <= 0.5 LSB | 0.056 LSB (slow_cold, boundary 32) | tt 0.050, fast_hot 0.029 | msb | extracted array | met |
-| msb_monotonic: smallest MSB-boundary step | >= 0 LSB | 0.944 LSB (slow_cold) | tt 0.950, fast_hot 0.971 | msb | extracted array | met |
-| msb_dnl_extracted (the array's own configuration) | <= 0.5 LSB | 0.056 LSB (slow_cold) | tt 0.050, fast_hot 0.029 | msb | extracted array | met |
-| string_taps: the string alone, largest tap error from its wiring (project's own) | <= 0.1 LSB | 0.014 LSB (fast_hot, tap 31) | tt 0.013, slow_cold 0.012 | taps | extracted array | met |
-| settle: full-scale rise to 0.5 LSB, 2 pF | <= 2 us | 1.452 us (slow_cold) | tt 1.328, fast_hot 1.173; recovery at a falling code 0.55 to 0.77 | settle | extracted array | met |
-| offset after auto-zero, mean +/- 3 sigma, 40 seeds, 1.08 V | +/-0.5 mV | 0.107 mV (tt) | slow_cold 0.079 | offset | extracted array | met |
-| wake: PD release to 0.5 LSB | <= 10 us | 6.42 us (slow_cold) | tt 6.31, fast_hot 6.16 | wake | extracted array | met |
-| phase_margin, worst of the AZ loop at M = 0, 16, 31 and the hold loop | >= 55 deg | 64.3 deg (fast_hot, M = 0) | tt 67.8, slow_cold 69.2; hold loop 81.6 to 98.0; GBW 1.28 to 1.61 MHz; A(0.10 V) 74.7 to 82.2 dB | loop | extracted array | met |
-| supply_active, AVDD, tt | <= 50 uA | 44.3 uA | tt (45.7 at fast_hot, no row) | supply | extracted array | met |
-| supply_powerdown, AVDD, fast_hot | <= 100 nA | 9.0 nA | fast_hot (0.29 at tt, no row) | supply | extracted array | met |
-| noise at 85 C, rms, with kT/C (.noise estimate) | <= 70 uV | 59.5 uV (fast_hot) | tt 56.3, slow_cold 54.2; frozen 39.6 to 44.0 (worst at M = 0), hold loop 37.1 to 40.0 | noise | extracted array | met |
-| droop at code 512 (project's own) | <= 0.5 LSB/ms | 0.0034 LSB/ms (i_top 0.006 pA), an upper bound at the simulation's floor (design notes) | fast_hot | droop | extracted array | met |
-| droop over the hold limit, 819.2 us (project's own) | <= 0.5 LSB | 0.0028 LSB, an upper bound | fast_hot | droop | extracted array | met |
+| function_tt: end-point INL over the written codes | <= 1 LSB | 0.098 LSB | tt | function | extracted | met |
+| function_corners | <= 1 LSB | 0.104 LSB (slow_cold) | tt 0.098, fast_hot 0.097 | function | extracted | met |
+| msb_dnl: largest MSB-boundary DNL | <= 0.5 LSB | 0.062 LSB (slow_cold, boundary 32) | tt 0.049, fast_hot 0.027 | msb | extracted | met |
+| msb_monotonic: smallest MSB-boundary step | >= 0 LSB | 0.938 LSB (slow_cold) | tt 0.951, fast_hot 0.973 | msb | extracted | met |
+| msb_dnl_extracted (the array's configuration) | <= 0.5 LSB | 0.056 LSB (slow_cold) | tt 0.050, fast_hot 0.029 | msb | array extracted | met |
+| string_taps: the string alone, largest tap error from its wiring (project's own) | <= 0.1 LSB | 0.014 LSB (fast_hot, tap 31) | tt 0.013, slow_cold 0.012 | taps | array extracted | met |
+| settle: full-scale rise to 0.5 LSB, 2 pF | <= 2 us | 1.461 us (slow_cold) | tt 1.353, fast_hot 1.198; recovery at a falling code 0.55 to 0.80 | settle | extracted | met |
+| offset after auto-zero, mean +/- 3 sigma, 40 seeds, 1.08 V | +/-0.5 mV | 0.101 mV (tt) | slow_cold 0.068 | offset | extracted | met |
+| wake: PD release to 0.5 LSB | <= 10 us | 6.45 us (slow_cold) | tt 6.33, fast_hot 6.17 | wake | extracted | met |
+| wake (the bias's configuration, project's own) | <= 10 us | 6.42 us (slow_cold) | tt 6.29, fast_hot 6.16 | wake | bias extracted | met |
+| phase_margin, worst of the AZ loop at M = 0, 16, 31 and the hold loop | >= 55 deg | 63.9 deg (fast_hot, M = 0) | tt 67.4, slow_cold 68.8; hold loop 81.0 to 97.1; GBW 1.28 to 1.61 MHz; A(0.10 V) 74.7 to 82.2 dB | loop | extracted | met |
+| phase_margin (the buffer's configuration, project's own) | >= 55 deg | 63.7 deg (fast_hot, M = 0) | tt 67.3, slow_cold 68.7; GBW 1.27 to 1.58 MHz | loop | buffer extracted with wire resistance | met |
+| supply_active, AVDD, tt | <= 50 uA | 44.3 uA | tt (45.7 at fast_hot, no row) | supply | extracted | met |
+| supply_powerdown, AVDD, fast_hot | <= 100 nA | 8.9 nA | fast_hot | supply | extracted | met |
+| noise at 85 C, rms, with kT/C (.noise estimate) | <= 70 uV | 58.8 uV (fast_hot) | tt 55.8, slow_cold 53.7; frozen 39.1 to 43.4 (worst at M = 0), hold loop 36.8 to 39.6 | noise | extracted | met |
+| droop at code 512 (project's own) | <= 0.5 LSB/ms | 0.0022 LSB/ms, an upper bound at the simulation's floor (design notes) | fast_hot | droop | extracted | met |
+| droop over the hold limit, 819.2 us (project's own) | <= 0.5 LSB | 0.0018 LSB, an upper bound | fast_hot | droop | extracted | met |
 | logic_bench, logic_reset (sequencer in Icarus) | 0 | 0 and 0 | RTL | logic | RTL | met |
-| array DRC (kit's KLayout deck), LVS, extraction with wire resistance | 0 markers; match | 0; match (64 devices) | | | layout | met |
-| latch_up_ties (LU.b, project's own script) | 0 areas | 0 | | rules | layout | met |
-| wide_metal_space (project's own script) | 0 gaps | 0 | | rules | layout | met |
+| DRC (kit's KLayout deck), LVS, extraction: array, buffer, bias | 0 markers; match | 0; match, each | | | layout | met |
+| latch_up_ties (LU.b, project's own script), each drawn block | 0 areas | 0 | | rules | layout | met |
+| wide_metal_space (project's own script), each drawn block | 0 gaps | 0 | | rules | layout | met |
 | model_yield: draws with \|DNL\| <= 0.5 LSB and \|INL\| <= 1 LSB, 40 seeds | >= 0.95 | 1.00 (40 of 40; worst INL 0.335 LSB, DNL 0.033 LSB) | slow_cold | model | model | met |
 | model_yield_inl_half (stretch: \|INL\| <= 0.5 LSB) | >= 0.95 | 1.00 (40 of 40) | slow_cold | model | model | met |
-| model_agreement: largest MSB-boundary DNL difference, 3 draws | <= 0.15 LSB | 0.059 LSB (boundary 32) | slow_cold | model and extracted array | agree | met |
-| flow_violations, after routing | 0 | 0 | slow and fast Liberty | routed sequencer | flow | met |
-| flow_setup, flow_hold, 5 % derate | >= 0 ns | setup 8.669 ns (slow), hold 0.123 ns (fast) | fast 9.485 setup, slow 0.297 hold | routed sequencer | flow | met |
+| model_inl_nominal: the model with no mismatch draw (project's own) | <= 1 LSB | 0.028 LSB (fast_hot) | tt 0.021, slow_cold 0.019 | model | model | met |
+| model_agreement: largest MSB-boundary DNL difference, 3 draws | <= 0.15 LSB | 0.059 LSB (boundary 32) | slow_cold | agree | model and extracted | met |
+| flow_violations, after routing | 0 | 0 | slow and fast Liberty | flow | routed sequencer | met |
+| flow_setup, flow_hold, 5 % derate | >= 0 ns | setup 8.669 ns (slow), hold 0.123 ns (fast) | fast 9.485 setup, slow 0.297 hold | flow | routed sequencer | met |
 
-The project's margin goals on the schematic buffer, before it is drawn (signoff/gemsa.toml, [[goal]]; same run,
-worst corner; design note 30 has the three attempts that reached them):
+Drawn blocks (their configurations' area figures): the unit array 61,239 um2, the buffer 25,710 um2, the bias 749
+um2.
 
-| goal | bound | figure | before this buffer |
-|---|---|---|---|
-| noise | <= 59.5 uV | 59.46 uV (fast_hot) | 70.4 uV under the present measure (67.4 under the earlier one) |
-| phase margin | >= 63.3 deg | 64.3 deg (fast_hot) | 61.6 deg |
-| AVDD current, tt | <= 45 uA | 44.3 uA | 47.3 uA |
-| settling | <= 1.5 us | 1.452 us (slow_cold) | 1.108 us |
-| wake-up | <= 7.5 us | 6.42 us (slow_cold) | 6.10 us |
+The buffer on its schematic against the buffer drawn, each in the whole circuit with the array and the bias
+extracted; worst corner. The extracted column is the closing run's; the schematic column is `make buffer-schematic` on
+the same commit, which runs the same benches with only the buffer's layout key taken away. The project's margin goals
+(signoff/gemsa.toml, [[goal]]; design note 30 has the three attempts that set the buffer's sizes) stand beside them:
 
-The goals hold with little to spare, and the buffer's layout adds capacitance at its highest-impedance nodes, so the
-drawn buffer must keep N1, NZ and the fold nodes short. The noise bench takes the frozen part as the charge that the
-auto-zero switch brings onto TOP (design note 27), which also counts the charge on TOP's parasitic capacitance; the
-earlier measure at the plates' ports read 42.1 uV where this one reads 45.7 uV on the same circuit at tt.
+| figure | goal | buffer on its schematic | buffer extracted | buffer extracted with wire resistance (its own configuration) |
+|---|---|---|---|---|
+| noise | <= 59.5 uV | 59.46 uV (fast_hot) | 58.81 uV (fast_hot) | |
+| phase margin | >= 63.3 deg | 64.24 deg (fast_hot) | 63.91 deg (fast_hot) | 63.71 deg (fast_hot; the array on its schematic) |
+| AVDD current, tt | <= 45 uA | 44.26 uA | 44.26 uA | |
+| settling | <= 1.5 us | 1.453 us (slow_cold) | 1.461 us (slow_cold) | |
+| wake-up | <= 7.5 us | 6.42 us (slow_cold) | 6.45 us (slow_cold) | |
+| GBW | | 1.28 to 1.61 MHz | 1.28 to 1.61 MHz | 1.27 to 1.58 MHz |
+| A at OUT = 0.10 V | | 74.7 to 82.2 dB | 74.7 to 82.2 dB | 74.6 to 81.7 dB |
+
+The goals hold on the drawn buffer with little to spare. The layout first lost the phase-margin goal: 0.3 um AVDD
+tracks dropped 1.45 mV to the buffer's current sources, which copy the bias's VBP unit in weak inversion, and took 3 %
+of their current, until a wide AVDD plate mended it (design note 37). The whole-circuit configuration extracts the
+buffer with capacitance only: with its wire resistance too, every whole-circuit run took about 12 % longer and no
+accuracy figure moved (design note 38); the buffer's own configuration keeps the wire resistance, its phase-margin row
+at every corner and the phase-margin goal. The drawn buffer raises the function bench's INL at tt from 0.071 LSB
+(the buffer on its schematic, one run at tt) to 0.098 LSB, at code 33; that was not traced further. The noise bench
+takes the frozen part as the charge that the auto-zero switch brings onto TOP (design note 27), which also counts the
+charge on TOP's parasitic capacitance, the buffer's input among it.
 
 The offset row's figure is the bench's OUT - BUSB at code 512 (the buffer's residual after auto-zero, before trim);
-the function bench's own offset at code 0 is 0.44 to 0.63 mV and its gain error -0.27 to -0.34 % (same run). The
-signoff command labels the whole-circuit rows "met on the schematic" because four of the five analog blocks are
-undrawn; its own table of values names the array's rows "layout". The five planted faults are caught: the AZ clamp
-that never closes fails function_tt (INL 647 LSB; design note 29), VREFH strapped to the wrong string unit fails LVS,
-the string's turn drawn as a 0.2 um Metal2 line round the east dummies fails string_taps (0.18 to 0.22 LSB), a one-
-flop CODE synchroniser fails the logic bench (55 failures), and a string unit drawn at the wrong width, in the
-schematic and the layout alike, fails the model's yield row (0 of 40 draws, INL 3.03 to 3.35 LSB). Records made
-outside CI (crossings of the supply, process and temperature ranges, three mismatch draws of the msb bench, a 20 ns PD
-pulse, the halved-tolerance run, the model at every corner) are in doc/design-notes.md; they were made with the
-earlier buffer and string and were not rerun, except the residue record (`make residue`).
+the function bench's own offset at code 0 is 0.43 to 0.63 mV and its gain error -0.27 to -0.34 % (same run). The
+signoff command labels the whole-circuit rows "met on the schematic" because three of the six analog blocks are
+undrawn; its own table of values names the drawn blocks' own rows "layout". The six planted faults are caught: the AZ
+clamp that never closes fails function_tt (INL 602 LSB; design note 29), VREFH strapped to the wrong string unit
+fails LVS (VREFH and T30 shorted), the string's turn drawn as a 0.2 um Metal2 line round the east dummies fails
+string_taps (0.18 to 0.22 LSB), one finger group of the buffer's input pair strapped to the other side's drain fails
+LVS, a one-flop CODE synchroniser fails the logic bench (55 failures), and a string unit drawn at the wrong width, in
+the schematic and the layout alike, fails the model's nominal INL row (3.16 LSB at every corner; design note 39).
+Records made outside CI (crossings of the supply, process and temperature ranges, three mismatch draws of the msb
+bench, a 20 ns PD pulse, the halved-tolerance run, the model at every corner) are in doc/design-notes.md; they were
+made with earlier circuits and were not rerun, except the residue record (`make residue`, with the schematic buffer)
+and `make buffer-schematic`.
 
 ## Commands
 
 Set up a fresh machine (as root; Debian packages and PyPI) and build what the benches need, the sequencer's d_cosim
-library, the benches' stimulus and the unit array's GDS:
+library, the benches' stimulus and the three drawn blocks' GDS:
 
     bash .ci/setup && make
 
-Run the tests: pytest on the project's own code, then the sign-off of the drawn array and of the whole circuit at
-every corner:
+Run the tests: pytest on the project's own code, then the sign-off of the three drawn blocks (the unit array, the
+buffer, the bias) and of the whole circuit at every corner:
 
     make test
 
 Other targets: `make probe` (10 us of the whole circuit at tt, timed), `make plot` (the datasheet's plots in doc/: one
 update at tt, the buffer's loops, the model's INL and DNL and the MSB-boundary steps against the model at slow_cold),
-`make layout-plot` (doc/gemsa_array.png), `make gmid` (the gm/ID tables). Records outside CI, each in build/records/:
+`make layout-plot` (doc/gemsa_array.png, doc/gemsa_buf.png, doc/gemsa_bias.png), `make gmid` (the gm/ID tables). Records outside CI, each in build/records/:
 `make crossings` (the shortest bench of each block at eight crossings of the supply, process and temperature ranges),
 `make mismatch` (the msb bench on three fixed draws at slow_cold), `make pdpulse` (a 20 ns PD pulse in hold), `make
 tapron` (the end taps' switch resistance at slow_cold, with and without a PMOS half), `make residue` (the auto-zero
 residue at M = 0, 16 and 31 at each corner), `make halved` (the msb bench at tt with every tolerance halved) and `make
-model-corners` (the error model at every corner and crossing, 40 draws each). One bench at one corner while working:
+model-corners` (the error model at every corner and crossing, 40 draws each) and `make buffer-schematic` (the
+buffer's goal benches at every corner with the buffer on its schematic). One bench at one corner while working:
 `signoff sim signoff/gemsa.toml BENCH --corner tt`.
 
 ## Tools it needs
 
 - `signoff`, the sign-off command of this machine, which judges the benches against the specification's locked rows
   (signoff/gemsa.limits.toml, included by signoff/gemsa.toml, and signoff/gemsa_array.limits.toml, included by
-  signoff/gemsa_array.toml) and runs the kit's DRC, LVS (netgen) and extraction (Magic) on the array. Its last line
+  signoff/gemsa_array.toml; signoff/gemsa_buf.toml and gemsa_bias.toml include the same corners from
+  signoff/corners.toml) and runs the kit's DRC, LVS (netgen) and extraction (Magic) on the drawn blocks. Its last line
   is the verdict: only SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on the pending list,
   signoff/pending.
 - ngspice 45 with XSPICE d_cosim and its vlnggen script, Verilator 5, Icarus Verilog (the sequencer's bench),
-  GNU make and g++, Python 3 with pytest and gdstk (the array's layout), and matplotlib for `make plot` only.
+  GNU make and g++, Python 3 with pytest and gdstk (the layouts), and matplotlib for `make plot` only.
 - Yosys (with read_slang) and OpenROAD, and OpenROAD-flow-scripts in $FLOW_HOME (default /opt/orfs/flow) with its
   ihp-sg13g2 platform, for the sequencer's flow.
 - KLayout's Python module in $PYTHON_EXE (default /opt/eda/bin/python3): the kit's device cells and the project's
@@ -197,38 +219,40 @@ kit is missing.
 ## Simulation cost and CI time
 
 The closing CI run (.ci/run on a clean clone with an empty HOME, on an 8-core machine, `make test` at its default of
-at most four simulations at once) used 78.3 CPU-minutes of user time (4,695 s, plus 68 s of system time) from set-up
-to the verdict, set-up, build and pytest included, and took 25 minutes 40 s of wall time. That is within the 90
-CPU-minute budget with 13 % to spare. A last clean-clone run on the commit that carries these documents, with no
-change to a circuit, bench or configuration, gave the same verdicts and figures at 81.1 CPU-minutes (4,865 s user) in
-26 minutes 19 s. The run before this change, with the array extracted with capacitance only, used
-60.3 CPU-minutes on a machine of this kind; wire resistance adds about 520 resistors and 1,000 capacitors to every
-whole-circuit run, which KLU (design note 28) only partly pays back. The cost follows the machine's speed: earlier
-machines of this kind ran one msb sweep in 143 s and 407 s where the machine of that run took 183 s (design note 19),
-and the same circuit and benches cost 60.3 and 84.5 CPU-minutes on two machines a day apart. On a machine as slow as
-the slowest of those, this run would exceed the budget, about 121 CPU-minutes by the whole runs' ratio and 174 by the
-msb sweeps'. That was not run. Most of the cost is fixed by the specification's counts: nine whole-circuit sweeps of
-324 us (the msb bench at three corners in each of the two configurations, and the agree bench's three draws) and 80
-offset runs.
+at most four simulations at once) used 82.6 CPU-minutes of user time (4,957 s, plus 60 s of system time) from set-up
+to the verdict, set-up, build and pytest included, and took 25 minutes 34 s of wall time. That is within the 90
+CPU-minute budget with 8 % to spare. The clean-clone run before it, with the buffer extracted with wire resistance
+in every whole-circuit row and the string fault aimed at the 40-draw yield row, used 94.3 CPU-minutes (design notes
+38 and 39). Against the run of the previous change (81.1 CPU-minutes, the buffer and the bias on their schematics),
+the loop and noise benches now solve one loop at a time and cost a quarter as much (design note 32), and that pays
+for the two new configurations; the drawn buffer's 147 MOS instances, one a gate finger, make every whole-circuit
+transient about 40 % longer. The cost follows the machine's speed: the same circuit and benches cost 60.3 and 84.5
+CPU-minutes on two machines of this kind a day apart, so on a machine as slow as the slower of those this run would
+exceed the budget. That was not run. Most of the cost is fixed by the specification's counts: nine whole-circuit
+sweeps of 324 us (the msb bench at three corners in each of the two configurations that run it, and the agree
+bench's three draws) and 80 offset runs.
 
 Each bench's cost in the closing run, wall seconds per run from the run folders' file times (run.sp, or the command's
 log opened, to the log closed); each run is one thread, so its wall time is close to its CPU time:
 
 | bench | simulated | runs | seconds a run | seconds per simulated us |
 |---|---|---|---|---|
-| msb | 324.1 us | 3 corners, twice (signoff/gemsa.toml and signoff/gemsa_array.toml) | 213 to 254 | 0.66 to 0.78 |
-| agree (the msb sweep with a mismatch draw, and the model's block runs) | 324.1 us | 3 draws at slow_cold | 248 to 259 | - |
-| function | 64.1 us | 3, and once more with the planted clamp fault (51 s) | 41 to 46 | 0.64 to 0.72 |
-| offset | 9.1 us | 2 corners x 40 draws | 6.7 mean (5 to 11) | 0.74 |
-| model (block runs and 1024 codes) | - | 40 draws at slow_cold, and 40 more with the planted string fault (320 s in all) | 7.4 mean (5 to 47) | - |
-| droop | 221.1 us | fast_hot | 108 | 0.49 |
-| supply | 70.1 us | tt, fast_hot | 34 and 39 | 0.49 and 0.56 |
-| wake | 41.1 us | 3 | 19 to 28 | 0.46 to 0.68 |
-| settle | 25.1 us | 3 | 16 to 17 | 0.64 to 0.68 |
-| loop (.op, .ac; five loops, each a copy of the whole DAC) | - | 3 | 103 to 168 | - |
-| noise (.noise) | - | 3 | 118 to 144 | - |
+| msb | 324.1 us | 3 corners in signoff/gemsa.toml, 3 in signoff/gemsa_array.toml (the buffer on its schematic) | 274 to 303, and 189 to 209 | 0.85 to 0.93, and 0.58 to 0.64 |
+| agree (the msb sweep with a mismatch draw, and the model's block runs) | 324.1 us | 3 draws at slow_cold | 283 to 289 | - |
+| offset | 9.1 us | 2 corners x 40 draws | 8.0 mean (6.9 to 9.6) | 0.88 |
+| model (block runs and 1024 codes) | - | 40 draws at slow_cold, 3 with no draw, and 3 more with the planted string fault (131 s) | 11.5 mean (6.7 to 53) | - |
+| function | 64.1 us | 3, and once more with the planted clamp fault (56 s) | 56 to 65 | 0.88 to 1.02 |
+| supply | 70.1 us | tt, fast_hot | 283 and 47 | 4.0 and 0.66 |
+| droop | 221.1 us | fast_hot | 128 | 0.58 |
+| loop (.op, .ac; one loop at a time) | - | 3, and 3 in signoff/gemsa_buf.toml | 31 to 47, and 37 to 51 | - |
+| wake | 41.1 us | 3, and 3 in signoff/gemsa_bias.toml | 22 to 29, and 17 to 20 | 0.53 to 0.70 |
+| settle | 25.1 us | 3 | 20 to 23 | 0.81 to 0.91 |
+| noise (.noise; one loop at a time) | - | 3 | 19 to 24 | - |
+| flow (the sequencer through OpenROAD) | - | 1 | 67 | - |
 | taps (the string alone, DC) | - | 3, and 3 more with the planted joint fault | under 1 | - |
-| flow (the sequencer through OpenROAD) | - | 1 | 76 | - |
+
+The supply bench at tt took 283 s where fast_hot took 47 s: 116,818 Newton iterations for 7,161 time points, against
+18,426 for 4,370. SUPPLY_NOTE
 
 Review finding D2 asked for at most 10 minutes for one msb sweep alone; on the slowest machine above it took 1286 s
 before the changes to the steps, tolerances and bench clock of design note 19. The halved-tolerance check of those
@@ -240,12 +264,12 @@ per simulated us alone on the slowest machine, start-up included.
 | folder | what |
 |---|---|
 | circuit/ | the blocks (hand-written SPICE), gm/ID tables (generated) |
-| layout/ | the unit array's layout script (gdstk), the kit's device cells (KLayout PCells), the LU.b and wide-metal rule script, build rules |
+| layout/ | the layout scripts of the unit array, the buffer and the bias (gdstk) and their shared layers and helpers, the kit's device cells (KLayout PCells), the LU.b and wide-metal rule script, build rules |
 | rtl/ | the sequencer (SystemVerilog), its d_cosim wrapper and build rules |
 | model/ | the error model (gemsa_model.py), its block decks and the model and agree benches (bench.py) |
 | flow/ | the sequencer's OpenROAD flow script, its settings and constraints, and the reader of its reports |
 | benches/ | the benches (plain ngspice decks), their shared fixtures (fixture.sp around gemsa_top, dacphase.sp for the loop and noise benches), dacmeas.py (stimulus and the arithmetic .meas can't do), and records.toml for the runs outside CI |
-| signoff/ | the sign-off configurations, the locked limits (copied unchanged), the pending list |
-| tests/ | pytest: bench arithmetic, the error model, the flow's reader, the plots' readers and the rule script; tests/cases/ for the project's own inputs (a generator of small GDS cases); tests/faults/ for the planted faults; tests/seq/ for the sequencer's bench |
+| signoff/ | the sign-off configurations (the whole circuit, each drawn block), the drawn blocks' corners, the locked limits (copied unchanged), the pending list |
+| tests/ | pytest: bench arithmetic, the error model, the flow's reader, the plots' readers, the rule script and the drawn blocks' corners file; tests/cases/ for the project's own inputs (a generator of small GDS cases); tests/faults/ for the planted faults; tests/seq/ for the sequencer's bench |
 | tools/ | gm/ID table script, the datasheet's plots (update, loops, model, MSB boundaries, layout) |
 | doc/ | datasheet, design notes, the review table, pictures |

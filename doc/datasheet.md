@@ -96,9 +96,9 @@ switching. The settling row's full-scale step is the rise from VREFL to code 102
 
 ![One update at tt](update_tt.png)
 
-One update from code 0 to 1023 at tt (update bench, array extracted, drawn by tools/plot_update.py from `make plot`):
+One update from code 0 to 1023 at tt (update bench, array, buffer and bias extracted, drawn by tools/plot_update.py from `make plot`):
 OUT and TOP above, the phase controls below. On release from power-down the output first overshoots while the buffer
-starts (to 317 mV, 1.52 us after the release, same run) and is within 1 mV of VREFL 3.35 us after the release,
+starts (to 324 mV, 1.61 us after the release, same run) and is within 1 mV of VREFL 3.36 us after the release,
 before the update edge.
 
 The held output is charge frozen on TOP, which leaks. READY falls when the hold has lasted HOLD_CYCLES cycles
@@ -108,60 +108,64 @@ measurement.
 
 ## Results
 
-Each row of the specification with its limit and worst figure. Source: "extracted array" is the whole circuit with
-the unit array simulated from its layout extracted with wire resistance and capacitance, and every other block as
-transistors on the schematic; "model" is the error model on block runs of the same netlist; "layout" is the drawn
-array. Unless a row says otherwise, every figure comes from the closing CI run (`make test` on a clean clone, 25
-December 2026), where the whole circuit's configuration and the array's each ended SIGNOFF PASS.
+Each row of the specification with its limit and worst figure. Source: "extracted" is the whole circuit with the
+unit array simulated from its layout extracted with wire resistance and capacitance, the buffer and the bias from
+theirs with capacitance, and the tap selector, the LSB switches and the level shifter as transistors on their
+schematics; a block's own configuration runs that block extracted and the rest on its schematics; "model" is the
+error model on block runs of the whole circuit's netlist; "layout" is the drawn blocks. Every figure comes from the
+closing CI run (`make test` on a clean clone, commit 51e397a, 25 December 2026), where the whole circuit's
+configuration and each drawn block's ended SIGNOFF PASS.
 
 | row | limit | worst figure | corner | source | run |
 |---|---|---|---|---|---|
-| function_tt: end-point INL over the written codes | <= 1 LSB | 0.069 LSB | tt | extracted array | function bench |
-| function_corners | <= 1 LSB | 0.091 LSB | fast_hot | extracted array | function bench |
-| msb_dnl: largest MSB-boundary DNL | <= 0.5 LSB | 0.056 LSB (boundary 32) | slow_cold | extracted array | msb bench |
-| msb_monotonic: smallest MSB-boundary step | >= 0 LSB | 0.944 LSB | slow_cold | extracted array | msb bench |
-| msb_dnl_extracted (array's configuration) | <= 0.5 LSB | 0.056 LSB | slow_cold | extracted array | msb bench |
-| string_taps: the string's wiring (project's own) | <= 0.1 LSB | 0.014 LSB (tap 31) | fast_hot | extracted array | taps bench |
-| settle: full-scale rise to 0.5 LSB into 2 pF | <= 2 us | 1.452 us | slow_cold | extracted array | settle bench |
-| offset after auto-zero, mean and 3 sigma, 40 seeds | +/-0.5 mV | 0.107 mV | tt | extracted array | offset bench |
-| wake: PD release to within 0.5 LSB | <= 10 us | 6.42 us | slow_cold | extracted array | wake bench |
-| phase_margin, both loops | >= 55 deg | 64.3 deg (auto-zero loop, M = 0) | fast_hot | extracted array | loop bench |
-| supply_active, AVDD | <= 50 uA | 44.3 uA | tt | extracted array | supply bench |
-| supply_powerdown, AVDD | <= 100 nA | 9.0 nA | fast_hot | extracted array | supply bench |
-| noise at 85 C with kT/C (.noise estimate) | <= 70 uV rms | 59.5 uV | fast_hot | extracted array | noise bench |
+| function_tt: end-point INL over the written codes | <= 1 LSB | 0.098 LSB | tt | extracted | function bench |
+| function_corners | <= 1 LSB | 0.104 LSB | slow_cold | extracted | function bench |
+| msb_dnl: largest MSB-boundary DNL | <= 0.5 LSB | 0.062 LSB (boundary 32) | slow_cold | extracted | msb bench |
+| msb_monotonic: smallest MSB-boundary step | >= 0 LSB | 0.938 LSB | slow_cold | extracted | msb bench |
+| msb_dnl_extracted (array's configuration) | <= 0.5 LSB | 0.056 LSB | slow_cold | array extracted | msb bench |
+| string_taps: the string's wiring (project's own) | <= 0.1 LSB | 0.014 LSB (tap 31) | fast_hot | array extracted | taps bench |
+| settle: full-scale rise to 0.5 LSB into 2 pF | <= 2 us | 1.461 us | slow_cold | extracted | settle bench |
+| offset after auto-zero, mean and 3 sigma, 40 seeds | +/-0.5 mV | 0.101 mV | tt | extracted | offset bench |
+| wake: PD release to within 0.5 LSB | <= 10 us | 6.45 us | slow_cold | extracted | wake bench |
+| phase_margin, both loops | >= 55 deg | 63.9 deg (auto-zero loop, M = 0) | fast_hot | extracted | loop bench |
+| phase_margin, the buffer's configuration (project's own) | >= 55 deg | 63.7 deg (auto-zero loop, M = 0) | fast_hot | buffer extracted with wire resistance | loop bench |
+| supply_active, AVDD | <= 50 uA | 44.3 uA | tt | extracted | supply bench |
+| supply_powerdown, AVDD | <= 100 nA | 8.9 nA | fast_hot | extracted | supply bench |
+| noise at 85 C with kT/C (.noise estimate) | <= 70 uV rms | 58.8 uV | fast_hot | extracted | noise bench |
 | model_yield: draws with DNL and INL in limits | >= 0.95 of 40 | 40 of 40 (worst INL 0.335 LSB, DNL 0.033 LSB) | slow_cold | model | model bench |
 | model_yield_inl_half (stretch: INL within 0.5 LSB) | >= 0.95 of 40 | 40 of 40 | slow_cold | model | model bench |
-| model_agreement: MSB-boundary DNL, model less transistors | <= 0.15 LSB | 0.059 LSB (boundary 32) | slow_cold | model and extracted array | agree bench, 3 draws |
-| droop at code 512 (project's own) | <= 0.5 LSB/ms | 0.0034 LSB/ms, an upper bound: the simulation's floor is about 0.02 LSB/ms (design notes, droop bench's floor) | fast_hot | extracted array | droop bench |
-| droop over the hold limit (project's own) | <= 0.5 LSB | 0.0028 LSB, an upper bound (as above) | fast_hot | extracted array | droop bench |
+| model_inl_nominal: no mismatch draw (project's own) | <= 1 LSB | 0.028 LSB | fast_hot | model | model bench |
+| model_agreement: MSB-boundary DNL, model less transistors | <= 0.15 LSB | 0.059 LSB (boundary 32) | slow_cold | model and extracted | agree bench, 3 draws |
+| droop at code 512 (project's own) | <= 0.5 LSB/ms | 0.0022 LSB/ms, an upper bound: the simulation's floor is about 0.02 LSB/ms (design notes, droop bench's floor) | fast_hot | extracted | droop bench |
+| droop over the hold limit (project's own) | <= 0.5 LSB | 0.0018 LSB, an upper bound (as above) | fast_hot | extracted | droop bench |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL | RTL | logic bench |
 | flow_violations, after routing | 0 | 0 | slow and fast | routed sequencer | flow bench |
 | flow_setup, 5 % derate | >= 0 ns | 8.669 ns | slow | routed sequencer | flow bench |
 | flow_hold, 5 % derate | >= 0 ns | 0.123 ns | fast | routed sequencer | flow bench |
-| array DRC, LVS, extraction | 0; match | 0; match (64 devices) | | layout | array's configuration |
+| DRC, LVS, extraction of the array, the buffer and the bias | 0; match | 0; match, each | | layout | each block's configuration |
 
-Figures the rows do not judge, same runs: the function bench's offset at code 0 is 0.44 to 0.63 mV and its gain
+Figures the rows do not judge, same runs: the function bench's offset at code 0 is 0.43 to 0.63 mV and its gain
 error -0.27 to -0.34 %. The buffer's open-loop gain at OUT = 0.10 V is 74.7 to 82.2 dB. Active AVDD current is
-45.7 uA at fast_hot. The model's own noise estimate, on the first draw, is 44.3 uV at slow_cold and -40 C (model bench).
+45.7 uA at fast_hot. The model's own noise estimate, on the first draw, is 43.9 uV at slow_cold and -40 C (model bench).
 
 ![Model INL and DNL at slow_cold](model_slow_cold.png)
 
 INL and DNL over all 1024 codes from the error model at slow_cold, 40 mismatch draws: the median at each code and
-the draw with the largest error (model bench, array extracted, drawn by tools/plot_model.py from `make plot`).
+the draw with the largest error (model bench, array, buffer and bias extracted, drawn by tools/plot_model.py from `make plot`).
 The INL is the string's random walk; the DNL's regular dips are the binary array's weight errors.
 
 ![MSB-boundary DNL against the model](boundaries_slow_cold.png)
 
-The 31 MSB-boundary DNLs of the whole circuit against the model's, three draws at slow_cold (agree bench, drawn by
+The 31 MSB-boundary DNLs of the whole circuit against the model's, three draws at slow_cold (agree bench, array, buffer and bias extracted, drawn by
 tools/plot_boundaries.py from `make plot`). The largest difference sits at boundary 32, where the whole circuit
 steps about 0.06 LSB short and the model does not. Below that boundary (M = 0) Bus B is the VREFL pin itself; the
 cause of the difference was not traced further.
 
 ![Buffer loops at slow_cold](loop_slow_cold.png)
 
-Loop gain and phase of the auto-zero loop at M = 0, the lowest margin of any loop at this corner (69.2 deg; the
-lowest of all, 64.3 deg, is the same loop at fast_hot), and of the hold loop at OUT = 0.10 V (loop bench at
-slow_cold, drawn by tools/plot_loop.py from `make plot`).
+Loop gain and phase of the auto-zero loop at M = 0, the lowest margin of any loop at this corner (68.8 deg; the
+lowest of all, 63.9 deg, is the same loop at fast_hot), and of the hold loop at OUT = 0.10 V (loop bench at
+slow_cold, array, buffer and bias extracted, drawn by tools/plot_loop.py from `make plot`).
 
 The error model at every corner and the crossings of the supply, process and temperature ranges, 40 draws each, is a
 record outside CI (`make model-corners`). Every draw passed at every corner, the largest INL being 0.370 LSB; the
@@ -169,5 +173,6 @@ design notes give the table.
 
 ## Not covered
 
-Only the unit array is drawn; the other blocks and the macro's top level are schematics with estimated wire loads.
+The unit array, the buffer and the bias are drawn; the tap selector, the LSB switches, the level shifter and the
+macro's top level are schematics, with estimated loads for the wires between the blocks.
 The noise row is an estimate from .noise, since ngspice has no periodic noise analysis.

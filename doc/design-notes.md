@@ -828,8 +828,16 @@ Each design failure met while building the circuit, with its cause and its fix.
 
 Made with the buffer before note 30 (Cc 13.5 pF), the folded string and its capacitance-only extraction, and the
 present benches (triangle clock, xtrtol 7, chgtol 1e-12), with every other block on the schematic, on 24 December
-2026; they were not rerun with the serpentine string, its wire resistance or the buffer of note 30, except where an
-entry says so. Each names its make target; the runs' folders are under build/records/.
+2026; they were not rerun with the serpentine string, its wire resistance, the buffer of note 30 or the drawn buffer
+and bias, except where an entry says so. Each names its make target; the runs' folders are under build/records/.
+
+- **The buffer on its schematic, beside the drawn one (`make buffer-schematic`, commit 51e397a, 25 December 2026).**
+  The loop, noise, supply, settle and wake benches at tt, slow_cold and fast_hot with the whole circuit as in the
+  sign-off but the buffer on its schematic (the array extracted with wire resistance, the bias extracted). Worst
+  corner: noise 59.46 uV and phase margin 64.24 deg at fast_hot, settling 1.453 us and wake-up 6.42 us at slow_cold,
+  AVDD current 44.26 uA at tt; GBW 1.28 to 1.61 MHz, A(0.10 V) 74.7 to 82.2 dB. The closing CI run on the same
+  commit, the buffer extracted with capacitance: 58.81 uV, 63.91 deg, 1.461 us, 6.45 us, 44.26 uA. The drawn
+  buffer's noise is lower by 0.65 uV; that was not traced further.
 
 - **R11, tolerances (`make halved`: msb bench, tt, nominal draw).** As configured (reltol 1e-4, abstol 1e-13, vntol
   1e-7, chgtol 1e-12, trtol 7): dnl_max_lsb 0.02784, step_min_lsb 0.97216 (407 s). With reltol, abstol, vntol and
