@@ -252,7 +252,11 @@ log opened, to the log closed); each run is one thread, so its wall time is clos
 | taps (the string alone, DC) | - | 3, and 3 more with the planted joint fault | under 1 | - |
 
 The supply bench at tt took 283 s where fast_hot took 47 s: 116,818 Newton iterations for 7,161 time points, against
-18,426 for 4,370. SUPPLY_NOTE
+18,426 for 4,370. The same deck and netlist run again by hand took as many (`rusage`); with the bias on its
+schematic, 122,338 iterations; with ngspice's rshunt of 1e12 ohm on every node, 85,189; with the buffer extracted with
+wire resistance (one bench at one corner, before design note 38), 17,747 iterations and 57 s. Its figure agrees with
+that run's to within the wire resistance's own 0.5 % (44.26 against 44.05 uA). Why the capacitance-only netlist
+needs six times the iterations at tt and not at fast_hot was not found; it costs about 4 CPU-minutes of the run.
 
 Review finding D2 asked for at most 10 minutes for one msb sweep alone; on the slowest machine above it took 1286 s
 before the changes to the steps, tolerances and bench clock of design note 19. The halved-tolerance check of those
