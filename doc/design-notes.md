@@ -813,6 +813,10 @@ Each design failure met while building the circuit, with its cause and its fix.
     draw, its INL at every corner within the specification's 1 LSB (0.021 LSB at tt), one block-level run a
     corner. With the fault it reads 3.165 LSB at slow_cold (`signoff sim` on a patched copy); the fault still moves
     a figure of the model, and the yield row still runs its 40 draws without it.
+40. **The fold nodes shorted in the first buffer layout.** The two sink rows are mirrored about the channel between
+    them, and a drain's Metal2 drop in one row stood at the same x as the facing row's, so F1 and F2 met on
+    Metal2. LVS (the sign-off's, Magic and netgen) refused the layout. Fix: the two rows' drain drops sit at
+    different offsets within their devices (3.6 um in the lower row, 5.4 um in the upper).
 
 ### Error model
 
