@@ -221,7 +221,9 @@ kit is missing.
 The closing CI run (.ci/run on a clean clone with an empty HOME, on an 8-core machine, `make test` at its default of
 at most four simulations at once) used 82.6 CPU-minutes of user time (4,957 s, plus 60 s of system time) from set-up
 to the verdict, set-up, build and pytest included, and took 25 minutes 34 s of wall time. That is within the 90
-CPU-minute budget with 8 % to spare. The clean-clone run before it, with the buffer extracted with wire resistance
+CPU-minute budget with 8 % to spare. A last clean-clone run on commit 3b0300a, which changes only documents, plots'
+titles and design notes after it, gave the same verdicts and figures at 75.7 CPU-minutes (4,544 s user) in 23
+minutes 40 s. The clean-clone run before the closing one, with the buffer extracted with wire resistance
 in every whole-circuit row and the string fault aimed at the 40-draw yield row, used 94.3 CPU-minutes (design notes
 38 and 39). Against the run of the previous change (81.1 CPU-minutes, the buffer and the bias on their schematics),
 the loop and noise benches now solve one loop at a time and cost a quarter as much (design note 32), and that pays
