@@ -77,3 +77,75 @@ def via_stack(cell, x, y, lower, upper, size=0.6):
         rect(cell, METALS[level], x - half, y - half, x + half, y + half)
     for level in range(lower, upper):
         rect(cell, VIAS[level], x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+
+
+# Straps of the kit's MOS cells: bar widths, spaces and the drawing grid
+BAR, SPACE, GATE_BAR = 0.5, 0.3, 0.4
+HALF = 0.15
+GRID = 0.005
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    rect(cell, layer, snap(x0), snap(y0), snap(x1), snap(y1))
+
+
+def via(cell, layer, x, y):
+    box(cell, layer, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+
+
+def bounds(cell, layer):
+    """Bounding boxes of a device cell's shapes on one layer, duplicates dropped, left to right."""
+    found = {tuple(round(v, 3) for v in (*p.bounding_box()[0], *p.bounding_box()[1]))
+             for p in cell.get_polygons(layer=layer[0], datatype=layer[1])}
+    return sorted(found)
+
+
+def link(cell, x, *bars):
+    """Joins Metal1 bars of one net by a Metal2 line across them."""
+    ys = [(bar[1] + bar[3]) / 2 for bar in bars]
+    for y in ys:
+        via(cell, VIA1, x, y)
+    box(cell, METAL2, x - HALF, min(ys) - HALF, x + HALF, max(ys) + HALF)
+
+
+def mos(top, cell, x, y, flip=False, gate="d"):
+    """Places a MOS cell with its diffusion's lower left corner at (x, y) and straps it: the source strips to a bar
+    above the fingers (below when flipped), the drain strips to a bar on the other side, and the gates to a poly
+    bar beyond the drain bar (gate="d") or the source bar (gate="s"). Returns the three bars and the width."""
+    strips, polys = bounds(cell, METAL1), bounds(cell, GATPOLY)
+    finger = strips[0][3] - strips[0][1]
+    top.add(gdstk.Reference(cell, (x, y + finger) if flip else (x, y), x_reflection=flip))
+
+    def place(layer, u0, v0, u1, v1):
+        if flip:
+            v0, v1 = finger - v1, finger - v0
+        box(top, layer, x + u0, y + v0, x + u1, y + v1)
+        return (snap(x + u0), snap(y + v0), snap(x + u1), snap(y + v1))
+
+    # Only one side's strips reach each bar, so both bars may span the whole device
+    bars = {}
+    for name, chosen, v0, v1 in (("s", strips[0::2], finger, finger + SPACE + BAR), ("d", strips[1::2], -SPACE - BAR, 0)):
+        for strip in chosen:
+            place(METAL1, strip[0], v0, strip[2], v1)
+        bars[name] = place(METAL1, strips[0][0], v0 + SPACE if name == "s" else v0, strips[-1][2],
+                           v1 if name == "s" else v1 - SPACE)
+
+    reach = SPACE + BAR + SPACE + GATE_BAR
+    v0, v1 = (-reach, -reach + GATE_BAR) if gate == "d" else (finger + reach - GATE_BAR, finger + reach)
+    for poly in polys:
+        place(GATPOLY, poly[0], min(v0, poly[1]), poly[2], max(v1, poly[3]))
+    u0, u1 = polys[0][0], polys[-1][2]
+    if u1 - u0 < 0.8:
+        u0, u1 = (u0 + u1) / 2 - 0.4, (u0 + u1) / 2 + 0.4
+    place(GATPOLY, u0, v0, u1, v1)
+    count = int((u1 - u0 - 0.3) / 0.5) + 1
+    left = (u0 + u1) / 2 - (count - 1) * 0.25
+    for n in range(count):
+        place(CONT, left + n * 0.5 - 0.08, (v0 + v1) / 2 - 0.08, left + n * 0.5 + 0.08, (v0 + v1) / 2 + 0.08)
+    bars["g"] = place(METAL1, u0, v0, u1, v1)
+    bars["width"] = strips[-1][2] + 0.07
+    return bars
