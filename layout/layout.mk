@@ -5,7 +5,8 @@ PYTHON     ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 LAYOUT_DIR := build/layout
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-BLOCKS     := gemsa_array gemsa_buf gemsa_bias
+# Every block script in layout/ (gemsa_NAME.py)
+BLOCKS     := $(sort $(basename $(notdir $(wildcard layout/gemsa_*.py))))
 
 .PHONY: layout layout-plot
 .SECONDARY: $(BLOCKS:%=$(LAYOUT_DIR)/%_devices.gds)
