@@ -19,7 +19,8 @@ MSB_CODES = [0, 1023] + [code for m in range(1, 32) for code in (32 * m - 1, 32 
 SETTLE_CODES = [0, 1023, 0]
 SETTLE_SLOT = 8.0e-6
 WAKE_CODE = 1023
-WAKE_FINAL = 40e-6        # final value of the wake row, after release
+WAKE_REFRESH = 12.037e-6  # wake: REFRESH converts the same code again, warm
+WARM_CODE = 1023          # function and offset: converted first, so that no measured code is the first after wake
 MID_CODE = 512            # L = 0, the output is Bus B
 HOLD_START = 10e-6        # supply, 10 us of hold
 PD_ASSERT = 20.037e-6     # supply, then power-down
@@ -37,37 +38,48 @@ STRING_UNITS = 32
 TAP_COLUMNS = ["v(vrefl)"] + [f"v(t{k})" for k in range(1, STRING_UNITS)] + ["v(vrefh)"]
 
 
+# What ngspice writes when every operating-point method has failed and it falls back to a transient one, and once
+# an operating point is solved. A singular first iteration that gmin or source stepping then solves is a solution.
+OP_FALLBACK = "transient op"
+OP_SOLVED = "Initial Transient Solution"
+
+
 class MeasureError(Exception):
     """The waveform can't give the figure: the bench failed, or its output is not what was asked for."""
 
 
 # Stimulus, events of (time, PD, REFRESH, code) with RST_N high
 
-def slots(codes, first_end=FIRST_END, slot=SLOT):
-    """Events and measurement windows for codes written one after another, the first during power-down."""
-    events = [(0.0, 1, 0, codes[0]), (PD_RELEASE, 0, 0, codes[0])]
+def slots(codes, first_end=FIRST_END, slot=SLOT, warm=False):
+    """Events and measurement windows for codes written one after another, the first during power-down. With warm,
+    WARM_CODE is written first and not measured."""
+    written = [WARM_CODE] + codes if warm else codes
+    events = [(0.0, 1, 0, written[0]), (PD_RELEASE, 0, 0, written[0])]
     windows, end = [], first_end
-    for index, code in enumerate(codes):
+    for index, code in enumerate(written):
         if index:
             events.append((end, 0, 0, code))
             end += slot
         windows.append((end - GUARD - WINDOW, end - GUARD))
-    return events, windows, end
+    return events, windows[1:] if warm else windows, end
 
 
 def stimulus(bench):
     """(events, windows, stop time) of a bench."""
     if bench == "function":
-        return slots(FUNCTION_CODES)
+        return slots(FUNCTION_CODES, warm=True)
     if bench == "msb":
         return slots(MSB_CODES)
     if bench == "settle":
         return slots(SETTLE_CODES, first_end=FIRST_END, slot=SETTLE_SLOT)
     if bench == "wake":
-        end = PD_RELEASE + WAKE_FINAL
-        return [(0.0, 1, 0, WAKE_CODE), (PD_RELEASE, 0, 0, WAKE_CODE)], [(end - WINDOW, end)], end + GUARD
+        # The first conversion after wake, held until REFRESH, then the same code converted again
+        end = WAKE_REFRESH + SLOT - GUARD
+        events = [(0.0, 1, 0, WAKE_CODE), (PD_RELEASE, 0, 0, WAKE_CODE), (WAKE_REFRESH, 0, 1, WAKE_CODE),
+                  (WAKE_REFRESH + 1e-6, 0, 0, WAKE_CODE)]
+        return events, [(WAKE_REFRESH - GUARD - WINDOW, WAKE_REFRESH - GUARD), (end - WINDOW, end)], end + GUARD
     if bench == "offset":
-        return slots([MID_CODE])
+        return slots([MID_CODE], warm=True)
     if bench == "supply":
         events = [(0.0, 1, 0, MID_CODE), (PD_RELEASE, 0, 0, MID_CODE), (PD_ASSERT, 1, 0, MID_CODE)]
         end = PD_ASSERT + PD_SETTLE
@@ -182,6 +194,19 @@ def rising_edges(times, values, threshold):
     return edges
 
 
+def operating_point(log):
+    """Fails unless the ngspice log shows the transient's starting operating point solved."""
+    try:
+        text = Path(log).read_text(errors="replace")
+    except OSError as error:
+        raise MeasureError(f"can't read the simulator's log: {error}") from None
+    if OP_FALLBACK in text.lower():
+        raise MeasureError(f"{log}: the power-down operating point did not converge, and ngspice fell back to a "
+                           "transient one")
+    if OP_SOLVED not in text:
+        raise MeasureError(f"{log}: no {OP_SOLVED!r} line, so no operating point was solved")
+
+
 # Figures
 
 def endpoint_fit(codes, volts):
@@ -281,7 +306,7 @@ def main(argv):
     times, out = table["time"], table["v(out)"]
     lsb = (vrefh - vrefl) / 1024
     if bench in ("function", "msb"):
-        codes = [code for _, _, _, code in events[1:]]
+        codes = [code for _, _, _, code in events[1:]][-len(windows):]
         volts = levels(table, windows, dvdd)
         figures = function_figures(codes, volts, vrefl, vrefh) if bench == "function" else msb_figures(codes, volts)
     elif bench == "settle":
@@ -293,9 +318,11 @@ def main(argv):
         figures = {"t_settle_us": max(ups_downs[1:]) * 1e6, "t_settle_up_us": ups_downs[1] * 1e6,
                    "t_recover_us": ups_downs[2] * 1e6}
     elif bench == "wake":
-        (start, stop), = windows
-        final = levels(table, windows, dvdd)[0]
-        figures = {"t_wake_us": settled_after(times, out, PD_RELEASE, stop, final, lsb / 2) * 1e6, "final_mv": final * 1e3}
+        operating_point(folder / "run.log")
+        first, warm = levels(table, windows, dvdd)
+        figures = {"t_wake_us": settled_after(times, out, PD_RELEASE, windows[0][1], warm, lsb / 2) * 1e6,
+                   "first_error_lsb": abs(first - warm) / lsb, "first_error_signed_lsb": (first - warm) / lsb,
+                   "final_mv": warm * 1e3}
     elif bench == "offset":
         (start, stop), = windows
         vout = levels(table, windows, dvdd)[0]

@@ -7,7 +7,7 @@ GEMSA function bench: the whole circuit, driven by its sequencer, writes twelve 
 .control
 save v(out) v(ready)
 set xtrtol=7
-tran 5n 64.1u 0 20n uic
+tran 5n 69.1u 0 20n uic
 rusage traniter tranpoints accept rejected trantime
 linearize v(out) v(ready)
 set wr_singlescale

@@ -7,7 +7,7 @@ GEMSA offset bench: wake-up and one update at code 512, where the ideal output i
 .control
 save v(out) v(ready) v(xdut.xdac.busb)
 set xtrtol=7
-tran 5n 9.1u 0 20n uic
+tran 5n 14.1u 0 20n uic
 rusage traniter tranpoints accept rejected trantime
 linearize v(out) v(ready) v(xdut.xdac.busb)
 set wr_singlescale

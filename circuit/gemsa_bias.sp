@@ -15,4 +15,5 @@ XMP VBP VBP AVDD AVDD sg13_lv_pmos w=10u l=2u $ PMOS unit, 1 uA at gm/ID 20; rep
 * Power-down clamps
 XMPU VBP PDB AVDD AVDD sg13_lv_pmos w=1u l=0.13u $ VBP to AVDD: tail, load and cascode bias off
 XMPD VBN PD VSS VSS sg13_lv_nmos w=1u l=0.13u $ VBN to VSS: VBP branch off
+XMPC NC PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ NC to VSS: else held between two off devices by leakage alone
 .ends gemsa_bias

@@ -44,7 +44,7 @@ XL OUT VBL SLR AVDD sg13_lv_pmos w=150u l=2u ng=15 $ 15 units of XLU: 15 uA, sle
 XRL SL SLR VSS rppd w=1u l=64.4u b=0 $ 16.7 kohm, 0.25 V at 15 uA: gm R 4-5 cuts XL's noise
 XLU VBL VBL SLU AVDD sg13_lv_pmos w=10u l=2u $ XL's unit, diode at 1 uA, degenerated like XL
 XRLU TM SLU VSS rppd w=0.5u l=97u b=4 $ 250 kohm in 5 legs = 15 x XRL, 0.25 V at 1 uA
-XCLU TM SLU cap_cmim w=26u l=26u $ 1 pF across XRLU: the unit's x14 noise falls above 0.6 MHz
+XCLU TM SLU cap_cmim w=13u l=13u $ 0.25 pF across XRLU: the unit's x15 noise falls above 2.5 MHz; 1 pF left VBL a slow tail after each step of OUT
 XLN VBL VSN SLN VSS sg13_lv_nmos w=2u l=4u $ copy of XSU, pulls XLU's 1 uA
 XRLN SLN VSS VSS rppd w=0.5u l=97.5u b=2 $ copy of XRSU
 XSWL SL PD AVDD AVDD sg13_hv_pmos w=40u l=0.45u ng=4 $ power-down switch above XL: under 10 mV, frees 0.25 V for XRL
@@ -57,4 +57,10 @@ XCO OUT VSS cap_cmim w=105u l=105u $ 16.5 pF: the output stage's noise band ends
 * Power-down clamps
 XPDN N1 PD VSS VSS sg13_lv_nmos w=1u l=0.13u $ second stage's gate to VSS
 XPDO OUT PD VSS VSS sg13_lv_nmos w=2u l=0.13u $ OUT to VSS
+XPDS VSN PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ sinks' gate line, else held by leakage alone
+XPDC VCN PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ cascode gate line, likewise
+XPDT TAIL PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ tail node between two off switches
+XPDD TD PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ tail source's drain, likewise
+XPDL VBL PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ XL's gate, likewise
+XPDM TM PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ mirror's and units' supply behind XSWM: else XRM1, XRM2 and XRLU float
 .ends gemsa_buf

@@ -125,7 +125,7 @@ XG3NB G3 G2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ NOR n: clamp off while XAZ2 is
 XG3PA G3X AZ1 DVDD DVDD sg13_lv_pmos w=1u l=0.13u $ NOR p: two in series, small load
 XG3PB G3 G2 G3X DVDD sg13_lv_pmos w=1u l=0.13u $ NOR p: as XG3PA
 * Switch devices
-XAZ1 TOP G1 MID VSS sg13_hv_nmos w=1.5u l=0.45u $ TOP side, thick oxide: 0.014 pA/mV off; narrow: injection ~ W vs Ron (PM)
+XAZ1 TOP G1 MID VSS sg13_hv_nmos w=3u l=0.45u $ TOP side, thick oxide: 0.014 pA/mV off per 1.5 um; 1.5 um gave the AZ loop 58.6 deg with DVDD at 1.08 V, fast and hot, 3 um 65.0
 XAZ2 MID G2 OUT VSS sg13_lv_nmos w=8u l=0.13u $ OUT side, about 0.1 kohm of the series Ron; its injection goes to MID and OUT only
 XAZ3 MID G3 VCM VSS sg13_lv_nmos w=0.5u l=0.13u $ clamp: holds MID at VCM in hold against XAZ2's leakage
 .ends gemsa_lsbsw
