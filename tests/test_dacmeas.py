@@ -203,20 +203,85 @@ def test_post_fails_without_wave_or_environment(tmp_path):
     assert done.returncode == 1 and "SIGNOFF_DVDD" in done.stderr
 
 
-def test_post_wake_known_settling(tmp_path):
-    tau, final = 0.5e-6, ideal(1023)
-    events, windows, stop = dacmeas.stimulus("wake")
-    release = dacmeas.PD_RELEASE
+SOLVED_LOG = """Warning: singular matrix:  check node n.xdut.xdac.xbuf.xrlu.nr1#i1
+
+Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+
+Initial Transient Solution
+--------------------------
+"""
+FALLBACK_LOG = """Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting source stepping
+Warning: source stepping failed
+Note: Transient op started
+Note: Transient op finished successfully
+
+Initial Transient Solution
+--------------------------
+"""
+
+
+def wake_run(tmp_path, first_off_lsb, log=SOLVED_LOG, tau=0.5e-6):
+    """The first conversion settles from 4 us after release towards `first_off_lsb` off the warm value, which the
+    conversion after REFRESH puts on OUT 2.6 us after it; READY is low from each sequence's start to 4.5 us later."""
+    warm = ideal(1023)
+    first = warm + first_off_lsb * LSB
+    release, refresh = dacmeas.PD_RELEASE, dacmeas.WAKE_REFRESH
+    _, _, stop = dacmeas.stimulus("wake")
     rows, t = [], 0.0
     while t <= stop:
-        out = final - 0.25 * math.exp(-(t - release - 4e-6) / tau) if t > release + 4e-6 else 0.0
-        rows.append((t, out, 1.2 if t > release + 5.5e-6 else 0.0))
+        if t > refresh + 2.6e-6:
+            out = warm
+        elif t > release + 4e-6:
+            out = first - 0.25 * math.exp(-(t - release - 4e-6) / tau)
+        else:
+            out = 0.0
+        busy = release <= t < release + 5.5e-6 or refresh <= t < refresh + 4.5e-6
+        rows.append((t, out, 0.0 if busy or t < release else 1.2))
         t += 10e-9
     write_wave(tmp_path / "wave.dat", rows)
+    if log is not None:
+        (tmp_path / "run.log").write_text(log)
+
+
+@pytest.mark.parametrize("first_off_lsb", [0.08, -0.08])
+def test_post_wake_settles_to_the_warm_conversion(tmp_path, first_off_lsb):
+    # Settled once within 0.5 LSB of the warm value: the first conversion's own error shortens or lengthens it.
+    tau = 0.5e-6
+    wake_run(tmp_path, first_off_lsb, tau=tau)
     done = run_post(tmp_path, "wake")
     assert done.returncode == 0, done.stderr
-    expected = 4e-6 + tau * math.log(0.25 / (LSB / 2))
-    assert figures(done.stdout)["t_wake_us"] == pytest.approx(expected * 1e6, rel=0.01)
+    found = figures(done.stdout)
+    expected = 4e-6 + tau * math.log(0.25 / (LSB / 2 + first_off_lsb * LSB))
+    assert found["t_wake_us"] == pytest.approx(expected * 1e6, rel=0.01)
+    assert found["first_error_lsb"] == pytest.approx(abs(first_off_lsb), abs=3e-3)
+    assert found["first_error_signed_lsb"] == pytest.approx(first_off_lsb, abs=3e-3)
+    assert found["final_mv"] == pytest.approx(ideal(1023) * 1e3, abs=1e-3)
+
+
+@pytest.mark.parametrize("log, message", [(None, "can't read"), (FALLBACK_LOG, "fell back"),
+                                          ("Note: Transient op started\n", "fell back"), ("tran done\n", "no operating")])
+def test_post_wake_needs_a_solved_operating_point(tmp_path, log, message):
+    # No log, a fall-back to a transient operating point, or no solution at all: no figure.
+    wake_run(tmp_path, 0.0, log=log)
+    done = run_post(tmp_path, "wake")
+    assert done.returncode == 1
+    assert message in done.stderr
+    assert "t_wake_us" not in done.stdout
+
+
+def test_warm_code_is_written_first_and_not_measured():
+    events, windows, _ = dacmeas.stimulus("function")
+    codes = [code for _, _, _, code in events[1:]]
+    assert codes[0] == dacmeas.WARM_CODE and codes[1:] == dacmeas.FUNCTION_CODES
+    assert len(windows) == len(dacmeas.FUNCTION_CODES)
+    # The first measured window lies in the slot after the warm code's
+    assert windows[0][0] > dacmeas.FIRST_END
+    events, windows, _ = dacmeas.stimulus("offset")
+    assert [code for _, _, _, code in events] == [dacmeas.WARM_CODE] * 2 + [dacmeas.MID_CODE]
+    assert len(windows) == 1 and windows[0][0] > dacmeas.FIRST_END
 
 
 @pytest.mark.parametrize("recover_tau, recover_volts", [(0.05e-6, 0.001), (0.5e-6, 0.02)])
