@@ -1,8 +1,8 @@
 # GEMSA build and checks, run from the project's root
 
 PYTHON ?= python3
-# At most four simulations at once, since beside each other they slow each other down
-JOBS   ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && echo 4 || echo $$n)
+# One simulation a core
+JOBS   ?= $(shell nproc)
 STIM   := build/stim/function.vec build/stim/msb.vec build/stim/settle.vec build/stim/wake.vec \
           build/stim/offset.vec build/stim/supply.vec build/stim/droop.vec \
           build/stim/pdpulse.vec
@@ -32,6 +32,9 @@ signoff:
 	signoff run signoff/gemsa_array.toml -j $(JOBS)
 	signoff run signoff/gemsa_buf.toml -j $(JOBS)
 	signoff run signoff/gemsa_bias.toml -j $(JOBS)
+	signoff run signoff/gemsa_tapsel.toml -j $(JOBS)
+	signoff run signoff/gemsa_lsbsw.toml -j $(JOBS)
+	signoff run signoff/gemsa_pdls.toml -j $(JOBS)
 	signoff run signoff/gemsa.toml -j $(JOBS)
 
 gmid: check-kit

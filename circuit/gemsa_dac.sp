@@ -40,9 +40,10 @@ xpdls PD PDA PDBA AVDD DVDD VSS gemsa_pdls
 
 * Estimated wire loads, not devices, at about 0.1 fF/um
 
-* Buses, about 400 um each
-Cw_busa BUSA VSS 40f
-Cw_busb BUSB VSS 40f
+* Buses from the tap selector to the LSB switches, about 200 um each. The selector's own 148 um run past its switches
+* is in its extracted layout.
+Cw_busa BUSA VSS 20f
+Cw_busb BUSB VSS 20f
 * TOP, about 150 um, shielded
 Cw_top TOP VSS 15f
 * OUT, about 300 um

@@ -21,7 +21,7 @@ def test_corners_file_equals_the_locked_corners():
     assert shared == locked
 
 
-@pytest.mark.parametrize("name", ["gemsa_buf", "gemsa_bias"])
+@pytest.mark.parametrize("name", ["gemsa_buf", "gemsa_bias", "gemsa_tapsel", "gemsa_lsbsw", "gemsa_pdls"])
 def test_block_configurations_include_the_corners_file(name):
     with open(ROOT / "signoff" / f"{name}.toml", "rb") as handle:
         assert tomllib.load(handle).get("include") == "signoff/corners.toml"
