@@ -11,6 +11,7 @@ DEVICES = {
     "gemsa_bias_cascode": ("nmos", {"w": "4u", "l": "2u", "ng": "2"}),  # half of XMDC or XMC
     "gemsa_bias_cascode_dummy": ("nmos", {"w": "2u", "l": "2u", "ng": "1"}),
     "gemsa_bias_clamp_n": ("nmos", {"w": "1u", "l": "0.13u", "ng": "1"}),  # XMPD
+    "gemsa_bias_clamp_cascode": ("nmos", {"w": "0.5u", "l": "0.13u", "ng": "1"}),  # XMPC
     "gemsa_bias_switch": ("pmos", {"w": "2u", "l": "1u", "ng": "1"}),  # XMS, XMSW
     "gemsa_bias_unit": ("pmos", {"w": "10u", "l": "2u", "ng": "1"}),  # XMP, one 10 um finger as the buffer's VBP units
     "gemsa_bias_clamp_p": ("pmos", {"w": "1u", "l": "0.13u", "ng": "1"}),  # XMPU
@@ -26,8 +27,10 @@ Y_BOTTOM_TIE = (0.1, 0.5)
 Y_MIDDLE_TIE = (8.8, 9.2)
 Y_WELL_TIE = (22.1, 22.5)
 
-# The mirror row from X_MIRROR; the cascode row centred over it. XMPD stands west of the dummies' VSS spine.
+# The mirror row from X_MIRROR; the cascode row centred over it. XMPD stands west of the dummies' VSS spine, XMPC
+# on the PD bar west of the well.
 X_CLAMP_N = 0.25
+X_CLAMP_CASCODE = 9.6
 X_MIRROR = 1.95
 MIRROR_GAP = 0.4
 CASCODE_GAP = 0.5
@@ -131,6 +134,19 @@ def main(devices_path, out_path):
     box(top, METAL1, clamp_p["g"][0], clamp_p["g"][1], right, clamp_p["g"][3])
     port(top, METAL1, "PD", 0.0, pd[1], 1.0, pd[3])
     port(top, METAL1, "PDB", right - 1.0, pd[1], right, pd[3])
+
+    # XMPC above the PD bar, its gate bar on it: source down to the middle tie, drain grown east and down on Metal2,
+    # under the NB2 link, to the west end of NC
+    clamp_cascode = mos(top, cells["gemsa_bias_clamp_cascode"], X_CLAMP_CASCODE, Y_PMOS, flip=True, gate="s")
+    link(top, snap(clamp_cascode["s"][0] + HALF), clamp_cascode["s"], (0, Y_MIDDLE_TIE[0], 0, Y_MIDDLE_TIE[1]))
+    drain = clamp_cascode["d"]
+    box(top, METAL1, drain[0], drain[1], X_CLAMP_CASCODE + 1.3, drain[3])
+    x_drain, y_drain = snap(X_CLAMP_CASCODE + 1.1), (drain[1] + drain[3]) / 2
+    x_nc, y_nc = snap(nc[0] + 0.15), (nc[1] + nc[3]) / 2
+    via(top, VIA1, x_drain, y_drain)
+    via(top, VIA1, x_nc, y_nc)
+    box(top, METAL2, x_drain - HALF, y_nc - HALF, x_drain + HALF, y_drain + HALF)
+    box(top, METAL2, x_drain - HALF, y_nc - HALF, x_nc + HALF, y_nc + HALF)
 
     # NB2 and NC down from the switches' lower bars across the middle tie
     link(top, snap(series["x"] + 0.84), series["d"], nb2)
