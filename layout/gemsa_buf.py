@@ -26,6 +26,7 @@ DEVICES = {
     "buf_driver": ("nmosHV", {"w": "110u", "l": "1u", "ng": "11"}),
     "buf_clamp_gate": ("nmos", {"w": "1u", "l": "0.13u", "ng": "1"}),
     "buf_clamp_out": ("nmos", {"w": "2u", "l": "0.13u", "ng": "1"}),
+    "buf_clamp_node": ("nmos", {"w": "0.5u", "l": "0.13u", "ng": "1"}),
     "buf_degeneration": ("rppd", {"w": "2u", "l": "96.8u", "b": "0"}),
     "buf_degeneration_unit": ("rppd", {"w": "0.5u", "l": "97.5u", "b": "2"}),
     "buf_mirror_degeneration": ("rppd", {"w": "0.5u", "l": "58u", "b": "0"}),
@@ -33,11 +34,11 @@ DEVICES = {
     "buf_load_unit_degeneration": ("rppd", {"w": "0.5u", "l": "97u", "b": "4"}),
     "buf_zero": ("rppd", {"w": "1u", "l": "30u", "b": "0"}),
     # Cc and the output capacitor in two halves each, since one MIM may hold at most 5625 um2 (MIM.g). The filter
-    # capacitors are reshaped to a strip above the output capacitor. LVS compares MIM area.
+    # capacitors stand in a strip above the output capacitor, XCSU reshaped to fit it. LVS compares MIM area.
     "buf_compensation": ("cmim", {"w": "99.34u", "l": "53.4u"}),
     "buf_output": ("cmim", {"w": "130.3u", "l": "42.31u"}),
     "buf_sink_filter": ("cmim", {"w": "61.77u", "l": "20.98u"}),
-    "buf_load_filter": ("cmim", {"w": "33.33u", "l": "20.28u"}),
+    "buf_load_filter": ("cmim", {"w": "13u", "l": "13u"}),
 }
 
 PITCH = 0.7
@@ -95,7 +96,8 @@ def resistor(top, cell, x, y):
 
 
 # Bank on the left, rows on the right with a channel of Metal3 tracks below each, Metal4 risers between channels.
-# The output capacitor's halves cover both, the filter capacitors a strip above them, and Cc stands beside.
+# The output capacitor's halves cover both, the filter capacitors a strip above them, and Cc stands beside. The
+# bias and tail nodes' power-down clamps sit in a row east of the switches.
 X_BANK, Y_BANK = 1.0, 8.6
 X_T = 34.5
 Y_ROW = {1: 9.0, 2: 27.2, 3: 35.8, 4: 48.4, 5: 67.5}
@@ -107,7 +109,7 @@ Y_STRIP = 59.5
 
 
 def channels():
-    return [Channel(0.7, ["INP", "INN", "PD", "TM", "SL", "SLN", "SC", "SU", "S1", "S2"]),
+    return [Channel(0.7, ["INP", "INN", "PD", "TM", "SL", "SLN", "SC", "SU", "S1", "S2", "TAIL"]),
             Channel(20.3, ["F1", "F2", "TD", "AVDD", "S1", "S2", "SU", "VSN"]),
             Channel(30.4, ["F1", "F2", None, None, "VSN", "VBL", "SC"]),
             Channel(40.8, ["S1", "S2", "SLN", "VSN", "VCN", "N1", "G2", "TD", "VBP"]),
@@ -184,6 +186,7 @@ def pair_row(top, cells, ch):
     drop(top, ch[0], "TM", switches["mirror"]["d"], switches["mirror"]["x"] + 0.6)
     drop(top, ch[0], "SL", switches["load"]["d"], switches["load"]["x"] + 1.7)
     drop(top, ch[1], "AVDD", switches["load"]["s"], switches["load"]["x"] + 2.5)
+    drop(top, ch[0], "TAIL", switches["tail"]["d"], switches["tail"]["x"] + 6.2)
     return pair, switches
 
 
@@ -325,6 +328,27 @@ def second_stage(top, cells, ch, x):
     return ties[1] + 0.5
 
 
+def clamps(top, cells, ch):
+    """The power-down clamps of the bias and tail nodes in one row east of the switches, gates on PD, sources on a
+    substrate tie above them, each drain on its net's track."""
+    # 2 um clear of the switch well
+    x, y = 102.5, 12.0
+    placed = []
+    for net, channel in (("TM", 0), ("TAIL", 0), ("TD", 1), ("VSN", 1), ("VBL", 2), ("VCN", 3)):
+        device = mos(top, cells["buf_clamp_node"], x, y, flip=False, gate="d")
+        drop(top, ch[channel], net, device["d"], x + 0.4)
+        placed.append(device)
+        x += 4.0
+    join(top, placed[0], placed[-1], "g")
+    join(top, placed[0], placed[-1], "s")
+    drop(top, ch[0], "PD", placed[0]["g"], 104.7)
+
+    # Tie length 0.46 um over a multiple of the contact pitch, as between the sink rows
+    substrate_tie(top, 102.3, y + 1.3, 102.3 + 0.46 + 0.5 * 43, y + 1.7)
+    for at in (104.7, 116.9):
+        via_stack(top, at, y + 1.5, 0, 4)
+
+
 BANK = [("buf_degeneration", "VSS", "VSS"), ("buf_degeneration", "S1", "VSS"), ("buf_degeneration_unit", "SC", "VSS"),
         ("buf_degeneration_unit", "SU", "VSS"), ("buf_degeneration_unit", "SLN", "VSS"), ("buf_degeneration", "S2", "VSS"),
         ("buf_degeneration", "VSS", "VSS"), ("buf_mirror_degeneration", "TM", "SM1"),
@@ -394,16 +418,16 @@ def capacitors(top, cells, ch):
     # Filter capacitors, XCSU's bottom plate on the VSS plate
     sink_filter, load_filter = cells["buf_sink_filter"], cells["buf_load_filter"]
     top.add(gdstk.Reference(sink_filter, (3.6, Y_FILTER)))
-    top.add(gdstk.Reference(load_filter, (67.27, Y_FILTER + 0.7)))
+    top.add(gdstk.Reference(load_filter, (87.6, Y_FILTER + 0.7)))
     island(top, 1.6, 97.0)
     box(top, TOPMETAL1, 0.97, 97.4, 4.5, 99.2)
     riser(top, "SU", 1.6, ch[0], ch[1], up_to=97.0)
     island(top, 102.7, 97.0)
     box(top, TOPMETAL1, 99.5, 97.4, 103.33, 99.2)
     riser(top, "TM", 102.7, ch[4], up_to=97.0)
-    riser(top, "SLU", 70.0, ch[4], up_to=90.0)
-    via(top, VIA4, 70.0, 90.0)
-    box(top, METAL4, 69.7, 89.7, 70.3, 90.3)
+    riser(top, "SLU", 90.0, ch[4], up_to=90.0)
+    via(top, VIA4, 90.0, 90.0)
+    box(top, METAL4, 89.7, 89.7, 90.3, 90.3)
 
     # Cc, its bottom plate grown left to a landing for the output capacitor's top plate
     for y in (Y_CO, Y_CO + CC_LENGTH + 1.2):
@@ -452,6 +476,7 @@ def draw(top, cells):
     sink_rows(top, cells, ch)
     low, high, right = bias_rows(top, cells, ch)
     second_stage(top, cells, ch, right + 0.62)
+    clamps(top, cells, ch)
     bank(top, cells, ch)
     risers(top, ch)
     capacitors(top, cells, ch)
