@@ -5,7 +5,7 @@ import sys
 import klayout.lay as lay
 
 
-def main(gds, png, width=1200):
+def main(gds, png, longest=1200):
     if not os.path.isfile(gds):
         sys.exit(f"Error: no GDS at {gds}")
     properties = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
@@ -19,7 +19,8 @@ def main(gds, png, width=1200):
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
     box = view.active_cellview().cell.dbbox().enlarged(5.0, 5.0)
-    height = round(width * box.height() / box.width())
+    scale = longest / max(box.width(), box.height())
+    width, height = round(box.width() * scale), round(box.height() * scale)
     view.save_image_with_options(png, width, height, 0, 0, 0, box, False)
 
 
