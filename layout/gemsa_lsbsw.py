@@ -22,7 +22,7 @@ DEVICES = {
     "lsbsw_sw4": ("nmos", {"w": "4.8u", "l": "0.13u", "ng": "4"}),
     "lsbsw_sw8": ("nmos", {"w": "9.6u", "l": "0.13u", "ng": "8"}),
     "lsbsw_sw16": ("nmos", {"w": "19.2u", "l": "0.13u", "ng": "16"}),
-    "lsbsw_az_top": ("nmosHV", {"w": "1.5u", "l": "0.45u", "ng": "1"}),  # XAZ1
+    "lsbsw_az_top": ("nmosHV", {"w": "3u", "l": "0.45u", "ng": "2"}),  # XAZ1: one 3 um finger would reach the north tie
     "lsbsw_az_out": ("nmos", {"w": "8u", "l": "0.13u", "ng": "1"}),  # XAZ2
 }
 
@@ -232,7 +232,10 @@ def az_switches(top, cells, row, span, x0):
     x_top = x_out + 0.81 + 1.6
     clamp = dict(mos(top, cells["lsbsw_n05"], x_clamp, y_az1 - 1.6, flip=False, gate="d"), x=x_clamp)
     out = dict(mos(top, cells["lsbsw_az_out"], x_out, y_az1 - 9.1, flip=False, gate="d"), x=x_out)
-    sample = dict(mos(top, cells["lsbsw_az_top"], x_top, y_az1, flip=False, gate="d"), x=x_top)
+    # XAZ1 flipped with its gate below the outer fingers' bar, so that TOP takes the shared middle diffusion, about half
+    # the junction of the two outer ones
+    sample = dict(mos(top, cells["lsbsw_az_top"], x_top, y_az1, flip=True, gate="s"), x=x_top)
+    sample["s"], sample["d"] = sample["d"], sample["s"]
 
     # MID on Metal1 from the clamp's upper bar to XAZ1's lower bar
     box(top, METAL1, clamp["s"][0], sample["d"][1], sample["d"][2], sample["d"][3])
@@ -272,7 +275,7 @@ def az_switches(top, cells, row, span, x0):
     box(top, TOPVIA1, x_stack - 0.21, y_stack - 0.21, x_stack + 0.21, y_stack + 0.21)
     box(top, TOPMETAL1, x_stack - 1.0, y_stack - 1.0, x_stack + 1.0, y_edge)
     port(top, TOPMETAL1, "TOP", x_stack - 1.0, y_edge - 1.0, x_stack + 1.0, y_edge)
-    return x_top + 1.13, out
+    return x_top + sample["width"], out
 
 
 def draw(top, cells):
