@@ -2,8 +2,9 @@ GEMSA design review
 ===================
 
 The plan was reviewed before any circuit (findings R1 to R12), the second review of the plan added S1,
-the first landed circuit was reviewed on the schematic at all three corners (D1 to D7), and the built
-specification with its drawn unit array, model and flow (E1 to E3). Each row
+the first landed circuit was reviewed on the schematic at all three corners (D1 to D7), the built
+specification with its drawn unit array, model and flow (E1 to E3), and the drawn buffer and bias (G1 to
+G3, with four minor findings, G4 to G7). Each row
 gives the failing case, its severity, what the project did about it, and the test or run that covers
 it. A bench named here is a plain deck in benches/ run by the sign-off configuration signoff/gemsa.toml
 unless the row says otherwise; its figures are in the README's table of results.
@@ -192,3 +193,53 @@ unless the row says otherwise; its figures are in the README's table of results.
        0.094 LSB of INL and 0.0076 LSB of DNL (fast_hot), stated in the model's documentation and
        printed by the model bench. Three runs a draw would have cost 11 to 13 s a draw.
      - residue record (``make residue``: tt, slow_cold, fast_hot, the present circuit).
+   * - G1
+     - The first conversion after PD release is frozen wrong: the first auto-zero samples while the
+       output stage's bias VBL still settles; code 0 converted first read 21 uV (0.086 LSB) off the same
+       code converted again, and the wake, function and offset benches could not tell.
+     - serious
+     - VBL's slow tail came from XCLU (1 pF) across XLU's degeneration; XCLU is now 0.25 pF (design
+       note 41). A longer WAKE was measured and hardly helped. The function and offset benches convert
+       one code before their first measured code.
+     - wake bench at every corner: the code converted again after REFRESH, first_error_lsb, row
+       first_conversion (0.5 LSB) with a goal of 0.1 LSB, and t_wake_us to within 0.5 LSB of the warm
+       conversion (row wake).
+   * - G2
+     - Phase margin at AVDD = DVDD = 1.08 V, fast and hot: 58.5 deg at M = 0 against 63.7 deg at the
+       fast_hot corner; low DVDD raises the auto-zero and tap switches' resistance.
+     - serious
+     - XAZ1 3 um wide, from 1.5 um (design note 42).
+     - loop bench in signoff/gemsa_buf.toml at every corner with AVDD = DVDD = 1.08 V, row
+       phase_margin_low_supply (55 deg) and its goal (63.3 deg); crossings record (``make crossings``)
+       on the drawn blocks.
+   * - G3
+     - Power-down leaves buffer nodes held by leakage alone (VSN, VCN, TAIL, TD): the power-down
+       operating point is singular and the state a long sleep reaches is never simulated.
+     - serious
+     - Small NMOS clamps on PD hold VSN, VCN, TAIL, TD, VBL and TM in the buffer and NC in the bias
+       (design note 43).
+     - wake bench at every corner started from the power-down operating point (no uic), its post
+       failing the run when ngspice falls back to a transient operating point; the supply bench's
+       iterations before and after (README).
+   * - G4
+     - The loop bench printed op_check_mv with no row, so a wrong operating point would not fail it.
+     - minor
+     - A row on it.
+     - loop bench, row loop_operating_point (at most 1 mV either way, every corner).
+   * - G5
+     - The string's units 0 to 15 sit in one row and 16 to 31 in the other, 29 um apart: a gradient
+       across the rows puts a step at tap 16 (0.075 LSB at 0.001 %/um).
+     - minor
+     - Not mended in this change. The kit's mismatch model has no gradient, so no bench shows the
+       step; the array's floorplan is open again when the macro is assembled.
+     - none yet.
+   * - G6
+     - TAIL's n-well (545 um2) has no capacitance to the substrate in the buffer's extraction.
+     - minor
+     - Not mended in this change, and the well's capacitance was not estimated.
+     - none yet.
+   * - G7
+     - The model's held-residue bounds are constants from a run on the schematic buffer.
+     - minor
+     - Not rerun in this change.
+     - residue record (``make residue``), not rerun on the drawn blocks.

@@ -13,7 +13,7 @@ a binary cap_cmim array, which works flip-around on an auto-zeroed buffer. An on
 |---|---|
 | gemsa_array | 32 rppd string units of 6 x 23 um (1006 ohm each at tt, 7.7 uA through the string) and 32 cap_cmim units of 250 fF (termination and C0 to C4 = 1, 1, 2, 4, 8, 16 units, 8 pF on the top plate TOP), drawn as one common-centroid array |
 | gemsa_tapsel | 64 NMOS switches, 2/0.13 um: SEL[M] puts tap M + 1 on Bus A and tap M on Bus B |
-| gemsa_lsbsw | each plate's switches to Bus A, Bus B and OUT, and the auto-zero T-switch from TOP to OUT with its middle node clamped to VCM when open |
+| gemsa_lsbsw | each plate's switches to Bus A, Bus B and OUT, and the auto-zero T-switch from TOP to OUT (thick-oxide 3/0.45 um on TOP) with its middle node clamped to VCM when open |
 | gemsa_buf | two-stage Miller buffer: thick-oxide PMOS pair in its own well, folded cascode, thick-oxide NMOS output stage, Cc 15.9 pF with nulling resistor, 16.5 pF on OUT |
 | gemsa_bias | mirrors of the 1 uA IBIAS into VBN and VBP; opens IBIAS in power-down |
 | gemsa_pdls | PD from DVDD to AVDD levels with no static current |
@@ -25,28 +25,59 @@ moves to Bus A (its bit is 1) or Bus B, and TOP stores VCM plus the buffer's off
 switch opens first, then the buses, and every plate closes onto OUT. The closing of the OUT switches is the update
 edge. The charge left on TOP sets OUT, free of the buffer's offset and of TOP's parasitic capacitance.
 
+## Layout
+
+All six analog blocks are drawn, each by one short gdstk script in layout/ around the kit's device cells, and each
+passes the kit's DRC, LVS against its schematic in circuit/, and the project's LU.b and wide-metal checks in its own
+sign-off configuration. The macro's top level, which places them and draws the straps between them, is not drawn
+yet; the whole circuit simulates the six extracted blocks joined by estimated wire loads (circuit/gemsa_dac.sp).
+
+| block | size | area | extraction | pins |
+|---|---|---|---|---|
+| gemsa_array | | 61,239 um2 | wire resistance and capacitance | taps on the west edge (Metal3), TOP on TopMetal1 |
+| gemsa_tapsel | 14.4 x 149.2 um | 2,149 um2 | capacitance | T0..T32 east (Metal3, 4.6 um pitch), SEL0..SEL31 west, BUSA and BUSB south |
+| gemsa_lsbsw | 35.0 x 153.8 um | 5,383 um2 | capacitance | controls west, plates BT, B0..B4 east, BUSA and BUSB south, TOP, OUT and VCM north |
+| gemsa_buf | 235.4 x 109.2 um | 25,710 um2 | wire resistance and capacitance in its own configuration, capacitance in the whole circuit | INP, INN, PD, VBN, PDB south, AVDD and VBP west, OUT east |
+| gemsa_bias | 32.5 x 22.8 um | 741 um2 | capacitance | VBP, VBN, PDB east, IBIAS and PD west |
+| gemsa_pdls | 11.7 x 13.3 um | 156 um2 | capacitance | PD, DVDD, AVDD north, PDA, PDBA, VSS south |
+
+The areas add up to 95,400 um2. Sizes are the sign-off's area figures from each block's configuration.
+
 ![Unit array layout](gemsa_array.png)
 
-The unit array as drawn, 61,239 um2 (doc/gemsa_array.png, drawn from the array's GDS by tools/plot_layout.py): the
+The unit array (doc/gemsa_array.png, drawn from the GDS by tools/plot_layout.py, as are the pictures below): the
 8 x 8 capacitor grid with its dummy ring above, the string below as a serpentine of two rows whose series joints are
-short straps between neighbouring heads. It is extracted with wire resistance: the string's wiring moves no tap by
-more than 0.014 LSB (taps bench, every corner).
+short straps between neighbouring heads. The string's wiring moves no tap by more than 0.014 LSB (taps bench, every
+corner).
 
 ![Buffer layout](gemsa_buf.png)
 
-The buffer as drawn, 235.4 x 109.2 um, 25,710 um2 (doc/gemsa_buf.png): the rppd bank on the left, five transistor
-rows beside it under the output capacitor's two halves, the filter capacitors above and Cc's two halves on the
-right. The input pair is common-centroid in its own n-well on TAIL, with dummies at both ends. It is extracted with
-wire resistance, since the degeneration resistors' straps carry the sinks' current.
+The buffer: the rppd bank on the left, five transistor rows beside it under the output capacitor's two halves, the
+filter capacitors above and Cc's two halves on the right. The input pair is common-centroid in its own n-well on
+TAIL, with dummies at both ends. The power-down clamps stand in a row east of the power-down switches. A 7 um Metal3
+plate carries AVDD over the rows, since each mV of AVDD drop takes 2 % of the current of every unit that copies the
+bias's VBP.
 
-![Bias layout](gemsa_bias.png)
+![Bias layout](gemsa_bias.png) ![Level shifter layout](gemsa_pdls.png)
 
-The bias as drawn, 32.5 x 23.1 um, 749 um2 (doc/gemsa_bias.png): the diodes and their copies interdigitated between
-dummies, the switches and the VBP unit in an n-well above. It is extracted with capacitance.
+The bias (left): the diodes and their copies in a row of alike units between dummies, the cascodes in a row above,
+the switches and the VBP unit in an n-well at the top. The level shifter (right): the NMOS row below and the PMOS row
+above a channel of four Metal3 tracks, the cross-coupled pair side by side, the output inverters under thick oxide,
+the DVDD and AVDD wells apart.
 
-The tap selector, the LSB switches, the level shifter and the macro's top level are not drawn yet. VBP is a voltage
-shared by the bias and the buffer, whose VBP units copy the bias's XMP in weak inversion: each mV of AVDD difference
-between the two blocks moves the buffer's currents by about 2 %, so the top level feeds AVDD to both on a wide strap.
+![Tap selector layout](gemsa_tapsel.png) ![LSB switches layout](gemsa_lsbsw.png)
+
+The tap selector (left): 32 slices on a 4.6 um pitch, each SEL's input inverter and gate driver beside its two
+switches, all 64 switches alike and in one orientation, BUSA and BUSB of equal length past every switch. The LSB
+switches (right): one row a control line, the input inverter, driver and switch from west to east, in the order of
+the array's plate exits; the auto-zero logic and T-switch in the top row, with TOP leaving at the north-east
+corner, away from every control line. TOP couples 0 fF to any control line in the extraction (the budget is 0.02 fF
+to one and 0.1 fF to all); the 0.11 fF to XAZ1's own gate switches once, alike at every code, and so is part of the
+offset.
+
+VBP is a voltage shared by the bias and the buffer, whose VBP units copy the bias's XMP in weak inversion: each mV
+of AVDD difference between the two blocks moves the buffer's currents by about 2 %, so the top level must feed AVDD
+to both on a wide strap.
 
 ## Transfer function
 
@@ -173,6 +204,6 @@ design notes give the table.
 
 ## Not covered
 
-The unit array, the buffer and the bias are drawn; the tap selector, the LSB switches, the level shifter and the
-macro's top level are schematics, with estimated loads for the wires between the blocks.
+The macro's top level is not drawn: the whole circuit joins the six extracted blocks with estimated loads for the
+wires between them, and there is no LEF yet.
 The noise row is an estimate from .noise, since ngspice has no periodic noise analysis.

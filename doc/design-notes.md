@@ -118,8 +118,8 @@ dummy and no PMOS, so no gate is held high over TOP, where gate tunnelling would
 clamped, XAZ1 sees only TOP - VCM, which is the buffer's offset since TOP = VCM + Vos in hold, and not the up to
 0.25 V across XAZ2. TOP's leakage in hold is then XAZ1's off conductance at a VDS near 0 times the buffer's offset.
 
-XAZ1 is thick oxide (sg13_hv_nmos 1.5/0.45 um) and passes 0.014 pA per mV of TOP - VCM at fast_hot, 0.03 pA at 2 mV
-and 0.001 pA at 0 mV, for OUT at 0.10 or 0.35 V. Note 17 gives the thin-oxide device it replaced. Its size is set by
+XAZ1 is thick oxide (sg13_hv_nmos 3/0.45 um, two 1.5 um fingers; 1.5/0.45 um until note 42) and passes 0.014 pA per
+mV of TOP - VCM at fast_hot per 1.5 um of width, 0.03 pA at 2 mV and 0.001 pA at 0 mV, for OUT at 0.10 or 0.35 V. Note 17 gives the thin-oxide device it replaced. Its size is set by
 charge injection against the AZ loop's stability, not by leakage. At a given Ron a thick-oxide device injects about
 six times the charge of a thin one, so XAZ1 is narrow. The T-switch's series Ron at 0.10 V, where TOP always sits,
 is 5.1 kohm at slow_cold, 5.2 kohm at tt and 1.08 V, and 3.8 kohm at tt (0.84, 0.78 and 0.62 kohm with the thin 1.5
@@ -127,7 +127,8 @@ um device). That is above the 1 kohm budget, whose purpose, the AZ loop's stabil
 At the code ends one tap switch joins the bus to a reference pin, and this stiff bus makes the 8 pF array an AC
 ground behind the switch's Ron, a pole near 4 MHz. The buffer's 13.5 pF Cc keeps the AZ loop's phase margin at 61.6
 deg or more there over the three corners (note 18). A 2.25 um XAZ1 gave only 3.7 deg more at fast_hot, for about 1.5
-times the injection, and it also loads OUT with more of the array. With the earlier 9.8 pF Cc, TOP settled to 10 uV
+times the injection, and it also loads OUT with more of the array. With DVDD at 1.08 V at fast and hot, though, the
+1.5 um device left 58.6 deg, and XAZ1 is now 3 um wide (note 42): 65.0 deg there. With the earlier 9.8 pF Cc, TOP settled to 10 uV
 in 1.0 us of the 1.5 us AZ phase (0.75 us with the thin switch). When AZ opens TOP steps by about -1 fC on 8 pF
 (note 17 gives the step at each corner), so the output sits about 0.12 mV high at every code, within the 0.2 mV
 budget at tt.
@@ -240,8 +241,9 @@ equal to XN's, it gave 49 uV of the hold loop's 104 uV. XRL (rppd 1 x 64.4 um, 1
 a gm R of 4 to 5, XL and XRL then give 7 and 6 uV, and XL stays saturated for OUT up to 0.35 V with 0.46 V left at
 ss and -40 C. XL's unit XLU (10/2 um) is a diode at 1 uA (VBL 0.51 V at tt, 0.30 V at ss, 0.73 V at ff), degenerated
 by XRLU (rppd 0.5 x 485 um in five legs of 97 um, 250 kohm, 15 times XRL) from TM, so that XSWM cuts it in power-
-down. XCLU (cap_cmim 26 x 26 um, about 1 pF) across XRLU makes the unit's noise, times 15 in XL, fall above about
-0.6 MHz, where the loop no longer suppresses it. XLN on XRLN, a copy of XSU on XRSU, pulls XLU's 1 uA. The output
+down. XCLU (cap_cmim 13 x 13 um, about 0.25 pF) across XRLU makes the unit's noise, times 15 in XL, fall above
+about 2.5 MHz. At 1 pF it cut the noise further, but left VBL a slow tail after every step of OUT, which XL's gate
+capacitance to OUT couples onto VBL, so each auto-zero stored an offset that hung on the previous code (note 41). XLN on XRLN, a copy of XSU on XRSU, pulls XLU's 1 uA. The output
 stage's power-down switch XSWL (thick oxide, 40/0.45 um) sits above XL, with its source on AVDD and a VSG of AVDD,
 and drops under 10 mV at 14 uA, which frees the 0.25 V for XRL. Below XL, with its gate at VSS, it took 0.5 to 0.8
 V. In power-down XL's source floats, and its drain junction on OUT adds pA.
@@ -261,7 +263,10 @@ phase margin.
 **Power-down.** With PD high and PDB low, both at AVDD levels, the thick-oxide series PMOS switches cut the tail,
 the cascode mirror, the bias units and the output stage from AVDD, since thin-oxide ones leak tens of nA at
 fast_hot. VBP high from gemsa_bias cuts the rest. XPDN holds the output stage's gate at VSS and XPDO pulls OUT to
-VSS.
+VSS. Small NMOS clamps (0.5/0.13 um, gate on PD) hold every node that the switches leave without a DC path at VSS:
+the sinks' and cascodes' gate lines VSN and VCN, the tail nodes TAIL and TD, XL's gate VBL and the mirror's supply
+TM behind XSWM, through which SM1, SM2 and SLU follow (note 43). A long sleep then ends in the same state as a short
+one, and the power-down operating point has a solution.
 
 ### Bias
 
@@ -284,7 +289,7 @@ the off NMOS pair below still passed about 6 nA at fast_hot, since long thin-oxi
 
 In power-down (PD high and PDB low, both at AVDD levels) XMS opens IBIAS, so the outside source stops. XMPU pulls
 VBP to AVDD, which turns off the buffer's tail, output load and cascode bias, and XMPD pulls VBN to VSS, which turns
-off the VBP branch.
+off the VBP branch. XMPC (0.5/0.13 um) holds NC, between the off cascode and the open XMSW, at VSS.
 
 ### Power-down level shifter
 
@@ -817,6 +822,69 @@ Each design failure met while building the circuit, with its cause and its fix.
     them, and a drain's Metal2 drop in one row stood at the same x as the facing row's, so F1 and F2 met on
     Metal2. LVS (the sign-off's, Magic and netgen) refused the layout. Fix: the two rows' drain drops sit at
     different offsets within their devices (3.6 um in the lower row, 5.4 um in the upper).
+
+### Review repairs after the buffer was drawn
+
+41. **The first conversion after wake sat 0.12 LSB off a warm conversion (review G1).** The wake bench now converts
+    its code again after REFRESH in the same run and prints the first conversion's error against that warm one.
+    With the power-down clamps of note 43 and the buffer on its schematic, code 1023 read 0.123 LSB low at tt. VBL,
+    XL's gate, was the cause. XLU's 1 uA diode is degenerated by XRLU (250 kohm) with XCLU (1 pF) across it, and
+    when OUT steps, XL's gate capacitance to OUT kicks VBL by about 9 mV. The kick decays in two parts, the second
+    about 0.7 us long through XRLU, XCLU and XL's gate. The offset that each auto-zero stores follows VBL's slope,
+    about 19 uV per mV/us: at the end of the first auto-zero VBL still fell by 0.3 mV/us from its wake-up, and at
+    the end of the warm one it rose by 0.5 mV/us after the discharge's step from 0.35 V to VCM. A longer wake-up
+    therefore hardly helped: 0.106 LSB with WAKE at 40 cycles, 0.101 at 50. Capacitance on VBL made it worse (5 pF
+    to TM 2.28 LSB, 1 pF 0.40; 4 pF from VBL to XL's source lowered the noise but slowed the wake-up, 0.97 LSB).
+    XCLU alone sets it: 0.5 pF 0.079, 0.25 pF 0.060, none 0.042 LSB. Each step of XCLU costs noise at fast_hot
+    (noise bench, same netlists): 59.19 uV with 1 pF, 59.64 with 0.25 pF and 59.94 with none, against the 59.5 uV
+    goal, which the drawn buffer meets about 0.65 uV lower (note 38's table). Fix: XCLU 0.25 pF (13 x 13 um), 0.060,
+    0.049 and 0.039 LSB at tt, slow_cold and fast_hot on the schematic. A project row bounds the figure at 0.5 LSB
+    at every corner, with a goal of 0.1 LSB. The function and offset benches now convert code 1023 before their
+    first measured code, so that their figures carry no wake-up error.
+42. **The auto-zero loop lost its phase-margin goal with DVDD at 1.08 V (review G2).** The loop bench at fast_hot with
+    AVDD and DVDD both at 1.08 V gave 58.6 deg at M = 0, against 63.9 deg at the corner's 1.32 V. XAZ1's gate, and
+    the tap switches', are driven from DVDD, and XAZ1's resistance with the 8 pF array makes the loop's second
+    pole. Fix, the first attempt: XAZ1 3 um wide (two 1.5 um fingers), 65.0 deg at that crossing, 68.6 at fast_hot
+    and 77.5 at slow_cold (2.2 um gave 62.6 deg at the crossing). It doubles the auto-zero's injection: the offset
+    bench at tt over 8 draws read 0.270 mV for the mean plus three sigma against 0.143 mV (limit 0.5 mV), and the
+    noise at fast_hot 58.75 uV. The crossing is a row of the buffer's configuration at every corner, with the
+    phase-margin goal.
+43. **Power-down left buffer nodes to leakage (review G3).** With VBP at AVDD and the switches open, VSN, VCN, TAIL,
+    TD, VBL and the mirror's supply TM with SM1, SM2 and SLU behind it had no DC path, and the bias's NC none
+    between its off cascode and the open XMSW. They drifted for the whole of a power-down, and the state a long
+    sleep reaches was never simulated. Fix: a 0.5/0.13 um NMOS clamp with its gate on PD on each of VSN, VCN, TAIL,
+    TD, VBL and TM in the buffer and on NC in the bias. The wake bench now starts from the power-down operating
+    point, without uic. That first fell back to a transient operating point at fast_hot: ngspice's default of 100
+    Newton iterations is too few once the sequencer's d_cosim and its bridges drive about 120 static inverters
+    (the analog macro alone, every control on an ideal source, solved at once), so the deck allows 1000, and the
+    bench's post fails the run if ngspice falls back. Before the TM clamp the same operating point met a singular
+    matrix at XRLU's and XLU's internal nodes at any corner. With it, the first iteration at tt still meets one at
+    an internal node of XRLU's resistor model, and gmin stepping then solves it.
+
+### Tap selector, LSB switches and level shifter layout
+
+44. **The PMOS cells' own pSD came too close.** The kit's pmos PCell draws its pSD 0.18 um beyond its Activ, so two
+    PMOS 0.4 um apart in the tap selector left 0.04 um between their pSD (pSD.b, 32 errors), and the level
+    shifter's at a 1.8 um column pitch 0.26 um. Fix: one pSD box over both PMOS of each tap selector slice; the
+    level shifter's PMOS 1.9 and 1.8 um apart.
+45. **Small rule slips in the level shifter and the bias.** A stacked Via1 and Via2 pad of 0.3 x 0.3 um is under
+    Metal2's 0.144 um2 (M2.d): pads at least 0.5 um long. Via1 on a thick-oxide drain bar stood at the bar's end
+    (V1.c1): the bars grow 0.15 um past it. The bias's 30.78 um tie strips put their end contacts 0.06 um from the
+    Activ's end (Cnt.c): the strips keep 0.1 um clear of contacts at each end.
+46. **Tie strips whose length is a whole number of contact pitches.** In the LSB switches a strip 0.16 um over a
+    multiple of the 0.5 um pitch left its end contacts without Activ enclosure (Cnt.c). Fix: strips 0.46 um over a
+    multiple of the pitch. A 0.6 um via stack on the 0.5 um TOP bar left a notch (M1.b): a 0.5 um stack, flush.
+47. **TOP coupled 0.1 fF to XAZ1's own gate.** TOP's via stack and its TopMetal1 pad first stood over XAZ1's
+    poly: 0.099 fF from TOP to G1. TOP now leaves east of the device before it climbs (0.055 fF). What remains is the
+    contact strip beside the gate inside the device, which no wiring moves; with XAZ1 3 um wide it is 0.111 fF. G1
+    switches once, as auto-zero opens, alike at every code, so its charge is part of the offset, and the coupling
+    bench counts it as quiet. Every other control line couples nothing to TOP in the extraction (0 fF at every
+    corner, coupling bench in signoff/gemsa_lsbsw.toml); the planted fault's gate line under TOP's strap couples
+    3.06 fF.
+48. **Fault patches that no longer applied.** The buffer's pair-finger patch applied only with a 68-line offset once
+    the layout helpers moved to layout/draw.py, and the LSB switches' patch stopped applying when XAZ1 was redrawn.
+    Fix: both regenerated with the same slip; the sign-off still catches each (LVS, and the function row at 1.54 to
+    2.24 LSB).
 
 ### Error model
 
