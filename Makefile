@@ -7,7 +7,7 @@ STIM   := build/stim/function.vec build/stim/msb.vec build/stim/settle.vec build
           build/stim/offset.vec build/stim/supply.vec build/stim/droop.vec \
           build/stim/pdpulse.vec
 
-.PHONY: all test pytest signoff gmid probe plot crossings mismatch pdpulse tapron residue halved model-corners \
+.PHONY: all test pytest signoff signoff-blocks signoff-macro gmid probe plot crossings mismatch pdpulse tapron residue halved model-corners \
         buffer-schematic clean check-kit
 
 all: check-kit seq-cosim $(STIM) layout
@@ -28,14 +28,21 @@ test: all pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The sign-off at eight simulations at once: the whole circuit's configuration takes five, the six blocks' take the
+# other three, one after another; -Otarget prints each group's output whole as it ends, the whole circuit's last
+# since it runs longest. Every configuration runs, and a failure in any fails the target.
+MACRO_JOBS ?= 5
+BLOCK_JOBS ?= 3
+BLOCK_CONFIGS := gemsa_array gemsa_buf gemsa_bias gemsa_tapsel gemsa_lsbsw gemsa_pdls
+
 signoff:
-	signoff run signoff/gemsa_array.toml -j $(JOBS)
-	signoff run signoff/gemsa_buf.toml -j $(JOBS)
-	signoff run signoff/gemsa_bias.toml -j $(JOBS)
-	signoff run signoff/gemsa_tapsel.toml -j $(JOBS)
-	signoff run signoff/gemsa_lsbsw.toml -j $(JOBS)
-	signoff run signoff/gemsa_pdls.toml -j $(JOBS)
-	signoff run signoff/gemsa.toml -j $(JOBS)
+	@$(MAKE) --no-print-directory -j2 -Otarget signoff-blocks signoff-macro
+
+signoff-blocks:
+	@rc=0; for c in $(BLOCK_CONFIGS); do signoff run signoff/$$c.toml -j $(BLOCK_JOBS) || rc=1; done; exit $$rc
+
+signoff-macro:
+	signoff run signoff/gemsa.toml -j $(MACRO_JOBS)
 
 gmid: check-kit
 	$(PYTHON) tools/gmid.py
