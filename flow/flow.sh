@@ -13,6 +13,10 @@ run=$(cd "$run" && pwd)
 # must not stand in for new ones.
 rm -rf "$run/logs" "$run/objects" "$run/reports" "$run/results" "$run/flow.log"
 
+# The flow's make must not inherit a calling make's job slots or flags (make -j sets MAKEFLAGS): run in
+# parallel, the flow's own rules race (a missing 2_1_floorplan.sdc), so it runs its steps one after another.
+unset MAKEFLAGS MFLAGS MAKELEVEL
+
 # Two threads at most: CI budgets its CPU time, and the design is small.
 # The target is the final report (extraction and timing); no GDS is streamed, as nothing reads it.
 make -C "$FLOW_HOME" --no-print-directory \
