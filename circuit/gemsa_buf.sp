@@ -51,8 +51,8 @@ XSWL SL PD AVDD AVDD sg13_hv_pmos w=40u l=0.45u ng=4 $ power-down switch above X
 
 * Compensation
 XRZ N1 NZ VSS rppd w=1u l=30u b=0 $ Rz 7.9 kohm, 2.4 / gm2: zero near the output pole; shorter for its noise, fast_hot keeps 64 deg
-XCC NZ OUT cap_cmim w=103u l=103u $ Cc 15.9 pF: AZ loop slower, so less of the pair's noise is frozen; bottom plate on OUT
-XCO OUT VSS cap_cmim w=105u l=105u $ 16.5 pF: the output stage's noise band ends at gm2 / C(OUT); more slows the slew
+XCC NZ OUT cap_cmim w=106u l=106u $ Cc 16.8 pF: AZ loop slower, so less of the pair's noise is frozen; bottom plate on OUT; 15.9 left no noise margin beside a 15 pF XCO
+XCO OUT VSS cap_cmim w=100.1u l=100.1u $ 15 pF: the output stage's noise band ends at gm2 / C(OUT); 16.5 slewed and rang past 1.5 us at slow_cold
 
 * Power-down clamps
 XPDN N1 PD VSS VSS sg13_lv_nmos w=1u l=0.13u $ second stage's gate to VSS

@@ -35,8 +35,8 @@ DEVICES = {
     "buf_zero": ("rppd", {"w": "1u", "l": "30u", "b": "0"}),
     # Cc and the output capacitor in two halves each, since one MIM may hold at most 5625 um2 (MIM.g). The filter
     # capacitors stand in a strip above the output capacitor, XCSU reshaped to fit it. LVS compares MIM area.
-    "buf_compensation": ("cmim", {"w": "99.34u", "l": "53.4u"}),
-    "buf_output": ("cmim", {"w": "130.3u", "l": "42.31u"}),
+    "buf_compensation": ("cmim", {"w": "105.2u", "l": "53.4u"}),
+    "buf_output": ("cmim", {"w": "130.3u", "l": "38.46u"}),
     "buf_sink_filter": ("cmim", {"w": "61.77u", "l": "20.98u"}),
     "buf_load_filter": ("cmim", {"w": "13u", "l": "13u"}),
 }
@@ -104,7 +104,7 @@ Y_ROW = {1: 9.0, 2: 27.2, 3: 35.8, 4: 48.4, 5: 67.5}
 WIDTH_REGION = 131.5
 AVDD_PLATE = 7.0
 HEIGHT = 109.2
-X_CC = WIDTH_REGION + 4.0
+X_CC = WIDTH_REGION + 4.2  # Cc's top plate 1.64 um (TM1.b) clear of the OUT strap west of it
 Y_STRIP = 59.5
 
 
@@ -395,7 +395,7 @@ def risers(top, ch):
 
 # A top plate reaches the metal below through TopVia1 onto a Metal5 island beside its MIM.
 Y_CO = 0.6
-CO_LENGTH = 42.31
+CO_LENGTH = 38.46
 CC_LENGTH = 53.4
 Y_FILTER = 87.62
 
@@ -414,6 +414,8 @@ def capacitors(top, cells, ch):
         top.add(gdstk.Reference(output, (0.6, y)))
     for x in (20.0, WIDTH_REGION - 40.0):
         box(top, TOPMETAL1, x, Y_CO + CO_LENGTH - 0.86, x + 3.0, Y_CO + CO_LENGTH + 1.2 + 0.86)
+    # VSS on Metal5 from the upper half's bottom plate up to XCSU's, which stands in the strip above
+    box(top, METAL5, 0.0, Y_CO + 2 * CO_LENGTH + 1.2 + 0.6, 0.6 + 130.3 + 0.6, Y_FILTER - 0.6)
 
     # Filter capacitors, XCSU's bottom plate on the VSS plate
     sink_filter, load_filter = cells["buf_sink_filter"], cells["buf_load_filter"]
@@ -435,6 +437,8 @@ def capacitors(top, cells, ch):
     box(top, TOPMETAL1, X_CC + 40.0, Y_CO + CC_LENGTH - 0.86, X_CC + 43.0, Y_CO + CC_LENGTH + 1.2 + 0.86)
     box(top, METAL5, X_CC - 2.8, 78.9, X_CC - 0.6, 84.8)
     box(top, TOPMETAL1, WIDTH_REGION - 2.0, 81.5, WIDTH_REGION + 2.72, 84.5)
+    # down onto the output capacitor's upper half, west of Rz's NZ strap
+    box(top, TOPMETAL1, WIDTH_REGION - 2.0, Y_CO + 2 * CO_LENGTH + 1.2 - 3.0, WIDTH_REGION - 0.3, 84.5)
     for y in (82.2, 83.4):
         box(top, TOPVIA1, WIDTH_REGION + 1.79, y - 0.21, WIDTH_REGION + 2.21, y + 0.21)
     ch[5].reach("OUT", WIDTH_REGION + 2.3)
