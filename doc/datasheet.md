@@ -14,7 +14,7 @@ a binary cap_cmim array, which works flip-around on an auto-zeroed buffer. An on
 | gemsa_array | 32 rppd string units of 6 x 23 um (1006 ohm each at tt, 7.7 uA through the string) and 32 cap_cmim units of 250 fF (termination and C0 to C4 = 1, 1, 2, 4, 8, 16 units, 8 pF on the top plate TOP), drawn as one common-centroid array |
 | gemsa_tapsel | 64 NMOS switches, 2/0.13 um: SEL[M] puts tap M + 1 on Bus A and tap M on Bus B |
 | gemsa_lsbsw | each plate's switches to Bus A, Bus B and OUT, and the auto-zero T-switch from TOP to OUT (thick-oxide 3/0.45 um on TOP) with its middle node clamped to VCM when open |
-| gemsa_buf | two-stage Miller buffer: thick-oxide PMOS pair in its own well, folded cascode, thick-oxide NMOS output stage, Cc 15.9 pF with nulling resistor, 16.5 pF on OUT |
+| gemsa_buf | two-stage Miller buffer: thick-oxide PMOS pair in its own well, folded cascode, thick-oxide NMOS output stage, Cc 16.8 pF with nulling resistor, 15 pF on OUT |
 | gemsa_bias | mirrors of the 1 uA IBIAS into VBN and VBP; opens IBIAS in power-down |
 | gemsa_pdls | PD from DVDD to AVDD levels with no static current |
 | gemsa_seq | the sequencer (synthesisable SystemVerilog on DVDD) |

@@ -156,9 +156,9 @@ The folded cascode keeps 0.23 to 0.58 V across the pair and gives stage 1 a gain
 load on the pair's drains instead, those drains sat at the output stage's VGS and the pair had only 0.13 V left at
 fast_hot, for a stage-1 gain of 24 and A(0.10 V) of 46 dB (note 8). Stage 2 is a thick-oxide NMOS common source in
 weak inversion, which keeps a gain of about 10 even at OUT = 0.10 V, with a degenerated PMOS current-source load.
-The compensation is a 15.9 pF Miller Cc (cap_cmim) with a nulling rppd Rz, and 16.5 pF from OUT to VSS sits inside
-the block. The sizes below are those after the margin work of note 30; per-device noise and voltage figures quoted
-from runs before it say so.
+The compensation is a 16.8 pF Miller Cc (cap_cmim) with a nulling rppd Rz, and 15 pF from OUT to VSS sits inside
+the block. The sizes below are those after the margin work of notes 30 and 51; per-device noise and voltage figures
+quoted from runs before them say so.
 
 Every current is mirrored from gemsa_bias's VBP unit, a 10/2 um PMOS at 1 uA. With gemsa_bias the supply bench reads
 44.3 uA at tt.
@@ -179,7 +179,7 @@ the noise of the pair and of everything folded onto it counts. The sinks, the mi
 resistors, so their noise approaches 4kT/R instead of 2qI at a gm above the pair's. Each bias unit that feeds a x14
 mirror is filtered by a capacitor across its resistor.
 
-A rising step slews at about 15 uA / (Cc + C(OUT)), 0.4 V/us, since XL's 15 uA feeds Cc and the 16.5 pF, the 2 pF
+A rising step slews at about 15 uA / (Cc + C(OUT)), 0.4 V/us, since XL's 15 uA feeds Cc and the 15 pF, the 2 pF
 and the array. DIS brings OUT down to VCM before every update, so a falling code only recovers from the update's
 switching. The README gives the settle bench's figures.
 
@@ -253,9 +253,9 @@ half-plane zero sits near the output pole that XCO moved down. Rz gm2 is about 1
 fast_hot (rppd at wcs and cold, and gm2 near 1/UT), so a larger Rz that helps fast_hot flattens |T| near 1 at
 slow_cold. In scratch runs at each corner's process and temperature at 1.2 V, 50 um with Cc at 12.2 pF gave 63 deg
 at fast_hot but 48 deg in the hold loop at slow_cold. Rz's noise reaches OUT as about kT Rz gm2 / C(OUT), 23 uV at
-tt with the earlier 9.9 kohm on 10 pF. Cc (cap_cmim 103 x 103 um, 15.9 pF) has its bottom plate on the low-impedance
-OUT. Its value comes from the AZ loop at the code ends (note 18) and from the noise (note 30): it lets less of the
-pair's noise through. XCO (cap_cmim 105 x 105 um, 16.5 pF) from OUT to VSS shortens the band over which the output
+tt with the earlier 9.9 kohm on 10 pF. Cc (cap_cmim 106 x 106 um in the schematic, 16.8 pF) has its bottom plate on the low-impedance
+OUT. Its value comes from the AZ loop at the code ends (note 18) and from the noise (notes 30 and 51): it lets less of
+the pair's noise through. XCO (cap_cmim 100.1 x 100.1 um, 15 pF) from OUT to VSS shortens the band over which the output
 stage's own noise is integrated. With the pin's 2 pF and the array, about 2.9 pF in all, XL, XN and Rz gave 78 uV at
 tt and 85 C, and with 4 pF here 50 uV. A larger XCO needs more gm2, that is current, or a larger Rz to keep the
 phase margin.
@@ -885,6 +885,44 @@ Each design failure met while building the circuit, with its cause and its fix.
     the layout helpers moved to layout/draw.py, and the LSB switches' patch stopped applying when XAZ1 was redrawn.
     Fix: both regenerated with the same slip; the sign-off still catches each (LVS, and the function row at 1.54 to
     2.24 LSB).
+
+### All six blocks drawn
+
+49. **The sequencer's flow failed under the parallel sign-off.** The first sign-off run with the block configurations
+    beside the whole circuit's (make -j2 at the top) failed the flow bench: the kit's flow stopped with "No rule to
+    make target 2_1_floorplan.sdc". The flow's make inherited the calling make's job slots through MAKEFLAGS, and its
+    own rules race when run in parallel. Fix: flow/flow.sh clears MAKEFLAGS, MFLAGS and MAKELEVEL before it calls the
+    flow; run alone with MAKEFLAGS set to -j2 it then routes in 59 s.
+50. **A planted fault that no longer reached the simulation.** The AZ-clamp fault patched circuit/gemsa_lsbsw.sp, but
+    with the LSB switches drawn every whole-circuit bench simulates their extracted layout, so the function row at tt
+    read 0.028 LSB under the fault and the sign-off reported it uncaught. Fix: the patch changes the clamp's gate
+    net in the schematic and in layout/gemsa_lsbsw.py alike, and the fault run builds the layouts again; LVS and DRC of
+    the patched block pass (signoff/gemsa_lsbsw.toml, --only drc,lvs, on a patched copy).
+51. **Settling lost its goal with the LSB switches drawn.** With all six blocks extracted the settle bench read
+    1.5225 us at slow_cold against the 1.5 us goal (1.4825 us with only the tap selector drawn; tt 1.226, fast_hot
+    1.293). Two causes, measured on copies of that run's decks at slow_cold: the LSB switches' extracted wiring
+    capacitance (with it removed, 1.4675 us), and the bench's time grid. The sequencer sees the triangle clock cross
+    its threshold only at the next analog time point, so each phase edge lands up to one time step (at most 20 ns)
+    late, and the state at the update edge moves with the grid. With a 2 ns maximum step (1 ns print step) the same
+    decks read 1.509 us with the parasitics and 1.502 us without: the circuit itself sat at the goal, and the bench's
+    figure carries about 15 to 45 ns of grid error. Every attempt below is a copy of the closing run's decks with the
+    extracted buffer's XCO and Cc edited in its netlist; figures are the bench's (settle at slow_cold, noise at
+    fast_hot, phase margin of the AZ loop at M = 0 at fast_hot and at the 1.08 V crossing, first conversion at tt):
+
+    | attempt | XCO, Cc (pF) | settle, us | noise, uV | phase margin, deg | first conversion, LSB |
+    |---|---|---|---|---|---|
+    | as drawn | 16.5, 15.9 | 1.5225 | 59.105 | 68.6; 65.1 | 0.075 |
+    | 1 | 14, 15.9 | 1.359 | 60.33 | 70.9; 67.3 | |
+    | 2 | 15.5, 15.9 | 1.4675 | 59.56 | 69.5; 65.9 | |
+    | 3 | 14, 19 | 1.118 (tt 1.443) | 58.74 | 76.3; 72.8 | 0.124 |
+    | 4 | 15, 16.8 | 1.4475 (tt 1.388, fast_hot 1.298) | 59.24 | 71.7; 68.2 | 0.087 |
+
+    A smaller XCO ends the slew sooner and rings less, but the output stage's noise band widens (note 30); a larger Cc
+    takes back the frozen noise, but slows the loop at tt and fast_hot, and the first conversion after wake then
+    misses its 0.1 LSB goal (attempt 3, which also needed a third MIM piece). Fix: attempt 4, XCO 15 pF and Cc
+    16.8 pF, Cc's two halves widened to 105.2 um (at most 5625 um2 each, MIM.g), the output capacitor's halves 38.46
+    um tall with a Metal5 VSS plate up to the filter capacitors' bottom plate. The closing run's figures are in the
+    datasheet.
 
 ### Error model
 
