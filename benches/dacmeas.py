@@ -24,7 +24,7 @@ WARM_CODE = 1023          # function and offset: converted first, so that no mea
 MID_CODE = 512            # L = 0, the output is Bus B
 HOLD_START = 10e-6        # supply, 10 us of hold
 PD_ASSERT = 20.037e-6     # supply, then power-down
-PD_SETTLE = 50e-6         # supply, power-down current
+PD_SETTLE = 5e-6          # supply, power-down current again, 5 us after power-down is entered from hold
 DROOP_FIRST = 20e-6       # droop, two 1 us means
 DROOP_SPAN = 200e-6
 PULSE_CODE = 682          # pdpulse, alternating bits
@@ -81,9 +81,12 @@ def stimulus(bench):
     if bench == "offset":
         return slots([MID_CODE], warm=True)
     if bench == "supply":
+        # Power-down current at the power-down operating point (a long sleep) before the release, AVDD current in
+        # hold, and the power-down current again after power-down is entered from hold
         events = [(0.0, 1, 0, MID_CODE), (PD_RELEASE, 0, 0, MID_CODE), (PD_ASSERT, 1, 0, MID_CODE)]
         end = PD_ASSERT + PD_SETTLE
-        return events, [(HOLD_START, HOLD_START + 10e-6), (end - 0.5e-6, end)], end + GUARD
+        sleep = (PD_RELEASE - GUARD - 0.5e-6, PD_RELEASE - GUARD)
+        return events, [sleep, (HOLD_START, HOLD_START + 10e-6), (end - 0.5e-6, end)], end + GUARD
     if bench == "droop":
         events = [(0.0, 1, 0, MID_CODE), (PD_RELEASE, 0, 0, MID_CODE)]
         first = (DROOP_FIRST, DROOP_FIRST + 1e-6)
@@ -328,9 +331,12 @@ def main(argv):
         vout = levels(table, windows, dvdd)[0]
         figures = {"vos_mv": (vout - window_mean(times, table["v(xdut.xdac.busb)"], start, stop)) * 1e3, "out_mv": vout * 1e3}
     elif bench == "supply":
-        levels(table, windows[:1], dvdd)
-        hold, down = (-window_mean(times, table["i(vavdd)"], start, stop) for start, stop in windows)
-        figures = {"iavdd_ua": hold * 1e6, "ipd_na": down * 1e9}
+        operating_point(folder / "run.log")
+        levels(table, windows[1:2], dvdd)
+        sleep, hold, entered = (-window_mean(times, table["i(vavdd)"], start, stop) for start, stop in windows)
+        # The row takes the larger power-down current: the long sleep's, or the one 5 us after leaving hold
+        figures = {"iavdd_ua": hold * 1e6, "ipd_na": max(sleep, entered) * 1e9, "ipd_sleep_na": sleep * 1e9,
+                   "ipd_entered_na": entered * 1e9}
     elif bench == "pdpulse":
         before, after = levels(table, windows, dvdd)
         release = PULSE_START + PULSE_LENGTH

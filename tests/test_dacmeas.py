@@ -353,16 +353,58 @@ def test_post_offset_known_difference(tmp_path):
     assert figures(done.stdout)["vos_mv"] == pytest.approx(0.3, abs=1e-6)
 
 
-def test_post_supply_takes_hold_and_power_down_windows(tmp_path):
-    # AVDD sources 30 uA in hold and 40 nA in power-down (ngspice's source current is negative when it supplies).
+def supply_run(tmp_path, sleep_na, entered_na, log=SOLVED_LOG):
+    """A supply bench's waveform: AVDD sources `sleep_na` at the power-down operating point, 30 uA in hold (READY
+    high) and `entered_na` once power-down is entered again (ngspice's source current is negative when it supplies)."""
     def columns(t):
-        return (0.2, 1.2 if t < dacmeas.PD_ASSERT else 0.0, -30e-6 if t < dacmeas.PD_ASSERT else -40e-9)
+        if t < dacmeas.PD_RELEASE:
+            return (0.0, 0.0, -sleep_na * 1e-9)
+        if t < dacmeas.PD_ASSERT:
+            return (0.2, 1.2 if t > 8e-6 else 0.0, -30e-6)
+        return (0.0, 0.0, -entered_na * 1e-9)
     write_wave(tmp_path / "wave.dat", timed_rows("supply", columns), header="time v(out) v(ready) i(vavdd)")
+    if log is not None:
+        (tmp_path / "run.log").write_text(log)
+
+
+@pytest.mark.parametrize("sleep_na, entered_na", [(40.0, 25.0), (25.0, 40.0)])
+def test_post_supply_takes_hold_and_the_larger_power_down_current(tmp_path, sleep_na, entered_na):
+    # The hold window reads 30 uA; the row's power-down figure is the larger of the two power-down windows, in
+    # either order.
+    supply_run(tmp_path, sleep_na, entered_na)
     done = run_post(tmp_path, "supply")
     assert done.returncode == 0, done.stderr
     found = figures(done.stdout)
     assert found["iavdd_ua"] == pytest.approx(30.0, rel=1e-6)
     assert found["ipd_na"] == pytest.approx(40.0, rel=1e-6)
+    assert found["ipd_sleep_na"] == pytest.approx(sleep_na, rel=1e-6)
+    assert found["ipd_entered_na"] == pytest.approx(entered_na, rel=1e-6)
+
+
+def test_supply_windows_sleep_hold_and_power_down_again():
+    events, windows, stop = dacmeas.stimulus("supply")
+    sleep, hold, entered = windows
+    assert sleep[1] < dacmeas.PD_RELEASE < hold[0] and hold[1] < dacmeas.PD_ASSERT < entered[0] and entered[1] < stop
+    assert [pd for _, pd, _, _ in events] == [1, 0, 1]
+
+
+@pytest.mark.parametrize("log, message", [(None, "can't read"), (FALLBACK_LOG, "fell back")])
+def test_post_supply_needs_a_solved_operating_point(tmp_path, log, message):
+    # The first power-down figure is the operating point's: with none solved there is no figure.
+    supply_run(tmp_path, 5.0, 5.0, log=log)
+    done = run_post(tmp_path, "supply")
+    assert done.returncode == 1
+    assert message in done.stderr
+    assert "ipd_na" not in done.stdout
+
+
+def test_post_supply_needs_its_current(tmp_path):
+    # A waveform without AVDD's current column fails.
+    write_wave(tmp_path / "wave.dat", timed_rows("supply", lambda t: (0.2, 1.2)), header="time v(out) v(ready)")
+    (tmp_path / "run.log").write_text(SOLVED_LOG)
+    done = run_post(tmp_path, "supply")
+    assert done.returncode == 1
+    assert "iavdd_ua" not in done.stdout
 
 
 @pytest.mark.parametrize("slope, ctot_pf", [(+1.0, 7.2), (-1.0, 8.8)])
