@@ -28,11 +28,11 @@ test: all pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The sign-off at eight simulations at once: the whole circuit's configuration takes five, the six blocks' take the
-# other three, one after another; -Otarget prints each group's output whole as it ends, the whole circuit's last
-# since it runs longest. Every configuration runs, and a failure in any fails the target.
-MACRO_JOBS ?= 5
-BLOCK_JOBS ?= 3
+# The sign-off at eight simulations at once: the whole circuit's configuration takes six, the six blocks' take the
+# other two, one after another, so that both groups end at about the same time; -Otarget prints each group's output
+# whole as it ends. Every configuration runs, and a failure in any fails the target.
+MACRO_JOBS ?= 6
+BLOCK_JOBS ?= 2
 BLOCK_CONFIGS := gemsa_array gemsa_buf gemsa_bias gemsa_tapsel gemsa_lsbsw gemsa_pdls
 
 signoff:
