@@ -89,7 +89,8 @@ unless the row says otherwise; its figures are in the README's table of results.
      - Agreement only at slow_cold; bridges drive each block's input inverter through 1 kohm;
        seconds per simulated us measured on a 10 us probe first.
      - ``make probe``; agree bench at slow_cold only, three draws (row model_agreement); the README
-       records the closing CI run's CPU-minutes and wall time (see D2).
+       records the closing CI run's user time in probes and its wall time (see D2). With all six
+       blocks drawn the sign-off takes 448 probes against 320, which is pending (design note 53).
    * - R11
      - msb and agree at default tolerances are wrong by more than the DNL measured.
      - serious
@@ -117,7 +118,8 @@ unless the row says otherwise; its figures are in the README's table of results.
        61.6 deg at worst over the three corners and M = 0, 16 and 31, 56.3 deg at worst over the
        crossings; Cc 15.9 pF since design note 30, 64.3 deg at worst over the three corners; with the
        buffer drawn, 63.9 deg in the whole circuit and 63.7 deg in the buffer's own configuration,
-       which extracts its wire resistance too (design note 37).
+       which extracts its wire resistance too (design note 37); Cc 16.8 pF and 15 pF on OUT since
+       design note 51, 71.7 deg at worst with all six blocks drawn.
      - loop bench with the real string and tap selector at M = 0, 16 and 31, pm_deg the worst, row
        phase_margin at every corner; noise bench's frozen part at its worst code.
    * - D2
@@ -133,9 +135,11 @@ unless the row says otherwise; its figures are in the README's table of results.
        run. The loop and noise benches solve one loop at a time (design note 32); the drawn buffer
        is extracted with capacitance only in the whole circuit (design note 38): 82.6 CPU-minutes in
        the closing run with the buffer and the bias drawn. On a machine as slow as the 407 s one,
-       the whole run would exceed 90 CPU-minutes (README, simulation cost).
-     - ``make test`` CPU time recorded in the README; msb sweep alone timed; R11 rerun with the
-       present settings (``make halved``).
+       the whole run would exceed 90 CPU-minutes. With all six blocks drawn one msb sweep took 617
+       to 713 s at eight simulations at once, over the 10 minutes asked for one alone, which was not
+       timed (design notes, "Simulation cost").
+     - ``make test`` cost recorded in the README; per-bench seconds in the design notes ("Simulation
+       cost"); R11 rerun with the present settings (``make halved``), not rerun on the drawn blocks.
    * - D3
      - Code change to update edge is 2.5 to 2.6 us, not 2.3 to 2.5 us; READY rose 90 ns before the
        msb and function windows opened.
@@ -211,7 +215,7 @@ unless the row says otherwise; its figures are in the README's table of results.
      - XAZ1 3 um wide, from 1.5 um (design note 42).
      - loop bench in signoff/gemsa_buf.toml at every corner with AVDD = DVDD = 1.08 V, row
        phase_margin_low_supply (55 deg) and its goal (63.3 deg); crossings record (``make crossings``)
-       on the drawn blocks.
+       on the drawn blocks (design notes, recorded runs outside CI).
    * - G3
      - Power-down leaves buffer nodes held by leakage alone (VSN, VCN, TAIL, TD): the power-down
        operating point is singular and the state a long sleep reaches is never simulated.
@@ -220,7 +224,11 @@ unless the row says otherwise; its figures are in the README's table of results.
        (design note 43).
      - wake bench at every corner started from the power-down operating point (no uic), its post
        failing the run when ngspice falls back to a transient operating point; the supply bench's
-       iterations before and after (README).
+       iterations and CPU time before and after, and the bench itself started from the
+       power-down operating point (design notes 52 and "Simulation cost"). That operating point has
+       every switch open, since the sequencer's d_cosim outputs are low at DC; they take the reset
+       state in the first nanosecond. At two crossings (fast, 85 C, DVDD 1.08 V) both benches stop
+       there, which stands in signoff/pending (crossings record).
    * - G4
      - The loop bench printed op_check_mv with no row, so a wrong operating point would not fail it.
      - minor

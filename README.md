@@ -8,37 +8,43 @@ used flip-around on an auto-zeroed PMOS-input Miller buffer (charge scaling), af
 section 10.2). A SystemVerilog sequencer runs the discharge, auto-zero and update phases and the wake-up from
 power-down; in ngspice it runs inside d_cosim through Verilator.
 
-Status: the whole specification is built, and three of the six analog blocks are drawn: the unit array (the 32
-string units and the 32 capacitor units), the buffer and the bias. Each drawn block has its own configuration, which
-signs off its DRC, LVS and extraction and one row on it at every corner. The whole circuit, with those three blocks
-extracted from their layouts (the array and the buffer with wire resistance) and the other analog blocks as
-transistors on their schematics, meets every row at every corner its row names and the project's margin goals; the
-error model meets its yield and agreement rows; the sequencer routes clean through the kit's OpenROAD flow with
-positive slack at the slow and fast corners; the six planted faults are caught. signoff/pending, which CI prints,
-lists what is still open. The datasheet is doc/datasheet.md.
+Status: the whole specification is built, and all six analog blocks are drawn. Each passes the kit's DRC and LVS and
+has its own configuration, which signs off one row on that block at every corner. The whole circuit simulates the six
+blocks extracted from their layouts, joined by estimated loads for the wires between them. It meets every row at every
+corner its row names, and the project's margin goals. The error model meets its yield and agreement rows, the
+sequencer routes clean with positive slack, and the seven planted faults are caught. Not done yet: the macro's top
+level and its LEF. CI's cost is over its budget (below). signoff/pending, which CI prints, lists what is open. The
+datasheet (doc/datasheet.md) gives the design, the layouts and the timing; the design notes (doc/design-notes.md)
+give each failure met and the runs made outside CI; doc/design_review.rst maps each review finding to its test.
 
 ## Block diagram
+
+Every analog block is drawn ([drawn]) and signed off in its own configuration; the sequencer is routed through the
+kit's OpenROAD flow. The macro's top level, which would place the six blocks and draw the straps between them, is
+not drawn yet.
 
 ```
             VREFH (0.35 V)                                     gemsa_top
               |                 +--------------------------------------------------------------+
            +--+--+  T32         |  gemsa_seq (rtl/gemsa_seq.sv; d_cosim + Verilator in ngspice) |
            | R31 |              |  CLK RST_N PD REFRESH CODE[9:0] -> SEL[31:0] SA SB SBT SO SOT |
-           +--+--+  T31         |                                      AZ READY                |
+           +--+--+  T31         |  [routed]                            AZ READY                |
               :                 +----------+------------------+-------------------+------------+
            +--+--+  T1             SEL[31:0] (1 kohm)   SA/SB/SBT/SO/SOT/AZ    PD |
            | R0  |                         |             (1 kohm)                 |
            +--+--+  T0          +----------v--------+     |            +---------v-------+
               |                 | gemsa_tapsel      |     |            | gemsa_pdls      |
             VREFL (0.10 V)      | 64 NMOS switches  |     |            | DVDD -> AVDD    |
-              |    taps T0..T32 | Tk->BUSB, Tk+1->A |     |            +--+--------------+
-              +---------------->+--BUSA------BUSB---+     |               | PDA/PDBA
+              |    taps T0..T32 | Tk->BUSB, Tk+1->A |     |            | [drawn]         |
+              +---------------->| [drawn]           |     |            +--+--------------+
+                                +--BUSA------BUSB---+     |               | PDA/PDBA
   gemsa_array [drawn]:               |         |           v               v
   32 rppd units             +--------v---------v-----------------+   +-----------------+
   + binary cap_cmim         | gemsa_lsbsw: per cap SA/SB/SO,     |   |gemsa_bias       |<- IBIAS (1 uA)
     Cterm,C0..C4 =          | AZ T-switch TOP-OUT (clamp to VCM) |   |[drawn]          |
-    1,1,2,4,8,16 x 250 fF   +---+-----------------------+--------+   +----+------------+
-    (8 pF), top plate TOP       | bottom plates BT,B0..B4|                | VBP VBN
+    1,1,2,4,8,16 x 250 fF   | [drawn]                            |   +----+------------+
+    (8 pF), top plate TOP   +---+-----------------------+--------+        | VBP VBN
+                                | bottom plates BT,B0..B4|                |
                                 v                        |  TOP  +--------v----------+
                         [ C array, top plate TOP ]-------+------>|-  gemsa_buf        |
                                                     VCM = VREFL->|+  hv-PMOS folded   +---+--> OUT (2 pF)
@@ -48,165 +54,86 @@ lists what is still open. The datasheet is doc/datasheet.md.
                                                         OUT -> bottom plates in hold <----+
 ```
 
-[drawn]: the block is drawn, passes the kit's DRC and LVS, and every whole-circuit row runs it extracted from its
-layout. The other blocks are transistors on their schematics.
-
-gemsa_dac (circuit/gemsa_dac.sp) holds the five analog blocks and the level shifter with estimated loads for the wires
-outside the array; gemsa_top (circuit/gemsa_top.sp) adds the sequencer. Each block is one hand-written SPICE
-subcircuit in circuit/, with the reason for each device's size beside it, sized from the gm/ID tables in circuit/gmid/
-(generated by tools/gmid.py from the kit's models). Each drawn block has one layout script, layout/gemsa_array.py,
-layout/gemsa_buf.py and layout/gemsa_bias.py (gdstk, with layers and small helpers in layout/draw.py), which names its
-kit devices in a table; layout/pcells.py makes those devices from the kit's KLayout PCells, and the script places and
-straps them into build/layout/BLOCK.gds. The schematics in circuit/ are what LVS compares against.
-
-![Unit array layout](doc/gemsa_array.png)
-
-The unit array as drawn (doc/gemsa_array.png, drawn from the GDS by tools/plot_layout.py): above, an 8 x 8 grid of
-capacitor units whose outer ring and the four corners of its 6 x 6 core are dummies, each binary capacitor's units
-placed about the centre; below, the string of 32 rppd units as a serpentine of two rows, each with a dummy at both
-ends, every series joint a short strap between neighbouring heads and each tap read on its own Metal3 track, which
-carries no string current; substrate ties around both. 61,239 um2 (the array's sign-off run). The array is extracted
-with wire resistance, since the string's DC current runs through its joints and reference straps: the string alone
-reads at most 0.014 LSB of wiring error at any tap (taps bench, every corner; 5.96 LSB on the earlier folded string,
-design note 26).
-
-![Buffer layout](doc/gemsa_buf.png)
-
-The buffer as drawn (doc/gemsa_buf.png), 235.4 x 109.2 um, 25,710 um2, of which the capacitors take about 92 %: on
-the left the bank of rppd resistors side by side (XRS1, the three unit copies and XRS2 between dummies, then the
-mirror's and the output stage's), on the right of it five transistor rows with a channel of Metal3 tracks below each
-and Metal4 risers between the channels; the output capacitor's two halves (its bottom plate on VSS) cover the bank and
-the rows, the two filter capacitors a strip above them, and Cc's two halves (bottom plate on OUT) stand on the right,
-with Rz between. The input pair is common-centroid (dummy, A, B, well tie, B, A, dummy, in one n-well on TAIL); the
-folding sinks sit in two rows of two-finger groups around their unit, mirrored between the rows so that both share one
-centroid; XT's halves flank the VBP units; XL's halves flank its unit. Every device keeps the schematic's finger
-width. INP, INN, PD, VBN and PDB leave on the south edge on Metal4, AVDD and VBP on the west on Metal3, VSS on the west
-and OUT on the east on Metal5. A 7 um Metal3 plate carries AVDD from its pin over the rows, since each mV of AVDD
-drop takes 2 % of the current of every unit that copies the bias's VBP (design note 37). It is extracted with wire
-resistance, since the degeneration resistors' straps carry the sinks' current.
-
-![Bias layout](doc/gemsa_bias.png)
-
-The bias as drawn (doc/gemsa_bias.png), 32.5 x 23.1 um, 749 um2: the diodes and their copies in a row of six alike
-single-finger units (dummy, XMD, XMN, XMN, XMD, dummy), the upper diodes and the cascodes in a row of their own (dummy,
-XMDC, XMC, XMC, XMDC, dummy), and the switches with the VBP unit XMP, one 10 um finger like the buffer's VBP units, in
-an n-well on AVDD above them. VBP, VBN and PDB leave on the east edge, IBIAS and PD on the west. It is extracted with
-capacitance.
-
 ## Results
 
-Every figure below comes from the closing clean-clone CI run (`make test` on commit 51e397a, 25 December 2026), whose
-four sign-off runs ended SIGNOFF PASS, unless the row names another run. Sources: "extracted" means the whole circuit
-with the unit array extracted with wire resistance and capacitance, the buffer and the bias with capacitance, and the
-tap selector, the LSB switches and the level shifter as transistors on their schematics (signoff/gemsa.toml). A
-block's own configuration (signoff/gemsa_array.toml, gemsa_buf.toml, gemsa_bias.toml) runs that block extracted, the
-buffer with wire resistance too, and the rest of the circuit on its schematics. Worst corner first.
+Every figure comes from the sign-off run of 25 December 2026 (`make signoff` on the circuits and benches of commit
+6e29e92), where all seven configurations ended SIGNOFF PASS. Source "extracted" is the whole circuit
+(signoff/gemsa.toml) with all six blocks extracted from their layouts, the unit array with wire resistance and
+capacitance, the other five with capacitance. "(block)" is that block's own configuration, which extracts that block
+(the buffer with wire resistance too) and simulates the rest on its schematics. Worst corner first.
 
-| row | limit | figure | corners, other figures | bench | source | status |
-|---|---|---|---|---|---|---|
-| function_tt: end-point INL over the written codes | <= 1 LSB | 0.098 LSB | tt | function | extracted | met |
-| function_corners | <= 1 LSB | 0.104 LSB (slow_cold) | tt 0.098, fast_hot 0.097 | function | extracted | met |
-| msb_dnl: largest MSB-boundary DNL | <= 0.5 LSB | 0.062 LSB (slow_cold, boundary 32) | tt 0.049, fast_hot 0.027 | msb | extracted | met |
-| msb_monotonic: smallest MSB-boundary step | >= 0 LSB | 0.938 LSB (slow_cold) | tt 0.951, fast_hot 0.973 | msb | extracted | met |
-| msb_dnl_extracted (the array's configuration) | <= 0.5 LSB | 0.056 LSB (slow_cold) | tt 0.050, fast_hot 0.029 | msb | array extracted | met |
-| string_taps: the string alone, largest tap error from its wiring (project's own) | <= 0.1 LSB | 0.014 LSB (fast_hot, tap 31) | tt 0.013, slow_cold 0.012 | taps | array extracted | met |
-| settle: full-scale rise to 0.5 LSB, 2 pF | <= 2 us | 1.461 us (slow_cold) | tt 1.353, fast_hot 1.198; recovery at a falling code 0.55 to 0.80 | settle | extracted | met |
-| offset after auto-zero, mean +/- 3 sigma, 40 seeds, 1.08 V | +/-0.5 mV | 0.101 mV (tt) | slow_cold 0.068 | offset | extracted | met |
-| wake: PD release to 0.5 LSB | <= 10 us | 6.45 us (slow_cold) | tt 6.33, fast_hot 6.17 | wake | extracted | met |
-| wake (the bias's configuration, project's own) | <= 10 us | 6.42 us (slow_cold) | tt 6.29, fast_hot 6.16 | wake | bias extracted | met |
-| phase_margin, worst of the AZ loop at M = 0, 16, 31 and the hold loop | >= 55 deg | 63.9 deg (fast_hot, M = 0) | tt 67.4, slow_cold 68.8; hold loop 81.0 to 97.1; GBW 1.28 to 1.61 MHz; A(0.10 V) 74.7 to 82.2 dB | loop | extracted | met |
-| phase_margin (the buffer's configuration, project's own) | >= 55 deg | 63.7 deg (fast_hot, M = 0) | tt 67.3, slow_cold 68.7; GBW 1.27 to 1.58 MHz | loop | buffer extracted with wire resistance | met |
-| supply_active, AVDD, tt | <= 50 uA | 44.3 uA | tt (45.7 at fast_hot, no row) | supply | extracted | met |
-| supply_powerdown, AVDD, fast_hot | <= 100 nA | 8.9 nA | fast_hot | supply | extracted | met |
-| noise at 85 C, rms, with kT/C (.noise estimate) | <= 70 uV | 58.8 uV (fast_hot) | tt 55.8, slow_cold 53.7; frozen 39.1 to 43.4 (worst at M = 0), hold loop 36.8 to 39.6 | noise | extracted | met |
-| droop at code 512 (project's own) | <= 0.5 LSB/ms | 0.0022 LSB/ms, an upper bound at the simulation's floor (design notes) | fast_hot | droop | extracted | met |
-| droop over the hold limit, 819.2 us (project's own) | <= 0.5 LSB | 0.0018 LSB, an upper bound | fast_hot | droop | extracted | met |
-| logic_bench, logic_reset (sequencer in Icarus) | 0 | 0 and 0 | RTL | logic | RTL | met |
-| DRC (kit's KLayout deck), LVS, extraction: array, buffer, bias | 0 markers; match | 0; match, each | | | layout | met |
-| latch_up_ties (LU.b, project's own script), each drawn block | 0 areas | 0 | | rules | layout | met |
-| wide_metal_space (project's own script), each drawn block | 0 gaps | 0 | | rules | layout | met |
-| model_yield: draws with \|DNL\| <= 0.5 LSB and \|INL\| <= 1 LSB, 40 seeds | >= 0.95 | 1.00 (40 of 40; worst INL 0.335 LSB, DNL 0.033 LSB) | slow_cold | model | model | met |
-| model_yield_inl_half (stretch: \|INL\| <= 0.5 LSB) | >= 0.95 | 1.00 (40 of 40) | slow_cold | model | model | met |
-| model_inl_nominal: the model with no mismatch draw (project's own) | <= 1 LSB | 0.028 LSB (fast_hot) | tt 0.021, slow_cold 0.019 | model | model | met |
-| model_agreement: largest MSB-boundary DNL difference, 3 draws | <= 0.15 LSB | 0.059 LSB (boundary 32) | slow_cold | agree | model and extracted | met |
-| flow_violations, after routing | 0 | 0 | slow and fast Liberty | flow | routed sequencer | met |
-| flow_setup, flow_hold, 5 % derate | >= 0 ns | setup 8.669 ns (slow), hold 0.123 ns (fast) | fast 9.485 setup, slow 0.297 hold | flow | routed sequencer | met |
+| row | limit | figure | other corners, other figures | bench | source |
+|---|---|---|---|---|---|
+| function_tt: end-point INL over the written codes | <= 1 LSB | 0.046 LSB | tt | function | extracted |
+| function_corners | <= 1 LSB | 0.107 LSB (slow_cold) | fast_hot 0.056 | function | extracted |
+| function (LSB switches) | <= 1 LSB | 0.107 LSB (slow_cold) | tt 0.044, fast_hot 0.060 | function | (block) |
+| msb_dnl: largest MSB-boundary DNL | <= 0.5 LSB | 0.088 LSB (slow_cold) | tt 0.037, fast_hot 0.011 | msb | extracted |
+| msb_monotonic: smallest MSB-boundary step | >= 0 LSB | 0.912 LSB (slow_cold) | tt 0.963, fast_hot 0.989 | msb | extracted |
+| msb_dnl_extracted (unit array) | <= 0.5 LSB | 0.089 LSB (slow_cold) | tt 0.036, fast_hot 0.009 | msb | (block) |
+| string_taps: the string's wiring (project's own) | <= 0.1 LSB | 0.014 LSB (fast_hot) | tt 0.013, slow_cold 0.012 | taps | (block) |
+| settle: full-scale rise to 0.5 LSB, 2 pF | <= 2 us | 1.448 us (slow_cold) | tt 1.393, fast_hot 1.303 | settle | extracted |
+| settle (tap selector) | <= 2 us | 1.378 us (tt) | slow_cold 1.378, fast_hot 1.271 | settle | (block) |
+| offset after auto-zero, mean +/- 3 sigma, 40 seeds, 1.08 V | +/-0.5 mV | 0.218 mV (tt) | slow_cold 0.159 | offset | extracted |
+| wake: PD release to within 0.5 LSB of the warm conversion | <= 10 us | 6.39 us (slow_cold) | tt 6.33, fast_hot 6.26; bias (block) 6.34, level shifter (block) 6.34 | wake | extracted |
+| first_conversion: first code after wake against the same code warm (project's own) | <= 0.5 LSB | 0.092 LSB (tt) | slow_cold 0.055, fast_hot 0.066 | wake | extracted |
+| phase_margin: worst of the AZ loop at M = 0, 16, 31 and the hold loop | >= 55 deg | 71.7 deg (fast_hot, M = 0) | tt 77.1, slow_cold 80.6; hold loop 84.7 to 100.5; GBW 1.28 to 1.79 MHz | loop | extracted |
+| phase_margin (buffer) | >= 55 deg | 71.7 deg (fast_hot) | tt 77.1, slow_cold 80.8 | loop | (block), with wire resistance |
+| phase_margin_low_supply: AVDD = DVDD = 1.08 V (buffer) | >= 55 deg | 68.2 deg (fast_hot) | tt 74.5, slow_cold 80.8 | loop | (block), with wire resistance |
+| loop_operating_point: the loop bench's OUT against the transient's (project's own) | +/-1 mV | 0.456 mV (slow_cold) | tt 0.069, fast_hot 0.356 | loop | extracted |
+| supply_active, AVDD, tt | <= 50 uA | 44.3 uA | (45.7 at fast_hot, no row) | supply | extracted |
+| supply_powerdown, AVDD, fast_hot | <= 100 nA | 24.5 nA | asleep 24.4, 5 us after entry 24.5 | supply | extracted |
+| noise at 85 C, rms, with kT/C (.noise estimate) | <= 70 uV | 59.2 uV (fast_hot) | tt 56.3, slow_cold 54.3; frozen 39.2 to 43.3, hold loop 37.6 to 40.4 | noise | extracted |
+| droop at code 512 (project's own) | <= 0.5 LSB/ms | 0.0045 LSB/ms, an upper bound at the simulation's floor | fast_hot | droop | extracted |
+| droop over the hold limit, 819.2 us (project's own) | <= 0.5 LSB | 0.0037 LSB, an upper bound | fast_hot | droop | extracted |
+| TOP's coupling to any control line, and to all (LSB switches, project's own) | <= 0.02 fF; <= 0.1 fF | 0 fF; 0 fF | extracted netlist | coupling | (block) |
+| logic_bench, logic_reset (sequencer in Icarus) | 0 | 0 and 0 | RTL | logic | RTL |
+| DRC (kit's deck), LVS, extraction: all six blocks | 0; match | 0; match, each | | | (block) |
+| latch_up_ties (LU.b) and wide_metal_space, each block (project's own) | 0 | 0 | | rules | (block) |
+| model_yield: draws with \|DNL\| <= 0.5 LSB and \|INL\| <= 1 LSB, 40 seeds | >= 0.95 | 1.00 (40 of 40) | slow_cold; stretch \|INL\| <= 0.5 LSB also 40 of 40 | model | model |
+| model_inl_nominal: no mismatch draw (project's own) | <= 1 LSB | 0.028 LSB (fast_hot) | tt 0.021, slow_cold 0.019 | model | model |
+| model_agreement: MSB-boundary DNL, model against transistors, 3 draws | <= 0.15 LSB | 0.062 LSB | slow_cold | agree | model and extracted |
+| flow_violations, after routing | 0 | 0 | slow and fast Liberty | flow | routed sequencer |
+| flow_setup, flow_hold, 5 % derate | >= 0 ns | setup 8.669 ns, hold 0.123 ns | | flow | routed sequencer |
 
-Drawn blocks (their configurations' area figures): the unit array 61,239 um2, the buffer 25,710 um2, the bias 749
-um2.
-
-The buffer on its schematic against the buffer drawn, each in the whole circuit with the array and the bias
-extracted; worst corner. The extracted column is the closing run's; the schematic column is `make buffer-schematic` on
-the same commit, which runs the same benches with only the buffer's layout key taken away. The project's margin goals
-(signoff/gemsa.toml, [[goal]]; design note 30 has the three attempts that set the buffer's sizes) stand beside them:
-
-| figure | goal | buffer on its schematic | buffer extracted | buffer extracted with wire resistance (its own configuration) |
-|---|---|---|---|---|
-| noise | <= 59.5 uV | 59.46 uV (fast_hot) | 58.81 uV (fast_hot) | |
-| phase margin | >= 63.3 deg | 64.24 deg (fast_hot) | 63.91 deg (fast_hot) | 63.71 deg (fast_hot; the array on its schematic) |
-| AVDD current, tt | <= 45 uA | 44.26 uA | 44.26 uA | |
-| settling | <= 1.5 us | 1.453 us (slow_cold) | 1.461 us (slow_cold) | |
-| wake-up | <= 7.5 us | 6.42 us (slow_cold) | 6.45 us (slow_cold) | |
-| GBW | | 1.28 to 1.61 MHz | 1.28 to 1.61 MHz | 1.27 to 1.58 MHz |
-| A at OUT = 0.10 V | | 74.7 to 82.2 dB | 74.7 to 82.2 dB | 74.6 to 81.7 dB |
-
-The goals hold on the drawn buffer with little to spare. The layout first lost the phase-margin goal: 0.3 um AVDD
-tracks dropped 1.45 mV to the buffer's current sources, which copy the bias's VBP unit in weak inversion, and took 3 %
-of their current, until a wide AVDD plate mended it (design note 37). The whole-circuit configuration extracts the
-buffer with capacitance only: with its wire resistance too, every whole-circuit run took about 12 % longer and no
-accuracy figure moved (design note 38); the buffer's own configuration keeps the wire resistance, its phase-margin row
-at every corner and the phase-margin goal. The drawn buffer raises the function bench's INL at tt from 0.071 LSB
-(the buffer on its schematic, one run at tt) to 0.098 LSB, at code 33; that was not traced further. The noise bench
-takes the frozen part as the charge that the auto-zero switch brings onto TOP (design note 27), which also counts the
-charge on TOP's parasitic capacitance, the buffer's input among it.
-
-The offset row's figure is the bench's OUT - BUSB at code 512 (the buffer's residual after auto-zero, before trim);
-the function bench's own offset at code 0 is 0.43 to 0.63 mV and its gain error -0.27 to -0.34 % (same run). The
-signoff command labels the whole-circuit rows "met on the schematic" because three of the six analog blocks are
-undrawn; its own table of values names the drawn blocks' own rows "layout". The six planted faults are caught: the AZ
-clamp that never closes fails function_tt (INL 602 LSB; design note 29), VREFH strapped to the wrong string unit
-fails LVS (VREFH and T30 shorted), the string's turn drawn as a 0.2 um Metal2 line round the east dummies fails
-string_taps (0.18 to 0.22 LSB), one finger group of the buffer's input pair strapped to the other side's drain fails
-LVS, a one-flop CODE synchroniser fails the logic bench (55 failures), and a string unit drawn at the wrong width, in
-the schematic and the layout alike, fails the model's nominal INL row (3.16 LSB at every corner; design note 39).
-Records made outside CI (crossings of the supply, process and temperature ranges, three mismatch draws of the msb
-bench, a 20 ns PD pulse, the halved-tolerance run, the model at every corner) are in doc/design-notes.md; they were
-made with earlier circuits and were not rerun, except the residue record (`make residue`, with the schematic buffer)
-and `make buffer-schematic`.
+The project's margin goals ([[goal]] in signoff/gemsa.toml and signoff/gemsa_buf.toml), same run, all met: noise
+59.24 uV against 59.5; phase margin 71.7 deg against 63.3, 68.2 deg at the low-supply crossing; AVDD current
+44.26 uA against 45; settling 1.448 us against 1.5; wake-up 6.39 us against 7.5; first conversion 0.092 LSB against
+0.1. The sign-off's table marks every whole-circuit row "met" and names its netlist "configured", the six layouts
+extracted; it prints no deck whose kit devices are outside a layout. Each block's configuration prints such a note
+for its bench, since there the other five blocks are transistors on their schematics. The planted faults, each
+caught: the AZ clamp that never closes (function_tt, 602 LSB), VREFH on the wrong string unit (LVS), a thin string
+joint (string_taps, 0.18 to 0.22 LSB), one input-pair finger on the wrong drain (LVS), a one-flop CODE synchroniser
+(logic bench, 55 failures), a string unit drawn at the wrong width (model_inl_nominal_tt, 3.16 LSB), and a switch's
+gate line run along TOP (the LSB switches' function_tt, 1.85 LSB). Records made outside CI, the crossings of the
+supply, process and temperature ranges among them, are in the design notes.
 
 ## Commands
 
 Set up a fresh machine (as root; Debian packages and PyPI) and build what the benches need, the sequencer's d_cosim
-library, the benches' stimulus and the three drawn blocks' GDS:
+library, the benches' stimulus and the six blocks' GDS:
 
     bash .ci/setup && make
 
-Run the tests: pytest on the project's own code, then the sign-off of the three drawn blocks (the unit array, the
-buffer, the bias) and of the whole circuit at every corner:
+Run the tests: pytest on the project's own code, then the sign-off of the six blocks and of the whole circuit, eight
+simulations at once:
 
     make test
 
-Other targets: `make probe` (10 us of the whole circuit at tt, timed), `make plot` (the datasheet's plots in doc/: one
-update at tt, the buffer's loops, the model's INL and DNL and the MSB-boundary steps against the model at slow_cold),
-`make layout-plot` (doc/gemsa_array.png, doc/gemsa_buf.png, doc/gemsa_bias.png), `make gmid` (the gm/ID tables). Records outside CI, each in build/records/:
-`make crossings` (the shortest bench of each block at eight crossings of the supply, process and temperature ranges),
-`make mismatch` (the msb bench on three fixed draws at slow_cold), `make pdpulse` (a 20 ns PD pulse in hold), `make
-tapron` (the end taps' switch resistance at slow_cold, with and without a PMOS half), `make residue` (the auto-zero
-residue at M = 0, 16 and 31 at each corner), `make halved` (the msb bench at tt with every tolerance halved) and `make
-model-corners` (the error model at every corner and crossing, 40 draws each) and `make buffer-schematic` (the
-buffer's goal benches at every corner with the buffer on its schematic). One bench at one corner while working:
+Other targets: `make probe` (10 us of the whole circuit at tt, timed), `make plot` (the datasheet's plots),
+`make layout-plot` (the layout pictures), `make gmid` (the gm/ID tables), and the records outside CI in build/records/,
+each described in the design notes: `make crossings`, `make mismatch`, `make pdpulse`, `make tapron`, `make residue`,
+`make halved`, `make model-corners`, `make buffer-schematic`. One bench at one corner while working:
 `signoff sim signoff/gemsa.toml BENCH --corner tt`.
 
 ## Tools it needs
 
 - `signoff`, the sign-off command of this machine, which judges the benches against the specification's locked rows
-  (signoff/gemsa.limits.toml, included by signoff/gemsa.toml, and signoff/gemsa_array.limits.toml, included by
-  signoff/gemsa_array.toml; signoff/gemsa_buf.toml and gemsa_bias.toml include the same corners from
-  signoff/corners.toml) and runs the kit's DRC, LVS (netgen) and extraction (Magic) on the drawn blocks. Its last line
-  is the verdict: only SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on the pending list,
+  (signoff/gemsa.limits.toml and signoff/gemsa_array.limits.toml; the other blocks' configurations include the same
+  corners from signoff/corners.toml) and runs the kit's DRC, LVS (netgen) and extraction (Magic). Its last line is
+  the verdict: only SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on the pending list,
   signoff/pending.
 - ngspice 45 with XSPICE d_cosim and its vlnggen script, Verilator 5, Icarus Verilog (the sequencer's bench),
-  GNU make and g++, Python 3 with pytest and gdstk (the layouts), and matplotlib for `make plot` only.
+  GNU make and g++, Python 3 with pytest and gdstk (the layouts), and matplotlib for `make plot`.
 - Yosys (with read_slang) and OpenROAD, and OpenROAD-flow-scripts in $FLOW_HOME (default /opt/orfs/flow) with its
   ihp-sg13g2 platform, for the sequencer's flow.
 - KLayout's Python module in $PYTHON_EXE (default /opt/eda/bin/python3): the kit's device cells and the project's
@@ -216,66 +143,22 @@ buffer's goal benches at every corner with the buffer on its schematic). One ben
 .ci/setup installs what comes from Debian and PyPI and fails, naming it, when a tool of the machine's image or the
 kit is missing.
 
-## Simulation cost and CI time
+## CI cost
 
-The closing CI run (.ci/run on a clean clone with an empty HOME, on an 8-core machine, `make test` at its default of
-at most four simulations at once) used 82.6 CPU-minutes of user time (4,957 s, plus 60 s of system time) from set-up
-to the verdict, set-up, build and pytest included, and took 25 minutes 34 s of wall time. That is within the 90
-CPU-minute budget with 8 % to spare. A last clean-clone run on commit 3b0300a, which changes only documents, plots'
-titles and design notes after it, gave the same verdicts and figures at 75.7 CPU-minutes (4,544 s user) in 23
-minutes 40 s. The clean-clone run before the closing one, with the buffer extracted with wire resistance
-in every whole-circuit row and the string fault aimed at the 40-draw yield row, used 94.3 CPU-minutes (design notes
-38 and 39). Against the run of the previous change (81.1 CPU-minutes, the buffer and the bias on their schematics),
-the loop and noise benches now solve one loop at a time and cost a quarter as much (design note 32), and that pays
-for the two new configurations; the drawn buffer's 147 MOS instances, one a gate finger, make every whole-circuit
-transient about 40 % longer. The cost follows the machine's speed: the same circuit and benches cost 60.3 and 84.5
-CPU-minutes on two machines of this kind a day apart, so on a machine as slow as the slower of those this run would
-exceed the budget. That was not run. Most of the cost is fixed by the specification's counts: nine whole-circuit
-sweeps of 324 us (the msb bench at three corners in each of the two configurations that run it, and the agree
-bench's three draws) and 80 offset runs.
+CI (.ci/run on a clean clone with an empty HOME) runs the sign-off with eight simulations at once: six for the whole
+circuit's configuration and two for the six blocks' configurations, one after another. On an 8-core machine the
+sign-off alone (`make signoff`, the run of the Results) took 32 min 22 s of wall time and 12,331 s of user time. The budget is
+320 probes: user time over that of `make probe`, the least of three runs on the same idle machine (29.38, 32.67 and
+27.54 s). The sign-off alone takes 448 probes, so the budget is not met; it stands in signoff/pending, and
+design note 53 gives its causes and three attempts. Each configuration's share, the sum of its runs' times (each
+run one thread):
 
-Each bench's cost in the closing run, wall seconds per run from the run folders' file times (run.sp, or the command's
-log opened, to the log closed); each run is one thread, so its wall time is close to its CPU time:
-
-| bench | simulated | runs | seconds a run | seconds per simulated us |
-|---|---|---|---|---|
-| msb | 324.1 us | 3 corners in signoff/gemsa.toml, 3 in signoff/gemsa_array.toml (the buffer on its schematic) | 274 to 303, and 189 to 209 | 0.85 to 0.93, and 0.58 to 0.64 |
-| agree (the msb sweep with a mismatch draw, and the model's block runs) | 324.1 us | 3 draws at slow_cold | 283 to 289 | - |
-| offset | 9.1 us | 2 corners x 40 draws | 8.0 mean (6.9 to 9.6) | 0.88 |
-| model (block runs and 1024 codes) | - | 40 draws at slow_cold, 3 with no draw, and 3 more with the planted string fault (131 s) | 11.5 mean (6.7 to 53) | - |
-| function | 64.1 us | 3, and once more with the planted clamp fault (56 s) | 56 to 65 | 0.88 to 1.02 |
-| supply | 70.1 us | tt, fast_hot | 283 and 47 | 4.0 and 0.66 |
-| droop | 221.1 us | fast_hot | 128 | 0.58 |
-| loop (.op, .ac; one loop at a time) | - | 3, and 3 in signoff/gemsa_buf.toml | 31 to 47, and 37 to 51 | - |
-| wake | 41.1 us | 3, and 3 in signoff/gemsa_bias.toml | 22 to 29, and 17 to 20 | 0.53 to 0.70 |
-| settle | 25.1 us | 3 | 20 to 23 | 0.81 to 0.91 |
-| noise (.noise; one loop at a time) | - | 3 | 19 to 24 | - |
-| flow (the sequencer through OpenROAD) | - | 1 | 67 | - |
-| taps (the string alone, DC) | - | 3, and 3 more with the planted joint fault | under 1 | - |
-
-The supply bench at tt took 283 s where fast_hot took 47 s: 116,818 Newton iterations for 7,161 time points, against
-18,426 for 4,370. The same deck and netlist run again by hand took as many (`rusage`); with the bias on its
-schematic, 122,338 iterations; with ngspice's rshunt of 1e12 ohm on every node, 85,189; with the buffer extracted with
-wire resistance (one bench at one corner, before design note 38), 17,747 iterations and 57 s. Its figure agrees with
-that run's to within the wire resistance's own 0.5 % (44.26 against 44.05 uA). Why the capacitance-only netlist
-needs six times the iterations at tt and not at fast_hot was not found; it costs about 4 CPU-minutes of the run.
-
-Review finding D2 asked for at most 10 minutes for one msb sweep alone; on the slowest machine above it took 1286 s
-before the changes to the steps, tolerances and bench clock of design note 19. The halved-tolerance check of those
-settings is in the design notes. The R10 probe (`make probe`, 10 us of gemsa_top at tt) took about 1.7 s of wall time
-per simulated us alone on the slowest machine, start-up included.
-
-## Layout of the project
-
-| folder | what |
-|---|---|
-| circuit/ | the blocks (hand-written SPICE), gm/ID tables (generated) |
-| layout/ | the layout scripts of the unit array, the buffer and the bias (gdstk) and their shared layers and helpers, the kit's device cells (KLayout PCells), the LU.b and wide-metal rule script, build rules |
-| rtl/ | the sequencer (SystemVerilog), its d_cosim wrapper and build rules |
-| model/ | the error model (gemsa_model.py), its block decks and the model and agree benches (bench.py) |
-| flow/ | the sequencer's OpenROAD flow script, its settings and constraints, and the reader of its reports |
-| benches/ | the benches (plain ngspice decks), their shared fixtures (fixture.sp around gemsa_top, dacphase.sp for the loop and noise benches), dacmeas.py (stimulus and the arithmetic .meas can't do), and records.toml for the runs outside CI |
-| signoff/ | the sign-off configurations (the whole circuit, each drawn block), the drawn blocks' corners, the locked limits (copied unchanged), the pending list |
-| tests/ | pytest: bench arithmetic, the error model, the flow's reader, the plots' readers, the rule script and the drawn blocks' corners file; tests/cases/ for the project's own inputs (a generator of small GDS cases); tests/faults/ for the planted faults; tests/seq/ for the sequencer's bench |
-| tools/ | gm/ID table script, the datasheet's plots (update, loops, model, MSB boundaries, layout) |
-| doc/ | datasheet, design notes, the review table, pictures |
+| configuration | seconds | probes |
+|---|---|---|
+| gemsa (the whole circuit) | 9,591 | 348 |
+| gemsa_array | 1,383 | 50 |
+| gemsa_buf | 539 | 20 |
+| gemsa_lsbsw | 392 | 14 |
+| gemsa_tapsel | 123 | 4 |
+| gemsa_bias | 95 | 3 |
+| gemsa_pdls | about 100 | about 4 |

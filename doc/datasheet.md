@@ -34,14 +34,14 @@ yet; the whole circuit simulates the six extracted blocks joined by estimated wi
 
 | block | size | area | extraction | pins |
 |---|---|---|---|---|
-| gemsa_array | | 61,239 um2 | wire resistance and capacitance | taps on the west edge (Metal3), TOP on TopMetal1 |
+| gemsa_array | 280.4 x 218.4 um | 61,239 um2 | wire resistance and capacitance | taps on the west edge (Metal3), TOP on TopMetal1 |
 | gemsa_tapsel | 14.4 x 149.2 um | 2,149 um2 | capacitance | T0..T32 east (Metal3, 4.6 um pitch), SEL0..SEL31 west, BUSA and BUSB south |
 | gemsa_lsbsw | 35.0 x 153.8 um | 5,383 um2 | capacitance | controls west, plates BT, B0..B4 east, BUSA and BUSB south, TOP, OUT and VCM north |
-| gemsa_buf | 235.4 x 109.2 um | 25,710 um2 | wire resistance and capacitance in its own configuration, capacitance in the whole circuit | INP, INN, PD, VBN, PDB south, AVDD and VBP west, OUT east |
+| gemsa_buf | 241.5 x 109.2 um | 26,372 um2 | wire resistance and capacitance in its own configuration, capacitance in the whole circuit | INP, INN, PD, VBN, PDB south, AVDD and VBP west, OUT east |
 | gemsa_bias | 32.5 x 22.8 um | 741 um2 | capacitance | VBP, VBN, PDB east, IBIAS and PD west |
 | gemsa_pdls | 11.7 x 13.3 um | 156 um2 | capacitance | PD, DVDD, AVDD north, PDA, PDBA, VSS south |
 
-The areas add up to 95,400 um2. Sizes are the sign-off's area figures from each block's configuration.
+The areas add up to 96,039 um2. Sizes are the sign-off's area figures from each block's configuration.
 
 ![Unit array layout](gemsa_array.png)
 
@@ -127,10 +127,11 @@ switching. The settling row's full-scale step is the rise from VREFL to code 102
 
 ![One update at tt](update_tt.png)
 
-One update from code 0 to 1023 at tt (update bench, array, buffer and bias extracted, drawn by tools/plot_update.py from `make plot`):
-OUT and TOP above, the phase controls below. On release from power-down the output first overshoots while the buffer
-starts (to 324 mV, 1.61 us after the release, same run) and is within 1 mV of VREFL 3.36 us after the release,
-before the update edge.
+One update from code 0 to 1023 at tt (update bench, all six blocks extracted, drawn by tools/plot_update.py as
+`make plot` does): OUT and TOP above, the phase controls below. On release from power-down the output first
+overshoots while the buffer starts, to 573 mV 1.38 us after the release (same run), above VREFH, and is within 1 mV
+of VREFL 3.49 us after the release, before the first update edge. A readout that samples the reference in the first
+4 us after power-down is released sees that overshoot; READY stays low through it.
 
 The held output is charge frozen on TOP, which leaks. READY falls when the hold has lasted HOLD_CYCLES cycles
 without a new update; the output stays held. A rising edge on REFRESH, or a new code, reruns the conversion. With
@@ -139,64 +140,72 @@ measurement.
 
 ## Results
 
-Each row of the specification with its limit and worst figure. Source: "extracted" is the whole circuit with the
-unit array simulated from its layout extracted with wire resistance and capacitance, the buffer and the bias from
-theirs with capacitance, and the tap selector, the LSB switches and the level shifter as transistors on their
-schematics; a block's own configuration runs that block extracted and the rest on its schematics; "model" is the
-error model on block runs of the whole circuit's netlist; "layout" is the drawn blocks. Every figure comes from the
-closing CI run (`make test` on a clean clone, commit 51e397a, 25 December 2026), where the whole circuit's
-configuration and each drawn block's ended SIGNOFF PASS.
+Each row of the specification with its limit and worst figure. Source: "extracted" is the whole circuit with all six
+blocks simulated from their layouts, the unit array extracted with wire resistance and capacitance and the other five
+with capacitance, joined by estimated loads for the wires between them; "(block)" is a block's own configuration,
+which extracts that block and simulates the rest on its schematics; "model" is the error model on block runs of the
+whole circuit's netlist; "layout" is the drawn blocks. Every figure comes from the sign-off run named in the README's Results (25 December 2026), where the whole circuit's
+configuration and each block's ended SIGNOFF PASS.
 
 | row | limit | worst figure | corner | source | run |
 |---|---|---|---|---|---|
-| function_tt: end-point INL over the written codes | <= 1 LSB | 0.098 LSB | tt | extracted | function bench |
-| function_corners | <= 1 LSB | 0.104 LSB | slow_cold | extracted | function bench |
-| msb_dnl: largest MSB-boundary DNL | <= 0.5 LSB | 0.062 LSB (boundary 32) | slow_cold | extracted | msb bench |
-| msb_monotonic: smallest MSB-boundary step | >= 0 LSB | 0.938 LSB | slow_cold | extracted | msb bench |
-| msb_dnl_extracted (array's configuration) | <= 0.5 LSB | 0.056 LSB | slow_cold | array extracted | msb bench |
-| string_taps: the string's wiring (project's own) | <= 0.1 LSB | 0.014 LSB (tap 31) | fast_hot | array extracted | taps bench |
-| settle: full-scale rise to 0.5 LSB into 2 pF | <= 2 us | 1.461 us | slow_cold | extracted | settle bench |
-| offset after auto-zero, mean and 3 sigma, 40 seeds | +/-0.5 mV | 0.101 mV | tt | extracted | offset bench |
-| wake: PD release to within 0.5 LSB | <= 10 us | 6.45 us | slow_cold | extracted | wake bench |
-| phase_margin, both loops | >= 55 deg | 63.9 deg (auto-zero loop, M = 0) | fast_hot | extracted | loop bench |
-| phase_margin, the buffer's configuration (project's own) | >= 55 deg | 63.7 deg (auto-zero loop, M = 0) | fast_hot | buffer extracted with wire resistance | loop bench |
+| function_tt: end-point INL over the written codes | <= 1 LSB | 0.046 LSB | tt | extracted | function bench |
+| function_corners | <= 1 LSB | 0.107 LSB | slow_cold | extracted | function bench |
+| function, the LSB switches' configuration | <= 1 LSB | 0.107 LSB | slow_cold | (block) | function bench |
+| msb_dnl: largest MSB-boundary DNL | <= 0.5 LSB | 0.088 LSB | slow_cold | extracted | msb bench |
+| msb_monotonic: smallest MSB-boundary step | >= 0 LSB | 0.912 LSB | slow_cold | extracted | msb bench |
+| msb_dnl_extracted, the array's configuration | <= 0.5 LSB | 0.089 LSB | slow_cold | (block) | msb bench |
+| string_taps: the string's wiring (project's own) | <= 0.1 LSB | 0.014 LSB (tap 31) | fast_hot | (block) | taps bench |
+| settle: full-scale rise to 0.5 LSB into 2 pF | <= 2 us | 1.448 us | slow_cold | extracted | settle bench |
+| settle, the tap selector's configuration | <= 2 us | 1.378 us | tt | (block) | settle bench |
+| offset after auto-zero, mean and 3 sigma, 40 seeds | +/-0.5 mV | 0.218 mV | tt | extracted | offset bench |
+| wake: PD release to within 0.5 LSB of the warm conversion | <= 10 us | 6.39 us | slow_cold | extracted | wake bench |
+| wake, the bias's and the level shifter's configurations | <= 10 us | 6.34 us, each | slow_cold | (block) | wake bench |
+| first_conversion: first code after wake against the same code warm (project's own) | <= 0.5 LSB | 0.092 LSB | tt | extracted | wake bench |
+| phase_margin, both loops | >= 55 deg | 71.7 deg (auto-zero loop, M = 0) | fast_hot | extracted | loop bench |
+| phase_margin, the buffer's configuration (project's own) | >= 55 deg | 71.7 deg (auto-zero loop, M = 0) | fast_hot | (block), with wire resistance | loop bench |
+| phase_margin_low_supply: AVDD = DVDD = 1.08 V, the buffer's configuration (project's own) | >= 55 deg | 68.2 deg | fast_hot | (block), with wire resistance | loop bench |
+| loop_operating_point: the loop bench's OUT against the transient's (project's own) | +/-1 mV | 0.456 mV | slow_cold | extracted | loop bench |
 | supply_active, AVDD | <= 50 uA | 44.3 uA | tt | extracted | supply bench |
-| supply_powerdown, AVDD | <= 100 nA | 8.9 nA | fast_hot | extracted | supply bench |
-| noise at 85 C with kT/C (.noise estimate) | <= 70 uV rms | 58.8 uV | fast_hot | extracted | noise bench |
-| model_yield: draws with DNL and INL in limits | >= 0.95 of 40 | 40 of 40 (worst INL 0.335 LSB, DNL 0.033 LSB) | slow_cold | model | model bench |
+| supply_powerdown, AVDD: the larger of the current asleep and 5 us after entry | <= 100 nA | 24.5 nA | fast_hot | extracted | supply bench |
+| noise at 85 C with kT/C (.noise estimate) | <= 70 uV rms | 59.2 uV | fast_hot | extracted | noise bench |
+| model_yield: draws with DNL and INL in limits | >= 0.95 of 40 | 40 of 40 | slow_cold | model | model bench |
 | model_yield_inl_half (stretch: INL within 0.5 LSB) | >= 0.95 of 40 | 40 of 40 | slow_cold | model | model bench |
 | model_inl_nominal: no mismatch draw (project's own) | <= 1 LSB | 0.028 LSB | fast_hot | model | model bench |
-| model_agreement: MSB-boundary DNL, model less transistors | <= 0.15 LSB | 0.059 LSB (boundary 32) | slow_cold | model and extracted | agree bench, 3 draws |
-| droop at code 512 (project's own) | <= 0.5 LSB/ms | 0.0022 LSB/ms, an upper bound: the simulation's floor is about 0.02 LSB/ms (design notes, droop bench's floor) | fast_hot | extracted | droop bench |
-| droop over the hold limit (project's own) | <= 0.5 LSB | 0.0018 LSB, an upper bound (as above) | fast_hot | extracted | droop bench |
+| model_agreement: MSB-boundary DNL, model less transistors | <= 0.15 LSB | 0.062 LSB | slow_cold | model and extracted | agree bench, 3 draws |
+| droop at code 512 (project's own) | <= 0.5 LSB/ms | 0.0045 LSB/ms, an upper bound: the simulation's floor is about 0.02 LSB/ms (design notes, droop bench's floor) | fast_hot | extracted | droop bench |
+| droop over the hold limit (project's own) | <= 0.5 LSB | 0.0037 LSB, an upper bound (as above) | fast_hot | extracted | droop bench |
+| TOP's coupling to one control line, and to all (project's own) | <= 0.02 fF; <= 0.1 fF | 0 fF; 0 fF | | the LSB switches extracted | coupling bench |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL | RTL | logic bench |
 | flow_violations, after routing | 0 | 0 | slow and fast | routed sequencer | flow bench |
 | flow_setup, 5 % derate | >= 0 ns | 8.669 ns | slow | routed sequencer | flow bench |
 | flow_hold, 5 % derate | >= 0 ns | 0.123 ns | fast | routed sequencer | flow bench |
-| DRC, LVS, extraction of the array, the buffer and the bias | 0; match | 0; match, each | | layout | each block's configuration |
+| DRC, LVS, extraction, LU.b ties and wide-metal space of all six blocks | 0; match | 0; match, each | | layout | each block's configuration |
 
-Figures the rows do not judge, same runs: the function bench's offset at code 0 is 0.43 to 0.63 mV and its gain
-error -0.27 to -0.34 %. The buffer's open-loop gain at OUT = 0.10 V is 74.7 to 82.2 dB. Active AVDD current is
-45.7 uA at fast_hot. The model's own noise estimate, on the first draw, is 43.9 uV at slow_cold and -40 C (model bench).
+Figures the rows do not judge, same runs: the function bench's offset at code 0 is 0.52 to 0.79 mV and its gain
+error -0.28 to -0.35 %. The buffer's open-loop gain at OUT = 0.10 V is 74.7 to 82.2 dB. Active AVDD current is
+45.7 uA at fast_hot. Power-down current at tt is 0.57 nA asleep and 0.82 nA 5 us after entry.
 
 ![Model INL and DNL at slow_cold](model_slow_cold.png)
 
 INL and DNL over all 1024 codes from the error model at slow_cold, 40 mismatch draws: the median at each code and
-the draw with the largest error (model bench, array, buffer and bias extracted, drawn by tools/plot_model.py from `make plot`).
+the draw with the largest error (model bench of the sign-off run in the Results, all six blocks extracted, drawn by
+tools/plot_model.py as `make plot` does).
 The INL is the string's random walk; the DNL's regular dips are the binary array's weight errors.
 
 ![MSB-boundary DNL against the model](boundaries_slow_cold.png)
 
-The 31 MSB-boundary DNLs of the whole circuit against the model's, three draws at slow_cold (agree bench, array, buffer and bias extracted, drawn by
-tools/plot_boundaries.py from `make plot`). The largest difference sits at boundary 32, where the whole circuit
-steps about 0.06 LSB short and the model does not. Below that boundary (M = 0) Bus B is the VREFL pin itself; the
+The 31 MSB-boundary DNLs of the whole circuit against the model's, three draws at slow_cold (agree bench of the
+sign-off run in the Results, all six blocks extracted, drawn by tools/plot_boundaries.py as `make plot` does). The
+largest difference sits at boundary 32, where the whole circuit steps about 0.06 LSB short and the model does not. Below that boundary (M = 0) Bus B is the VREFL pin itself; the
 cause of the difference was not traced further.
 
 ![Buffer loops at slow_cold](loop_slow_cold.png)
 
-Loop gain and phase of the auto-zero loop at M = 0, the lowest margin of any loop at this corner (68.8 deg; the
-lowest of all, 63.9 deg, is the same loop at fast_hot), and of the hold loop at OUT = 0.10 V (loop bench at
-slow_cold, array, buffer and bias extracted, drawn by tools/plot_loop.py from `make plot`).
+Loop gain and phase of the auto-zero loop at M = 0, the lowest margin of any loop at this corner (80.6 deg; the
+lowest of all, 71.7 deg, is the same loop at fast_hot), and of the hold loop at OUT = 0.10 V (loop bench at
+slow_cold of the sign-off run in the Results, all six blocks extracted, drawn by tools/plot_loop.py as `make plot`
+does).
 
 The error model at every corner and the crossings of the supply, process and temperature ranges, 40 draws each, is a
 record outside CI (`make model-corners`). Every draw passed at every corner, the largest INL being 0.370 LSB; the
@@ -207,3 +216,7 @@ design notes give the table.
 The macro's top level is not drawn: the whole circuit joins the six extracted blocks with estimated loads for the
 wires between them, and there is no LEF yet.
 The noise row is an estimate from .noise, since ngspice has no periodic noise analysis.
+At two crossings of the specification's ranges, fast devices at 85 C with DVDD at 1.08 V, the wake and supply
+benches stop in their first nanoseconds and give no figure; at the crossings that ran, every figure meets its limit,
+and the first conversion after wake reads up to 0.256 LSB (fast devices at 85 C with wcs resistors and capacitors),
+against 0.092 LSB at the three corners (design notes, recorded runs outside CI).

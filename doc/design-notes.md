@@ -447,15 +447,15 @@ waveform, or a window without READY, is an error (exit 1), never a figure.
 
 | bench | what it runs | figures | rows |
 |---|---|---|---|
-| function | twelve codes from 0 to 1023 | inl_max_lsb, offset_mv, gain_err_pct | function_tt, function_corners |
+| function | code 1023 unmeasured, then twelve codes from 0 to 1023 | inl_max_lsb, offset_mv, gain_err_pct | function_tt, function_corners |
 | msb | codes 0 and 1023 and both codes of each of the 31 MSB boundaries | dnl_max_lsb, step_min_lsb | msb_dnl, msb_monotonic |
 | settle | 0 to 1023 to 0 into 2 pF | t_settle_us (the worse edge), t_settle_up_us, t_recover_us | settle |
-| wake | PD released with code 1023 waiting | t_wake_us | wake |
-| offset | wake-up and one update at code 512 | vos_mv | offset (40 seeds) |
-| supply | hold at code 512, then power-down | iavdd_ua, ipd_na | supply_active, supply_powerdown |
+| wake | PD released with code 1023 waiting, from the power-down operating point; the code again after REFRESH | t_wake_us, first_error_lsb, first_error_signed_lsb, final_mv | wake, first_conversion |
+| offset | wake-up, code 1023 unmeasured, then one update at code 512 | vos_mv | offset (40 seeds) |
+| supply | power-down from its operating point, hold at code 512, then power-down again | iavdd_ua, ipd_na (the larger of ipd_sleep_na and ipd_entered_na) | supply_active, supply_powerdown |
 | droop | code 512 held for 200 us | droop_lsb_per_ms, i_top_pa, droop_at_limit_lsb | droop, droop_at_hold_limit |
 | pdpulse | a 20 ns PD pulse between two clock edges, in hold at code 682 | out_before_mv, out_after_mv, change_lsb, t_back_us | none (a record) |
-| loop | auto-zero loops at M = 0, 16 and 31, hold loop, open-loop gain | pm_az_m0_deg, pm_az_m16_deg, pm_az_m31_deg, pm_hold_deg, pm_deg, gbw_mhz, a0_db_010, a0_db_0225, a0_db_035, op_check_mv | phase_margin |
+| loop | auto-zero loops at M = 0, 16 and 31, hold loop, open-loop gain | pm_az_m0_deg, pm_az_m16_deg, pm_az_m31_deg, pm_hold_deg, pm_deg, gbw_mhz, a0_db_010, a0_db_0225, a0_db_035, op_check_mv | phase_margin, loop_operating_point; phase_margin_low_supply in the buffer's configuration |
 | noise | auto-zero phases at M = 0, 16 and 31, hold at code 512 | vn_frozen_m0_uv, vn_frozen_m16_uv, vn_frozen_m31_uv, vn_frozen_uv, vn_hold_uv, vn_uv, op_check_mv | noise (85 C) |
 | probe | 10 us, PD released with code 1023 waiting | probe_out_mv | none, `make probe` times it |
 | update | one code change, 0 to 1023, with the phase controls saved | none | none, `make plot` draws it |
@@ -466,9 +466,13 @@ The transfer function is fitted through its end points, codes 0 and 1023. LSB' =
 over the end of the slot, with the ideal LSB (VREFH - VREFL) / 1024. The settle bench times each slot from its
 update edge, the first SOT closing in the slot. DIS brings OUT to VCM, code 0's level, before every update, so the
 rise to 1023 is the full-scale step and the return to code 0 is only the recovery from the update's switching. The
-wake bench compares with the output 40 us after the release. At code 512 (L = 0) the ideal output is Bus B itself,
-so the offset is OUT - BUSB in hold. The supply figures are AVDD's mean current over 10 us of hold and over the 0.5
-us that end 50 us after power-down is asserted.
+wake bench compares with the same code converted again after a REFRESH 11 us after the release (the warm
+conversion): t_wake_us is timed to within 0.5 LSB of that, and first_error_lsb is the first conversion's distance
+from it. At code 512 (L = 0) the ideal output is Bus B itself,
+so the offset is OUT - BUSB in hold. The supply bench starts from the power-down operating point, the state that a long
+sleep reaches (note 52). Its figures are AVDD's mean current over the 0.5 us before PD is released (ipd_sleep_na), over
+10 us of hold (iavdd_ua), and over the 0.5 us that end 5 us after power-down is asserted again (ipd_entered_na); the
+power-down row takes the larger of the two power-down currents.
 
 In hold OUT moves by -I_TOP / Ctot as charge leaks onto the floating top plate, so I_TOP = -Ctot dOUT/dt. The droop
 deck writes the corner's Ctot as v(ctot_pf), the 32 units of 12.86 x 12.86 um at the corner's capacitance per area
@@ -923,6 +927,59 @@ Each design failure met while building the circuit, with its cause and its fix.
     16.8 pF, Cc's two halves widened to 105.2 um (at most 5625 um2 each, MIM.g), the output capacitor's halves 38.46
     um tall with a Metal5 VSS plate up to the filter capacitors' bottom plate. The closing run's figures are in the
     datasheet.
+52. **The supply bench ground through power-down at tt (review G3's record).** With the clamps of note 43 and all
+    six blocks drawn, the supply bench at tt took 202,070 Newton iterations and 1,233 s for 7,512 time points in the
+    first full sign-off run of this change (commit d0b81aa), against 18,355 iterations and 126 s at fast_hot. Before
+    the clamps, with three blocks drawn, it had taken 116,818 iterations and 283 s. Copies of the tt deck cut short
+    (scratch runs with every node saved) put the cost in the power-down after the hold: 5,259 iterations to 20.03 us,
+    18,641 to 32 us, 94,549 to 45 us. Over the whole power-down a time point took about 27 iterations, and near
+    41.5 us and 52 us, with the clock flat, the step fell below 0.1 ps for 1,131 and 1,541 time points. Four nodes
+    still drift there, held only by subthreshold conduction and leakage: BUSA and BUSB, with every tap switch open
+    (88 and 82 mV over the 50 us); SL, the output stage's source behind its open power-down switches (67 mV); and
+    G3X, a series node of the auto-zero logic (20 mV). Tying those four to VSS through 1 Gohm in a copy halved the
+    iterations to 45 us (44,232). The rest belongs to the power-down state at 27 C, where every device's leakage is
+    small. The clamps of note 43 had made the power-down operating point solvable, but the bench still started from
+    uic. Fix: the supply bench starts from the power-down operating point (no uic, 1000 Newton iterations allowed,
+    and the post fails on a fall-back, as in the wake bench). Its current there is the current after a long sleep.
+    That operating point has every switch open: the sequencer's d_cosim outputs are low at DC and take their reset
+    state (AZ and every SO closed) in the first nanosecond of the transient, so the sleep window opens 0.44 us after
+    that. The bench then releases PD and holds code 512 as before, and enters power-down again for 5 us. At fast_hot that
+    5 us figure is within 0.5 % of the one 50 us after entry (24.54 against 24.43 nA). The row takes the larger of
+    the two power-down currents. After the fix, one bench at one corner each: 11,306 iterations and 58.8 s at tt, and
+    6,942 and 34.4 s at fast_hot. The power-down current is 0.567 nA asleep and 0.819 nA 5 us after entry at tt, and
+    24.43 and 24.54 nA at fast_hot. In the closing run on 51e397a, before the clamps, it was 8.9 nA at fast_hot.
+    Each clamp carries the off current of the devices between its node and AVDD, which is the likely cause of the
+    rise; that was not traced device by device. The four drifting nodes are left without clamps, since each has a DC path and the operating
+    point solves.
+53. **CI's cost over its budget.** The budget is 320 probes: the sign-off's user time over a `make probe` run's,
+    the least of three on the same machine. On this machine the probe took 29.38, 32.67 and 27.54 s of user time,
+    run one after another on an idle machine. The sign-off (`make signoff`) took 14,155 s of user time and 43 min 42 s
+    on d0b81aa, and 12,331 s and 32 min 22 s after the attempts below: 448 probes. The whole clean-clone CI run on
+    1ad29d1 had taken 296 (7,107 s against a 24 s probe on another machine). Three causes, measured or counted:
+    (a) Eight simulations at once. Eight copies of the probe's deck run together took 19.0 to 24.0 s of user time
+    each (mean 22.1 s), against 17.55 s for one alone: 26 % more. The probe is taken alone.
+    (b) The first-conversion repair (note 41). The offset bench grew from 9.1 to 14.1 us, and it runs 80 times:
+    about 400 simulated us more, about 900 s.
+    (c) The three new block configurations and the low-supply rows, about 1,300 s together.
+    The runs whose count the locked rows fix took 8,911 s in the last run, 324 probes on their own: the msb sweep
+    at three corners in each of two configurations (2,025 s and 1,379 s), three agree sweeps (1,980 s), 80 offset
+    runs (2,435 s) and 40 model draws (1,092 s). Per-bench seconds are under "Simulation cost" below.
+    Attempts:
+    1. The supply bench (note 52): about 1,170 s less.
+    2. The two planted faults that simulate, each aimed at a twin of its row at typical alone: function_tt in the
+       LSB switches' configuration, model_inl_nominal_tt in the whole circuit's. Each fault moves its figure alike
+       at every corner. About 400 s less.
+    3. The offset bench with the warm code's slot ended 0.5 us after its update edge: 11.6 us in all, against 14.1.
+       It took 22.3 s of user time against 23.9 s, one run alone. Hold time points are few, so this saved 7 % a
+       run at the cost of a shorter wait after wake, and it was dropped.
+    The sign-off is also split six and two, so that both groups end at about the same time (28.6 and 32.4 min); that
+    saves wall time, not CPU.
+    With the locked counts alone over 320 probes at eight at once on this netlist, the budget is out of reach
+    without a change in what a simulated microsecond costs in the long benches against the probe. It stays in
+    signoff/pending at 448 probes. The next step, not taken: drive the sequencer's clock as a digital source
+    straight into d_cosim. The analog solver would then step only where the circuit moves; about half of each msb
+    and function slot is hold, where the analog clock alone sets the time step. It would be measured on the probe
+    and the msb bench first, with the halved-tolerance check (R11) and the time grid of note 51 run again.
 
 ### Error model
 
@@ -934,12 +991,46 @@ Each design failure met while building the circuit, with its cause and its fix.
     a wrdata file with a short row crashed the table reader instead of failing it with a message: fixed the same
     way. The tests in tests/test_model.py hold each case.
 
+## Simulation cost
+
+The budget is counted in probes: a run's user time over the user time of `make probe` (10 us of the whole circuit
+at tt, with the sign-off tool's netlisting), the least of three on the same machine. Note 53 gives the count and its
+causes. The table is the sign-off run after note 52 (`make signoff` after commit 6e29e92, with the cuts of note 53,
+25 December 2026): 12,331 s of user time, 32 min 22 s of wall time, six whole-circuit and two block simulations at
+once. Each figure is one run's wall time, from its folder's file times (run.sp, or the command's log, opened, to the
+log closed). A run is one thread, so at eight at once its wall time is close to its CPU time.
+
+| bench | simulated | runs | seconds a run |
+|---|---|---|---|
+| msb | 324.1 us | 3 corners in signoff/gemsa.toml; 3 in signoff/gemsa_array.toml (the other blocks on their schematics) | 617 to 713; 440 to 486 |
+| agree (the msb sweep on a mismatch draw, and the model's block runs) | 324.1 us | 3 draws at slow_cold | 649 to 682 |
+| offset | 14.1 us | 2 corners x 40 draws | 30 mean (25 to 39) |
+| model (block runs and 1024 codes) | - | 40 draws at slow_cold, 3 with no draw, and the planted string fault at tt | 25 mean (14 to 124) |
+| function | 69.1 us | 3 in signoff/gemsa.toml, 3 in signoff/gemsa_lsbsw.toml; each planted fault on it once, at tt | 136 to 160; 95 to 103 |
+| droop | 221.1 us | fast_hot | 340 |
+| loop (.op, .ac; one loop at a time) | - | 3; 6 in signoff/gemsa_buf.toml (3 corners, and 3 at AVDD = DVDD = 1.08 V) | 79 to 128; 70 to 102 |
+| supply | 25.1 us | tt, fast_hot | 85 and 46 |
+| wake | 17.1 us | 3; 3 in signoff/gemsa_bias.toml and 3 in signoff/gemsa_pdls.toml | 36 to 81; 23 to 41 |
+| settle | 25.1 us | 3; 3 in signoff/gemsa_tapsel.toml | 41 to 57; 35 to 47 |
+| noise (.noise; one loop at a time) | - | 3 | 47 to 57 |
+| flow (the sequencer through OpenROAD) | - | 1 | about 60 |
+| taps (the string alone, DC) | - | 3, and 3 more with the planted joint fault | under 1 |
+
+The supply bench's Newton iterations at tt, review finding G3's record (note 52): 116,818 in 283 s before the clamps,
+with three blocks drawn (closing run on 51e397a); 202,070 in 1,233 s with the clamps and all six blocks drawn
+(sign-off run on d0b81aa); 11,306 in 68 s after the bench started from the power-down operating point (the run
+above; 58.8 s alone).
+
+Review finding D2 asked for at most 10 minutes for one msb sweep alone. With all six blocks extracted the sweep took
+617 to 713 s at eight at once in the run above, over 10 minutes. One sweep alone was not timed. Eight at once adds
+about 26 % (note 53), so alone it would take about 490 to 565 s; that is an estimate, not a run.
+
 ## Recorded runs outside CI
 
 Made with the buffer before note 30 (Cc 13.5 pF), the folded string and its capacitance-only extraction, and the
 present benches (triangle clock, xtrtol 7, chgtol 1e-12), with every other block on the schematic, on 24 December
-2026; they were not rerun with the serpentine string, its wire resistance, the buffer of note 30 or the drawn buffer
-and bias, except where an entry says so. Each names its make target; the runs' folders are under build/records/.
+2026; they were not rerun with the serpentine string, its wire resistance, the buffer of note 30 or the drawn
+blocks, except where an entry says so (the crossings are rerun on all six drawn blocks). Each names its make target; the runs' folders are under build/records/.
 
 - **The buffer on its schematic, beside the drawn one (`make buffer-schematic`, commit 51e397a, 25 December 2026).**
   The loop, noise, supply, settle and wake benches at tt, slow_cold and fast_hot with the whole circuit as in the
@@ -954,24 +1045,39 @@ and bias, except where an entry says so. Each names its make target; the runs' f
   chgtol halved and trtol 3 (ngspice reads xtrtol as a whole number): 0.02895 and 0.97105 (1534 s, 57,089 time
   points). The largest change of any of the 31 boundary steps is 0.0073 LSB and of any of the 64 levels 2.3 uV,
   within the 0.02 LSB asked.
-- **Crossings (`make crossings`: loop, supply, wake and settle benches).** Every figure meets its row; the auto-zero
-  loop at M = 0 is the lowest phase margin at every crossing. (The loop runs here still carried 5 fF tap-wire
-  estimates on top of the extracted array, since removed.)
+- **Crossings (`make crossings`: loop, supply, wake and settle benches), rerun with all six blocks drawn (after
+  commit 6e29e92, 25 December 2026; the whole circuit extracted as in signoff/gemsa.toml).** The auto-zero loop at
+  M = 0 has the lowest phase margin at every crossing. Two crossings failed to run the wake and supply benches; see
+  below the table.
 
-| crossing | pm_deg (M = 0) | GBW MHz | t_wake_us | t_settle_us (up; recovery) | iavdd_ua | ipd_na |
-|---|---|---|---|---|---|---|
-| slow_cold: ss, -40 C, 1.08 V | 61.6 | 2.53 | 6.10 | 1.108; 0.773 | 45.3 | 0.061 |
-| ff_hot_low: ff, 85 C, 1.08 V | 56.3 | 1.67 | 6.04 | 1.058; 0.558 | 47.7 | 7.03 |
-| ss_rc_bcs: ss, -40 C, 1.08 V, res and cap bcs | 56.5 | 2.56 | 5.91 | 0.935; 0.543 | 45.4 | 0.061 |
-| ff_rc_wcs: ff, 85 C, 1.08 V, res and cap wcs | 70.0 | 1.77 | 6.07 | 1.062; 0.808 | 48.5 | 8.90 |
-| ss_a132_d108: ss, -40 C, AVDD 1.32, DVDD 1.08 | 59.9 | 2.80 | 5.68 | 0.694; 0.743 | 46.8 | 0.094 |
-| ss_a108_d132: ss, -40 C, AVDD 1.08, DVDD 1.32 | 66.0 | 3.10 | 6.09 | 1.113; 0.787 | 45.3 | 0.061 |
-| ff_a132_d108: ff, 85 C, AVDD 1.32, DVDD 1.08 | 57.1 | 1.72 | 6.00 | 1.018; 0.562 | 48.7 | 8.90 |
-| ff_a108_d132: ff, 85 C, AVDD 1.08, DVDD 1.32 | 60.8 | 1.76 | 6.03 | 1.037; 0.571 | 47.7 | 7.03 |
+| crossing | pm_deg (M = 0); hold loop | GBW MHz | op_check_mv | t_wake_us; first_error_lsb | t_settle_us (up; recovery) | iavdd_ua | ipd_na (asleep; 5 us after entry) |
+|---|---|---|---|---|---|---|---|
+| slow_cold: ss, -40 C, 1.08 V | 80.6; 100.5 | 1.79 | 0.456 | 6.388; 0.055 | 1.448; 0.822 | 42.4 | 0.118 (0.037; 0.118) |
+| ff_hot_low: ff, 85 C, 1.08 V | 68.1; 83.4 | 1.23 | 0.027 | did not run | 1.353; 0.598 | did not run | did not run |
+| ss_rc_bcs: ss, -40 C, 1.08 V, res and cap bcs | 72.4; 92.2 | 1.87 | 0.403 | 6.143; 0.057 | 1.193; 0.598 | 42.5 | 0.117 (0.037; 0.117) |
+| ff_rc_wcs: ff, 85 C, 1.32 V, res and cap wcs | 80.8; 95.0 | 1.11 | 0.390 | 6.403; 0.256 | 1.563; 0.885 | 45.5 | 24.5 (24.4; 24.5) |
+| ss_a132_d108: ss, -40 C, AVDD 1.32, DVDD 1.08 | 80.7; 100.2 | 1.98 | 0.078 | 6.178; 0.072 | 1.228; 0.818 | stopped | stopped |
+| ss_a108_d132: ss, -40 C, AVDD 1.08, DVDD 1.32 | 85.7; 100.5 | 1.92 | 0.456 | 6.378; 0.051 | 1.423; 0.858 | 42.4 | 0.117 (0.037; 0.117) |
+| ff_a132_d108: ff, 85 C, AVDD 1.32, DVDD 1.08 | 69.3; 84.7 | 1.26 | 0.356 | did not run | 1.318; 0.598 | did not run | did not run |
+| ff_a108_d132: ff, 85 C, AVDD 1.08, DVDD 1.32 | 70.5; 83.4 | 1.26 | 0.027 | 6.278; 0.110 | 1.338; 0.613 | 44.7 | 21.3 (21.1; 21.3) |
 
   Limits: phase margin at least 55 deg, wake at most 10 us, settling at most 2 us, power-down current at most
-  100 nA (the active current's 50 uA row stands at tt only). The last four rows are review finding R7's mixed
-  supplies at both extremes: power-down current and wake-up do not move with DVDD.
+  100 nA, first conversion at most 0.5 LSB (the active current's 50 uA row stands at tt only). Every figure that ran
+  meets its limit. Against the project's goals, which CI judges at the three corners only, three figures miss at a
+  crossing: the first conversion after wake at ff_rc_wcs (0.256 LSB, goal 0.1) and ff_a108_d132 (0.110 LSB), and
+  settling at ff_rc_wcs (1.563 us, goal 1.5). The phase-margin goal of 63.3 deg holds at every crossing (68.1 deg at
+  worst).
+  The wake and supply benches stopped at ff_hot_low and ff_a132_d108, the two crossings with DVDD at 1.08 V and
+  fast, hot devices: "Timestep too small" at 1.56 ns, just after the power-down operating point. That operating point
+  is solved with the sequencer's d_cosim outputs low, every switch open, and not in its reset state, where AZ and
+  every SO are closed; the outputs take that state in the first nanosecond of the transient (the wake bench's
+  operating-point listing shows AZ, SOT, SO0 to SO4, SA4, SB4 and SEL0 at 0 V, at every corner). With ngspice's rshunt of 1e12 ohm on every node, a
+  copy of the ff_hot_low wake deck ran: t_wake_us 6.278, first_error_lsb 0.086 (a scratch run; rshunt is not a
+  sign-off setting, since its 1 pA per volt on TOP would read as droop and on AVDD's nodes as power-down current).
+  So some node is without a DC path at that instant at these two crossings; it was not found. The supply bench at
+  ss_a132_d108 (-40 C) had not ended after 9 min 54 s of CPU time, against 84 to 240 s at the other cold crossings,
+  and was stopped by hand; its power-down at -40 C was not examined further. These stand in signoff/pending. The
+  run took 3,039 s of user time and 13 min 48 s at eight at once.
 - **R3, a 20 ns PD pulse between two clock edges (`make pdpulse`: whole circuit, tt, code 682).** OUT before the pulse
   266.51 mV, after the sequencer's wake and update 266.52 mV (0.026 LSB apart); within 0.5 LSB of the level after
   5.78 us from the end of the pulse.
