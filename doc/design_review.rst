@@ -90,7 +90,7 @@ unless the row says otherwise; its figures are in the README's table of results.
        seconds per simulated us measured on a 10 us probe first.
      - ``make probe``; agree bench at slow_cold only, three draws (row model_agreement); the README
        records the closing CI run's user time in probes and its wall time (see D2). With all six
-       blocks drawn the sign-off takes 448 probes against 320, which is pending (design note 53).
+       blocks drawn the closing CI run takes 431 probes against 320, which is pending (design note 53).
    * - R11
      - msb and agree at default tolerances are wrong by more than the DNL measured.
      - serious

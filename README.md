@@ -11,7 +11,9 @@ power-down; in ngspice it runs inside d_cosim through Verilator.
 Status: the whole specification is built, and all six analog blocks are drawn. Each passes the kit's DRC and LVS and
 has its own configuration, which signs off one row on that block at every corner. The whole circuit simulates the six
 blocks extracted from their layouts, joined by estimated loads for the wires between them. It meets every row at every
-corner its row names, and the project's margin goals. The error model meets its yield and agreement rows, the
+corner its row names, and the project's margin goals there. At the crossings of the specification's supply and
+temperature ranges (a record outside CI), every figure that ran meets its limit, but two crossings did not run the
+wake and supply benches and three figures miss a goal (design notes). The error model meets its yield and agreement rows, the
 sequencer routes clean with positive slack, and the seven planted faults are caught. Not done yet: the macro's top
 level and its LEF. CI's cost is over its budget (below). signoff/pending, which CI prints, lists what is open. The
 datasheet (doc/datasheet.md) gives the design, the layouts and the timing; the design notes (doc/design-notes.md)
@@ -56,8 +58,9 @@ not drawn yet.
 
 ## Results
 
-Every figure comes from the sign-off run of 25 December 2026 (`make signoff` on the circuits and benches of commit
-6e29e92), where all seven configurations ended SIGNOFF PASS. Source "extracted" is the whole circuit
+Every figure comes from the closing CI run (.ci/run on a clean clone of commit cd23e6e with an empty HOME,
+25 December 2026), where all seven configurations ended SIGNOFF PASS; the sign-off run of the same circuits before
+it gave the same figures. Source "extracted" is the whole circuit
 (signoff/gemsa.toml) with all six blocks extracted from their layouts, the unit array with wire resistance and
 capacitance, the other five with capacitance. "(block)" is that block's own configuration, which extracts that block
 (the buffer with wire resistance too) and simulates the rest on its schematics. Worst corner first.
@@ -146,19 +149,19 @@ kit is missing.
 ## CI cost
 
 CI (.ci/run on a clean clone with an empty HOME) runs the sign-off with eight simulations at once: six for the whole
-circuit's configuration and two for the six blocks' configurations, one after another. On an 8-core machine the
-sign-off alone (`make signoff`, the run of the Results) took 32 min 22 s of wall time and 12,331 s of user time. The budget is
-320 probes: user time over that of `make probe`, the least of three runs on the same idle machine (29.38, 32.67 and
-27.54 s). The sign-off alone takes 448 probes, so the budget is not met; it stands in signoff/pending, and
-design note 53 gives its causes and three attempts. Each configuration's share, the sum of its runs' times (each
-run one thread):
+circuit's configuration and two for the six blocks' configurations, one after another. The closing run, on an 8-core
+machine, took 31 min 16 s of wall time and 11,878 s of user time from set-up to the verdict. The budget is 320
+probes: user time over that of `make probe`, the least of three runs on the same idle machine (29.38, 32.67 and
+27.54 s). The closing run took 431 probes, so the budget is not met. It stands in signoff/pending, and design note
+53 gives its causes and three attempts. Each configuration's share is the sum of its runs' times in the closing run
+(each run is one thread):
 
 | configuration | seconds | probes |
 |---|---|---|
-| gemsa (the whole circuit) | 9,591 | 348 |
-| gemsa_array | 1,383 | 50 |
-| gemsa_buf | 539 | 20 |
-| gemsa_lsbsw | 392 | 14 |
-| gemsa_tapsel | 123 | 4 |
-| gemsa_bias | 95 | 3 |
-| gemsa_pdls | about 100 | about 4 |
+| gemsa (the whole circuit) | 9,152 | 332 |
+| gemsa_array | 1,364 | 50 |
+| gemsa_buf | 557 | 20 |
+| gemsa_lsbsw | 350 | 13 |
+| gemsa_tapsel | 124 | 5 |
+| gemsa_pdls | 86 | 3 |
+| gemsa_bias | 77 | 3 |

@@ -127,7 +127,7 @@ switching. The settling row's full-scale step is the rise from VREFL to code 102
 
 ![One update at tt](update_tt.png)
 
-One update from code 0 to 1023 at tt (update bench, all six blocks extracted, drawn by tools/plot_update.py as
+One update from code 0 to 1023 at tt (update bench, one run at tt on the circuits of commit 6e29e92, all six blocks extracted, drawn by tools/plot_update.py as
 `make plot` does): OUT and TOP above, the phase controls below. On release from power-down the output first
 overshoots while the buffer starts, to 573 mV 1.38 us after the release (same run), above VREFH, and is within 1 mV
 of VREFL 3.49 us after the release, before the first update edge. A readout that samples the reference in the first
@@ -144,7 +144,7 @@ Each row of the specification with its limit and worst figure. Source: "extracte
 blocks simulated from their layouts, the unit array extracted with wire resistance and capacitance and the other five
 with capacitance, joined by estimated loads for the wires between them; "(block)" is a block's own configuration,
 which extracts that block and simulates the rest on its schematics; "model" is the error model on block runs of the
-whole circuit's netlist; "layout" is the drawn blocks. Every figure comes from the sign-off run named in the README's Results (25 December 2026), where the whole circuit's
+whole circuit's netlist; "layout" is the drawn blocks. Every figure comes from the closing CI run (.ci/run on a clean clone of commit cd23e6e, 25 December 2026), where the whole circuit's
 configuration and each block's ended SIGNOFF PASS.
 
 | row | limit | worst figure | corner | source | run |
@@ -189,14 +189,14 @@ error -0.28 to -0.35 %. The buffer's open-loop gain at OUT = 0.10 V is 74.7 to 8
 ![Model INL and DNL at slow_cold](model_slow_cold.png)
 
 INL and DNL over all 1024 codes from the error model at slow_cold, 40 mismatch draws: the median at each code and
-the draw with the largest error (model bench of the sign-off run in the Results, all six blocks extracted, drawn by
+the draw with the largest error (model bench of the sign-off run before the closing CI run, which gave the same figures; all six blocks extracted, drawn by
 tools/plot_model.py as `make plot` does).
 The INL is the string's random walk; the DNL's regular dips are the binary array's weight errors.
 
 ![MSB-boundary DNL against the model](boundaries_slow_cold.png)
 
 The 31 MSB-boundary DNLs of the whole circuit against the model's, three draws at slow_cold (agree bench of the
-sign-off run in the Results, all six blocks extracted, drawn by tools/plot_boundaries.py as `make plot` does). The
+sign-off run before the closing CI run, which gave the same figures; all six blocks extracted, drawn by tools/plot_boundaries.py as `make plot` does). The
 largest difference sits at boundary 32, where the whole circuit steps about 0.06 LSB short and the model does not. Below that boundary (M = 0) Bus B is the VREFL pin itself; the
 cause of the difference was not traced further.
 
@@ -204,11 +204,11 @@ cause of the difference was not traced further.
 
 Loop gain and phase of the auto-zero loop at M = 0, the lowest margin of any loop at this corner (80.6 deg; the
 lowest of all, 71.7 deg, is the same loop at fast_hot), and of the hold loop at OUT = 0.10 V (loop bench at
-slow_cold of the sign-off run in the Results, all six blocks extracted, drawn by tools/plot_loop.py as `make plot`
+slow_cold of the sign-off run before the closing CI run, which gave the same figures; all six blocks extracted, drawn by tools/plot_loop.py as `make plot`
 does).
 
 The error model at every corner and the crossings of the supply, process and temperature ranges, 40 draws each, is a
-record outside CI (`make model-corners`). Every draw passed at every corner, the largest INL being 0.370 LSB; the
+record outside CI (`make model-corners`), made with earlier circuits and not rerun on the drawn blocks. Every draw passed at every corner, the largest INL being 0.370 LSB; the
 design notes give the table.
 
 ## Not covered

@@ -954,7 +954,8 @@ Each design failure met while building the circuit, with its cause and its fix.
 53. **CI's cost over its budget.** The budget is 320 probes: the sign-off's user time over a `make probe` run's,
     the least of three on the same machine. On this machine the probe took 29.38, 32.67 and 27.54 s of user time,
     run one after another on an idle machine. The sign-off (`make signoff`) took 14,155 s of user time and 43 min 42 s
-    on d0b81aa, and 12,331 s and 32 min 22 s after the attempts below: 448 probes. The whole clean-clone CI run on
+    on d0b81aa, and 12,331 s and 32 min 22 s after the attempts below: 448 probes. The closing clean-clone CI run
+    (.ci/run on cd23e6e, set-up to verdict) took 11,878 s and 31 min 16 s: 431 probes. The whole clean-clone CI run on
     1ad29d1 had taken 296 (7,107 s against a 24 s probe on another machine). Three causes, measured or counted:
     (a) Eight simulations at once. Eight copies of the probe's deck run together took 19.0 to 24.0 s of user time
     each (mean 22.1 s), against 17.55 s for one alone: 26 % more. The probe is taken alone.
@@ -976,7 +977,7 @@ Each design failure met while building the circuit, with its cause and its fix.
     saves wall time, not CPU.
     With the locked counts alone over 320 probes at eight at once on this netlist, the budget is out of reach
     without a change in what a simulated microsecond costs in the long benches against the probe. It stays in
-    signoff/pending at 448 probes. The next step, not taken: drive the sequencer's clock as a digital source
+    signoff/pending at 431 probes, the closing run's. The next step, not taken: drive the sequencer's clock as a digital source
     straight into d_cosim. The analog solver would then step only where the circuit moves; about half of each msb
     and function slot is hold, where the analog clock alone sets the time step. It would be measured on the probe
     and the msb bench first, with the halved-tolerance check (R11) and the time grid of note 51 run again.
