@@ -982,6 +982,12 @@ Each design failure met while building the circuit, with its cause and its fix.
     and function slot is hold, where the analog clock alone sets the time step. It would be measured on the probe
     and the msb bench first, with the halved-tolerance check (R11) and the time grid of note 51 run again.
 
+Observed in the same runs, not traced: the largest MSB-boundary DNL at slow_cold is 0.088 LSB (boundary 32), against
+0.062 LSB in the closing run on 51e397a. The array's own configuration, whose other blocks are on their schematics,
+moved alike (0.089 against 0.056 LSB), so the rise comes from the schematic changes since then (XCLU, XAZ1 3 um
+wide, the power-down clamps, the buffer's capacitors) and not from the drawn leaves. Which of these changes caused
+it was not traced; the limit is 0.5 LSB.
+
 ### Error model
 
 25. **The model bench read values that were not printed.** Its first reader of ngspice's `name = value` lines
