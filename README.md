@@ -152,7 +152,9 @@ CI (.ci/run on a clean clone with an empty HOME) runs the sign-off with eight si
 circuit's configuration and two for the six blocks' configurations, one after another. The closing run, on an 8-core
 machine, took 31 min 16 s of wall time and 11,878 s of user time from set-up to the verdict. The budget is 320
 probes: user time over that of `make probe`, the least of three runs on the same idle machine (29.38, 32.67 and
-27.54 s). The closing run took 431 probes, so the budget is not met. It stands in signoff/pending, and design note
+27.54 s). The closing run took 431 probes, so the budget is not met. A second clean-clone
+run, on bc3c3d0, which changes only documents, gave the same verdicts and figures in 28 min 24 s and 10,835 s (393
+probes); the user time of a run varies by about 10 % on this machine. It stands in signoff/pending, and design note
 53 gives its causes and three attempts. Each configuration's share is the sum of its runs' times in the closing run
 (each run is one thread):
 

@@ -955,7 +955,8 @@ Each design failure met while building the circuit, with its cause and its fix.
     the least of three on the same machine. On this machine the probe took 29.38, 32.67 and 27.54 s of user time,
     run one after another on an idle machine. The sign-off (`make signoff`) took 14,155 s of user time and 43 min 42 s
     on d0b81aa, and 12,331 s and 32 min 22 s after the attempts below: 448 probes. The closing clean-clone CI run
-    (.ci/run on cd23e6e, set-up to verdict) took 11,878 s and 31 min 16 s: 431 probes. The whole clean-clone CI run on
+    (.ci/run on cd23e6e, set-up to verdict) took 11,878 s and 31 min 16 s: 431 probes; a second one on bc3c3d0,
+    which changes only documents, 10,835 s and 28 min 24 s: 393 probes. The whole clean-clone CI run on
     1ad29d1 had taken 296 (7,107 s against a 24 s probe on another machine). Three causes, measured or counted:
     (a) Eight simulations at once. Eight copies of the probe's deck run together took 19.0 to 24.0 s of user time
     each (mean 22.1 s), against 17.55 s for one alone: 26 % more. The probe is taken alone.
