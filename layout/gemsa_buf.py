@@ -415,7 +415,7 @@ def capacitors(top, cells, ch):
     for x in (20.0, WIDTH_REGION - 40.0):
         box(top, TOPMETAL1, x, Y_CO + CO_LENGTH - 0.86, x + 3.0, Y_CO + CO_LENGTH + 1.2 + 0.86)
     # VSS on Metal5 from the upper half's bottom plate up to XCSU's, which stands in the strip above
-    box(top, METAL5, 0.0, Y_CO + 2 * CO_LENGTH + 1.2 + 0.6, 0.6 + 130.3 + 0.6, Y_FILTER - 0.6)
+    box(top, METAL5, 0.0, Y_CO + 2 * CO_LENGTH + 1.2 + 0.6, WIDTH_REGION, Y_FILTER - 0.6)
 
     # Filter capacitors, XCSU's bottom plate on the VSS plate
     sink_filter, load_filter = cells["buf_sink_filter"], cells["buf_load_filter"]
