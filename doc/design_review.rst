@@ -4,7 +4,7 @@ GEMSA design review
 The plan was reviewed before any circuit (findings R1 to R12), the second review of the plan added S1,
 the first landed circuit was reviewed on the schematic at all three corners (D1 to D7), the built
 specification with its drawn unit array, model and flow (E1 to E3), and the drawn buffer and bias (G1 to
-G3, with four minor findings, G4 to G7). Each row
+G3, with four minor findings, G4 to G7), and the datasheet's power-down and reference figures (H1). Each row
 gives the failing case, its severity, what the project did about it, and the test or run that covers
 it. A bench named here is a plain deck in benches/ run by the sign-off configuration signoff/gemsa.toml
 unless the row says otherwise; its figures are in the README's table of results.
@@ -251,3 +251,9 @@ unless the row says otherwise; its figures are in the README's table of results.
      - minor
      - Not rerun in this change.
      - residue record (``make residue``), not rerun on the drawn blocks.
+   * - H1
+     - Datasheet claimed leakage-only power-down; the string draws 7.1 to 8.5 uA from VREFH then.
+       Offset and gain error omitted their 50 ohm sources.
+     - minor
+     - Datasheet states both.
+     - None; no bench measures reference or DVDD current.

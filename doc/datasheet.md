@@ -2,7 +2,9 @@
 
 GEMSA is a 10-bit reference DAC hard macro in IHP SG13G2 for a bridge-sensor readout that sleeps between
 measurements. It sets a programmable offset of 0.10 V to 0.35 V (VREFL to VREFH), which the readout subtracts ahead
-of its gain stage, and powers down to leakage between measurements.
+of its gain stage. In power-down AVDD draws leakage only. The resistor string stays across VREFH and VREFL, so the
+references keep carrying its current, 7.1 to 8.5 uA over the corners as computed from the string's resistance in
+the design notes, unless they are switched off.
 
 ## Design
 
@@ -101,8 +103,8 @@ draw:
 | AVDD | supply | in | analog supply, 1.08 to 1.32 V |
 | DVDD | supply | in | digital supply (sequencer, switch drivers), 1.08 to 1.32 V, independent of AVDD |
 | VSS | ground | in | common ground |
-| VREFH | analog | in | upper reference, 0.35 V, from a low-impedance source; carries the string's 7 to 8.5 uA |
-| VREFL | analog | in | lower reference, 0.10 V; also the buffer's VCM |
+| VREFH | analog | in | upper reference, 0.35 V, from a low-impedance source; carries the string's 7.1 to 8.5 uA, in power-down too |
+| VREFL | analog | in | lower reference, 0.10 V; also the buffer's VCM; sinks the string's current, in power-down too |
 | IBIAS | analog | in | 1 uA bias current into the pin, from a source on AVDD; opened in power-down |
 | OUT | analog | out | DAC output, 0.10 to 0.35 V, into up to 2 pF; pulled to VSS in power-down |
 | CLK | digital | in | sequencer clock, 10 MHz |
@@ -183,8 +185,11 @@ configuration and each block's ended SIGNOFF PASS.
 | DRC, LVS, extraction, LU.b ties and wide-metal space of all six blocks | 0; match | 0; match, each | | layout | each block's configuration |
 
 Figures the rows do not judge, same runs: the function bench's offset at code 0 is 0.52 to 0.79 mV and its gain
-error -0.28 to -0.35 %. The buffer's open-loop gain at OUT = 0.10 V is 74.7 to 82.2 dB. Active AVDD current is
-45.7 uA at fast_hot. Power-down current at tt is 0.57 nA asleep and 0.82 nA 5 us after entry.
+error -0.28 to -0.35 %, with 50 ohm in series with each reference. The string's current through those two sources
+accounts for much of both: at typical, 7.74 uA x 50 ohm raises VREFL and lowers VREFH by 0.39 mV each, which is
+0.39 mV of offset and -0.31 % of gain by arithmetic, so the figures scale with the source impedance. The buffer's
+open-loop gain at OUT = 0.10 V is 74.7 to 82.2 dB. Active AVDD current is 45.7 uA at fast_hot. AVDD's power-down
+current at tt is 0.57 nA asleep and 0.82 nA 5 us after entry; DVDD's power-down current is not measured.
 
 ![Model INL and DNL at slow_cold](model_slow_cold.png)
 
