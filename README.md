@@ -154,9 +154,11 @@ machine, took 31 min 16 s of wall time and 11,878 s of user time from set-up to 
 probes: user time over that of `make probe`, the least of three runs on the same idle machine (29.38, 32.67 and
 27.54 s). The closing run took 431 probes, so the budget is not met. A second clean-clone
 run, on bc3c3d0, which changes only documents, gave the same verdicts and figures in 28 min 24 s and 10,835 s (393
-probes); the user time of a run varies by about 10 % on this machine. It stands in signoff/pending, and design note
-53 gives its causes and three attempts. Each configuration's share is the sum of its runs' times in the closing run
-(each run is one thread):
+probes); the user time of a run varies by about 10 % on this machine. A third, on 8149ef5 (documents only), ended
+every configuration SIGNOFF PASS in 32 min 02 s and 11,784 s (428 probes), and the worst figure of each of the whole
+circuit's rows in its report equals the table's (the blocks' configurations were not compared). The unmet budget
+stands in signoff/pending, and design note 53 gives its causes and three attempts. Each configuration's share is
+the sum of its runs' times in the closing run (each run is one thread):
 
 | configuration | seconds | probes |
 |---|---|---|
